@@ -1,0 +1,146 @@
+.. ==============================================================================
+.. design_review.rst   findings of the plan review and their cover
+.. ==============================================================================
+
+ARAM8 design review
+===================
+
+1 Findings
+----------
+
+The plan of ARAM8 was reviewed before design work by reviewers who had no part
+in it. Each finding below gives the failing case, its severity, the fix taken
+into the plan or the reason for none, and the test or run that covers it. A
+cover marked *not built yet* comes with a later part and is listed in
+``signoff/pending`` until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - A 2.4 V sample written after a 0.6 V one with a 0.5 us strobe is frozen
+       while OUT is still 0.4 V short of its level and reads back 31 to 45 mV
+       high. The 1.0 V background reads then fall 6.6 to 10.4 mV off the
+       endpoint line. The unselected cells add about 0.08 pF each to OUT.
+     - WR[k] is held 1 us after SEL[k] rises and SEL[k] 0.1 us longer. The
+       settling closed form counts the unselected cells in C_OUT.
+     - writeread row at tt, ss_cold and ff_hot on the schematic and the
+       extracted netlist; unit test of C_OUT against a ramp simulation (both
+       not built yet)
+   * - R2
+     - high
+     - At ss_cold a 2.4 V sample leaves 0.12 V across the current source. A
+       40/4 um output unit gives 8.0 to 7.2 uA across the range and 5.2 mV of
+       INL.
+     - Output of four 40/4 um units on a 40/4 um reference. Headroom is a
+       current drop of at most 2 % read from the ss_cold and fs_cold tables.
+     - inl row at every corner; unit test of the headroom check just past 2 %
+       (both not built yet)
+   * - R3
+     - high
+     - With no cell selected during the hold, OUT rises to VDD, ST is coupled
+       up to 1.1 V and the droop reads 1.4 mV instead of 3.6 mV, so a halved
+       CS is missed.
+     - The droop bench keeps the held cell selected for the whole 1 ms, and the
+       closed form uses that ST level.
+     - droop row at 85 C at every corner; fault cap_halved (not built yet)
+   * - R4
+     - medium
+     - With WR taken from the pin, no_dummies gives 2.4 to 2.9 mV of pedestal
+       variation at 10 ns edges and is missed. A bench that probes ST crashes
+       under a layout fault.
+     - Two inverters in each cell give WRB and WRD. The pedestal is read at OUT
+       and the benches use 1 ns edges, with one recorded run at 10 ns.
+     - the inverters MIN1/MIP1 and MIN2/MIP2 are in xschem/aram_cell.sch and
+       its layout; pedestal row, fault no_dummies and the 10 ns run (not built
+       yet)
+   * - R5
+     - medium
+     - The settling residue at 1 us and the pedestal variation lie near zero
+       and move with edges and tolerances, so a 30 % band on them fails a
+       correct design and ratio correction makes SLSQP diverge.
+     - Only signed quantities well away from zero are compared and corrected.
+       A failed or infeasible optimisation is an error.
+     - agreement test of arasize; refine test from a start that cannot be met
+       (not built yet)
+   * - R6
+     - medium
+     - At ngspice's default tolerances a held 2.4 V node gains 1.3 mV in every
+       10 us cycle from solver charge error alone.
+     - reltol=1e-4, abstol=1e-14 and chgtol=1e-17 in the sign-off
+       configuration and in arasize's runner.
+     - the [spice] section of the locked limits; sixteen-cycle hold-only run
+       against tighter tolerances (not built yet)
+   * - R7
+     - medium
+     - The kit's Magic rules extract no n-well capacitance, so the follower
+       well's 60 fF on OUT is missing from the signed-off netlist.
+     - The settle and write-and-read benches add the well capacitance that
+       arasize computes from the drawn well.
+     - settle and writeread rows; comparison with the klayout-pex netlist (not
+       built yet)
+   * - R8
+     - medium
+     - Crosstalk by .ac reads -160 dB on the schematic, and at 85 C the AC
+       operating point lets held nodes float and cuts the follower off.
+     - Crosstalk is a transient with a 1 MHz sine on VIN and a Fourier term at
+       OUT, judged on the extracted netlist.
+     - crosstalk stretch row (not built yet)
+   * - R9
+     - medium
+     - 36 full-size MIM units with their spacings take 7200 um2 and the devices
+       2600 um2, so the 0.01 mm2 row is missed before routing.
+     - A ring of narrow dummy MIM strips around the 4 x 4 array.
+     - area stretch row and the common-centroid layout check (not built yet)
+   * - R10
+     - medium
+     - A 1 ms droop run at the default time step takes about 6 minutes.
+     - The droop deck sets a maximum time step.
+     - CI time recorded on a 2-core machine (not built yet)
+   * - R11
+     - high, next release
+     - ARAM32 on one follower puts 2.6 pF of unselected cells on OUT and misses
+       the settling row at 8 uA or the INL row at 16 uA.
+     - Four groups of eight cells with their own wells, sources and current
+       branches, reviewed again before drawing.
+     - ARAM32 settle and inl rows (next release)
+
+2 Second review
+---------------
+
+A second reading of the plan found the case below. Its figures come from the
+study run ``make study-body`` (one aram_cell, an ideal 8 uA source and 2 pF on
+OUT, nine levels from 0.6 V to 2.4 V, report in
+``doc/reports/body_to_ground_study.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - S1
+     - medium
+     - A dead output passes the rows that are differences at OUT. With the
+       follower well on VSS the source junction clamps OUT near 0.75 V, so the
+       nine reads span only 17 to 32 mV. The endpoint fit still gives 13.6 to
+       26.5 mV of INL at the five corners in the study, because the first read
+       lies below the clamp, but an output held flat at every level (no bias,
+       or a clamp below the 0.6 V read) would pass INL, pedestal, droop and
+       settling.
+     - The readback and writeread benches must also print the span between the
+       0.6 V and 2.4 V reads, and a span more than 5 % away from 1.8 V is
+       printed as that row's error in mV. A project row on the span is added
+       with the benches.
+     - readback and writeread benches and the body_to_ground fault (not built
+       yet, the rule stands in their pending rows)

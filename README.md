@@ -1,0 +1,55 @@
+# arasize
+
+arasize sizes, draws and signs off analog sample memories on IHP SG13G2. Its first block is ARAM8, the eight-sample analog memory of one pixel of a focal-plane background-subtraction sensor. Each sample cell stores a voltage on cap_cmim capacitors, and the stored samples are read one at a time through an 8:1 read multiplexer and one PMOS source follower that drives 2 pF. The follower's n-well is tied to its source, so it has no body effect. Every device is an sg13_hv_nmos or sg13_hv_pmos at 3.3 V, the input range is 0.6 V to 2.4 V and the temperature range -20 °C to 85 °C.
+
+## 1 Set-up
+
+Two commands set up a fresh machine and run everything, from the repository's root.
+
+The main job writes the sizes into the schematics, netlists them with xschem, draws the layouts with klayout.db and signs them off:
+
+    make all
+
+The tests (pytest, then the build and a whole `signoff run`) pass with:
+
+    make test
+
+CI calls `.ci/run`, which installs the system and Python packages that these use, runs `make test` with an empty HOME and prints `signoff/pending`.
+
+## 2 Tools
+
+The project needs the tools below on PATH, and the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`).
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off: the kit's KLayout DRC, LVS with Magic and netgen, extraction, benches and faults |
+| xschem 3.4 | schematics, netlisted in batch |
+| ngspice 45 | simulation with the kit's OSDI models |
+| KLayout 0.30 | the kit's DRC deck; the `klayout` Python module draws the layouts |
+| Python 3.11 | arasize, with numpy, scipy, pandas, matplotlib and pytest |
+
+Only the last line of `signoff run signoff/aram8.toml`, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that everything that failed is still listed in `signoff/pending`, which holds every row, cell, view and fault that is not built or met yet.
+
+## 3 Flow
+
+The table below lists the stages that exist today.
+
+| command | reads | writes |
+|---|---|---|
+| arasize netlist | design/aram8.json, xschem/*.sch | sizes in the schematics, build/netlist/*.spice |
+| arasize layout | design/aram8.json | build/gds/aram_cell.gds, build/gds/aram_capunit.gds |
+| make signoff | build/ | build/signoff/aram8/report.json |
+
+`design/aram8.json` still holds the plan's start sizes. `arasize size` will replace them once it exists.
+
+## 4 Repository
+
+| path | contents |
+|---|---|
+| arasize/ | the package: kit, sizes file, capacitor, schematic, layout, command line |
+| design/ | aram8.json with the sizes |
+| xschem/ | schematics and symbols |
+| benches/ | ngspice decks |
+| signoff/ | aram8.toml, the locked limits, pending |
+| tests/ | pytest tests, tests/cases for own inputs, tests/fixtures for files from elsewhere, tests/faults |
+| doc/ | design review table and short reports |

@@ -1,0 +1,48 @@
+.. ==============================================================================
+.. runtimes.rst   measured run times of the build and sign-off
+.. ==============================================================================
+
+Run times
+=========
+
+1 Machine
+---------
+
+All times below were measured on 2026-12-21 on the development machine, an
+AMD EPYC host on which ``nproc`` reports 8 cores. CI runs on a 2-core machine
+of the same kind, where no time has been measured yet. The design at the time
+was aram_cell and aram_capunit only, at the plan's start sizes.
+
+2 Sign-off
+----------
+
+The table below gives the time of each check of ``signoff run
+signoff/aram8.toml`` (signoff 1.6c), read from the ``seconds`` entries of its
+``report.json``. The run in the work tree took 6.8 s of wall time and ended
+SIGNOFF OPEN.
+
+========  ==========  ================================================
+check     time (s)    note
+========  ==========  ================================================
+lock      0.1         compared with the locked limits and pending list
+drc       6.0         aram_cell and aram_capunit, kit's KLayout deck
+lvs       0.5         Magic and netgen, both cells
+pex       0.5         both cells, capacitance only
+spec      0.0         no bench exists yet
+faults    0.0         no fault is planted yet
+========  ==========  ================================================
+
+3 Whole CI run
+--------------
+
+``.ci/run`` on a fresh clone of main with an empty HOME took 16.7 s of wall
+time, including the apt and pip installs of packages that were already
+present, 38 pytest tests (0.6 s), the netlist and layout stages and the whole
+``signoff run`` (drc 5.1 s, lvs 0.5 s, pex 0.5 s).
+
+4 Other runs
+------------
+
+The kit's DRC deck run directly, with its extra rules and without density
+(``run_drc.py --no_density --mp=2``), took 52.2 s on aram_cell and found no
+violation. It is not part of CI.

@@ -33,25 +33,23 @@ def kit_path(name: str = KIT) -> Path:
     return path
 
 
-def xschemrc(name: str = KIT) -> Path:
-    path = kit_path(name) / "libs.tech" / "xschem" / "xschemrc"
-    if not path.is_file():
-        raise KitError(f"xschemrc of {name} not found at {path}")
+def _kit_file(name: str, what: str, *parts: str) -> Path:
+    path = kit_path(name).joinpath("libs.tech", *parts)
+    if not path.exists():
+        raise KitError(f"{what} of {name} not found at {path}")
     return path
+
+
+def xschemrc(name: str = KIT) -> Path:
+    return _kit_file(name, "xschemrc", "xschem", "xschemrc")
 
 
 def spiceinit(name: str = KIT) -> Path:
-    path = kit_path(name) / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise KitError(f".spiceinit of {name} not found at {path}")
-    return path
+    return _kit_file(name, ".spiceinit", "ngspice", ".spiceinit")
 
 
 def klayout_tech(name: str = KIT) -> Path:
-    path = kit_path(name) / "libs.tech" / "klayout" / "tech"
-    if not path.is_dir():
-        raise KitError(f"KLayout technology of {name} not found at {path}")
-    return path
+    return _kit_file(name, "KLayout technology", "klayout", "tech")
 
 
 def tool(command: str) -> str:

@@ -8,8 +8,8 @@ ARAM8 design review
 1 Findings
 ----------
 
-The plan of ARAM8 was reviewed before design work by reviewers who had no part
-in it. Each finding below gives the failing case, its severity, the fix taken
+The findings below come from the ARAM8 design review of the plan (section 1),
+held against the statement of work before any design work. Each finding gives the failing case, its severity, the fix taken
 into the plan or the reason for none, and the test or run that covers it. A
 cover marked *not built yet* comes with a later part and is listed in
 ``signoff/pending`` until it exists.
@@ -109,16 +109,16 @@ cover marked *not built yet* comes with a later part and is listed in
      - ARAM32 on one follower puts 2.6 pF of unselected cells on OUT and misses
        the settling row at 8 uA or the INL row at 16 uA.
      - Four groups of eight cells with their own wells, sources and current
-       branches, reviewed again before drawing.
+       branches, to be reviewed again before it is drawn.
      - ARAM32 settle and inl rows (next release)
 
 2 Second review
 ---------------
 
 A second reading of the plan found the case below. Its figures come from the
-study run ``make study-body`` (one aram_cell, an ideal 8 uA source and 2 pF on
-OUT, nine levels from 0.6 V to 2.4 V, report in
-``doc/reports/body_to_ground_study.rst``).
+study run ``make study-body`` of 2026-12-21 (one aram_cell, an ideal 8 uA
+source and 2 pF on OUT, nine levels from 0.6 V to 2.4 V), reported in
+*Follower well on VSS, one-cell study*, section 2.
 
 .. list-table::
    :header-rows: 1

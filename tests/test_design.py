@@ -118,3 +118,9 @@ def test_unknown_cap_corner_fails():
 def test_non_positive_capacitance_fails():
     with pytest.raises(ValueError):
         capacitor.unit_side_um(0.0)
+
+
+def test_kit_files_found():
+    assert kit.xschemrc().name == "xschemrc"
+    assert kit.spiceinit().name == ".spiceinit"
+    assert kit.klayout_tech().is_dir()

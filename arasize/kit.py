@@ -33,9 +33,9 @@ def kit_path(name: str = KIT) -> Path:
     return path
 
 
-def _kit_file(name: str, what: str, *parts: str) -> Path:
+def _kit_file(name: str, what: str, *parts: str, folder: bool = False) -> Path:
     path = kit_path(name).joinpath("libs.tech", *parts)
-    if not path.exists():
+    if not (path.is_dir() if folder else path.is_file()):
         raise KitError(f"{what} of {name} not found at {path}")
     return path
 
@@ -49,7 +49,7 @@ def spiceinit(name: str = KIT) -> Path:
 
 
 def klayout_tech(name: str = KIT) -> Path:
-    return _kit_file(name, "KLayout technology", "klayout", "tech")
+    return _kit_file(name, "KLayout technology", "klayout", "tech", folder=True)
 
 
 def tool(command: str) -> str:

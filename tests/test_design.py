@@ -124,3 +124,10 @@ def test_kit_files_found():
     assert kit.xschemrc().name == "xschemrc"
     assert kit.spiceinit().name == ".spiceinit"
     assert kit.klayout_tech().is_dir()
+
+
+def test_kit_without_spiceinit_fails(tmp_path, monkeypatch):
+    (tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match=".spiceinit"):
+        kit.spiceinit()

@@ -7,7 +7,7 @@ PYTHON  ?= python3
 ARASIZE := $(PYTHON) -m arasize.cli
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install netlist layout signoff pytest test clean study-body
+.PHONY: all install netlist layout signoff pytest test clean study-body study-gmin
 
 # ------------------------------------------------------------------------------
 # main job
@@ -46,22 +46,38 @@ clean:
 # studies, outside CI
 # ------------------------------------------------------------------------------
 
-STUDY     := build/studies/body
-SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-CORNERS   := tt:typ:27 ss:wcs:-20 ff:bcs:85 fs:wcs:-20 sf:bcs:85
+STUDIES := build/studies
+CORNERS := tt ss_cold ff_hot fs_cold sf_hot
+GMINS   := 1e-12 1e-15 1e-16
+TEMPS   := 85 27 -20
+SIM     := $(ARASIZE) sim --include build/netlist/aram_capunit.spice
 
 # one cell read at nine levels, with its follower well on OUT and on VSS
 study-body: netlist
-	rm -rf $(STUDY) && mkdir -p $(STUDY) && cp $(SPICEINIT) $(STUDY)/
-	cp build/netlist/aram_cell.spice $(STUDY)/well_out.spice
-	awk '$$1 == "XMF" { $$5 = "VSS" } { print }' build/netlist/aram_cell.spice > $(STUDY)/well_vss.spice
-	grep -q '^XMF .* VSS sg13_hv_pmos' $(STUDY)/well_vss.spice
-	cd $(STUDY) && for corner in $(CORNERS); do \
-	  IFS=: read mos cap temp <<< "$$corner"; \
+	rm -rf $(STUDIES)/body && mkdir -p $(STUDIES)/body
+	cp build/netlist/aram_cell.spice $(STUDIES)/body/well_out.spice
+	awk '$$1 == "XMF" { $$5 = "VSS" } { print }' build/netlist/aram_cell.spice > $(STUDIES)/body/well_vss.spice
+	grep -q '^XMF .* VSS sg13_hv_pmos' $(STUDIES)/body/well_vss.spice
+	for corner in $(CORNERS); do \
 	  for well in well_out well_vss; do \
-	    sed -e "s#NETLIST#$$well.spice#" -e "s/mos_tt/mos_$$mos/" -e "s/cap_typ/cap_$$cap/" \
-	        -e "s/^.temp 27/.temp $$temp/" $(CURDIR)/benches/studies/cell_readback.sp > $$well-$$mos.sp; \
-	    PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $$well-$$mos.sp > $$well-$$mos.out 2>&1 || exit 1; \
-	    printf '%-4s %-9s %s\n' $$mos $$well "$$(grep -E '^(inl|span)_mv' $$well-$$mos.out | tr '\n' ' ')"; \
+	    $(SIM) benches/studies/cell_readback.sp --corner $$corner --include $(STUDIES)/body/$$well.spice \
+	      --folder $(STUDIES)/body/$$well-$$corner > $(STUDIES)/body/$$well-$$corner.txt || exit 1; \
+	    printf '%-8s %-9s %s\n' $$corner $$well "$$(grep -E '^(inl_mv|span_mv|gain)' $(STUDIES)/body/$$well-$$corner.txt | tr '\n' ' ')"; \
 	  done; \
-	done | tee summary.txt
+	done | tee $(STUDIES)/body/summary.txt
+
+# one cell holding 2.4 V for 1 ms at tt, at three values of gmin and three
+# temperatures, beside the op current drawn from ST held at 2.4 V
+study-gmin: netlist
+	rm -rf $(STUDIES)/gmin && mkdir -p $(STUDIES)/gmin
+	for temp in $(TEMPS); do \
+	  for gmin in $(GMINS); do \
+	    for deck in cell_hold cell_hold_op; do \
+	      $(SIM) benches/studies/$$deck.sp --corner tt --temp $$temp --option gmin=$$gmin \
+	        --include build/netlist/aram_cell.spice --folder $(STUDIES)/gmin/$$deck-$$temp-$$gmin \
+	        > $(STUDIES)/gmin/$$deck-$$temp-$$gmin.txt || exit 1; \
+	    done; \
+	    printf 'temp=%-4s gmin=%-6s %s\n' $$temp $$gmin \
+	      "$$(grep -hE '^(droop_mv|st_droop_mv|held_v|leak_pa|cst_pf|hand_droop_mv)' $(STUDIES)/gmin/*-$$temp-$$gmin.txt | tr '\n' ' ')"; \
+	  done; \
+	done | tee $(STUDIES)/gmin/summary.txt

@@ -4,8 +4,9 @@
 
 import argparse
 import sys
+from pathlib import Path
 
-from arasize.design import DEFAULT, DesignError
+from arasize.design import DEFAULT
 from arasize.kit import KitError
 
 
@@ -21,6 +22,29 @@ def _layout(args):
         print(f"layout {path}")
 
 
+def _sim(args):
+    from arasize import spice
+    corner = spice.corners(args.limits).get(args.corner)
+    if corner is None:
+        raise spice.SpiceError(f"corner {args.corner} is not in {args.limits}")
+    changes = dict(_setting(item) for item in args.option)
+    option_text = spice.replace_options(spice.options(args.limits), changes)
+    head = spice.header(corner, option_text, args.include, args.temp)
+    deck = Path(args.deck)
+    if not deck.is_file():
+        raise spice.SpiceError(f"deck {deck} not found")
+    values = spice.run(spice.render(deck.read_text(), head), args.folder)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+def _setting(text):
+    name, _, value = text.partition("=")
+    if not name or not value:
+        raise ValueError(f"--option {text!r} must be name=value")
+    return name, value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arasize", description="size, draw and sign off ARAM8")
     parser.add_argument("--design", default=str(DEFAULT), help="sizes file")
@@ -34,10 +58,20 @@ def main(argv=None):
     layout.add_argument("--out", default="build/gds")
     layout.set_defaults(run=_layout)
 
+    sim = commands.add_parser("sim", help="run one deck at one corner with the sign-off options")
+    sim.add_argument("deck")
+    sim.add_argument("--corner", default="tt")
+    sim.add_argument("--temp", type=float, help="temperature in C instead of the corner's")
+    sim.add_argument("--include", action="append", default=[], help="netlist to include")
+    sim.add_argument("--option", action="append", default=[], help="replace one option, name=value")
+    sim.add_argument("--limits", default="signoff/aram8.limits.toml")
+    sim.add_argument("--folder", default="build/sim/run")
+    sim.set_defaults(run=_sim)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (DesignError, KitError) as error:
+    except (KitError, ValueError) as error:
         print(f"arasize: error: {error}", file=sys.stderr)
         return 2
     return 0

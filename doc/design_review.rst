@@ -115,10 +115,15 @@ cover marked *not built yet* comes with a later part and is listed in
 2 Second review
 ---------------
 
-A second reading of the plan found the case below. Its figures come from the
-study run ``make study-body`` of 2026-12-21 (one aram_cell, an ideal 8 uA
-source and 2 pF on OUT, nine levels from 0.6 V to 2.4 V), reported in
-*Follower well on VSS, one-cell study*, section 2.
+A second reading of the plan and of the landed sample cell found the cases
+below. The figures of S1 come from the study run ``make study-body`` of
+2026-12-21 (one aram_cell, an ideal 8 uA source and 2 pF on OUT, nine levels
+from 0.6 V to 2.4 V), reported in *Follower well on VSS, one-cell study*,
+section 2. The figures of S2 come from ``make study-gmin`` of 2026-12-21,
+reported in *Hold droop against gmin, one-cell study*, section 2. The device
+areas of S3 were read from the extracted aram_cell of ``make signoff`` of
+2026-12-21. Its droop figures come from finding S3 of the ARAM8 design review,
+section 1, and were not rerun here.
 
 .. list-table::
    :header-rows: 1
@@ -138,9 +143,35 @@ source and 2 pF on OUT, nine levels from 0.6 V to 2.4 V), reported in
        lies below the clamp, but an output held flat at every level (no bias,
        or a clamp below the 0.6 V read) would pass INL, pedestal, droop and
        settling.
-     - The readback and writeread benches must also print the span between the
-       0.6 V and 2.4 V reads, and a span more than 5 % away from 1.8 V is
-       printed as that row's error in mV. A project row on the span is added
-       with the benches.
-     - readback and writeread benches and the body_to_ground fault (not built
-       yet, the rule stands in their pending rows)
+     - The binding row gain, the 2.4 V read minus the 0.6 V read over 1.8 V,
+       between 0.95 and 1.01. The study reads 0.998 with the well on OUT and
+       0.010 to 0.018 with it on VSS. The INL row stays a pure endpoint fit.
+     - gain row at every corner, printed by the readback bench; a second
+       body_to_ground fault entry that fails the gain row (both not built yet)
+   * - S2
+     - high
+     - At ngspice's default gmin of 1e-12 S a 2.4 V sample written into one
+       cell and held for 1 ms at tt and 85 C loses 18.5 mV, and 18.75 mV at
+       27 C and -20 C, while the operating-point current into ST is 0.09 pA.
+       A droop row judged at that gmin fails a sound design.
+     - gmin=1e-15 in the [spice] options of the limits file, which arasize's
+       runner reads. The same run then gives -0.197 mV, and -0.201 mV at
+       1e-16 S, against -0.180 mV from the operating-point current and the
+       capacitance on ST.
+     - the [spice] section of the limits file; ``make study-gmin``; a test
+       that the runner's options equal the limits file's; droop row (not
+       built yet)
+   * - S3
+     - medium
+     - Magic's extraction of aram_cell puts as=2.892 um2 and ps=23.56 um on the
+       source of MDP (node ST), where its drain of the same drawn size has
+       0.1095 um2, and as=0 on the source of MDN. The extracted droop at ff_hot with a 0.6 V
+       sample is then 2.03 mV against 3.61 mV on the schematic, so a halved
+       CS reads about 4 mV and cap_halved is missed on the extracted netlist.
+     - The p+ and n+ areas on ST are measured from the drawn layout and
+       compared with Magic's and klayout-pex's device areas, with a 'tool:'
+       pending row and the drawn figure if Magic's is wrong. CS is sized from
+       the droop with the leakage of the drawn junctions, and is never made
+       weaker for the fault.
+     - droop row on the extracted netlist; cap_halved fault; the area
+       comparison in the klayout-pex step (not built yet)

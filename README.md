@@ -39,8 +39,18 @@ The table below lists the stages that exist today.
 | arasize netlist | design/aram8.json, xschem/*.sch | sizes in the schematics, build/netlist/*.spice |
 | arasize layout | design/aram8.json | build/gds/aram_cell.gds, build/gds/aram_capunit.gds |
 | make signoff | build/ | build/signoff/aram8/report.json |
+| arasize sim DECK | a deck, signoff/aram8.limits.toml | build/sim/run/, figures on standard output |
 
 `design/aram8.json` still holds the plan's start sizes. `arasize size` will replace them once it exists.
+
+`arasize sim` runs one ngspice deck at one corner of the limits file. It adds the corner's model sections, the temperature and the options of the limits file's [spice] section to the deck, copies the kit's .spiceinit into the run folder and runs ngspice with one thread. A deck that sets its own models, temperature or options is refused, so that every simulation of the project uses the sign-off options. `--option gmin=1e-12` replaces one option for a study, and `--temp` overrides the corner's temperature.
+
+The studies below run outside CI and are reported in doc/reports/.
+
+| target | what it runs |
+|---|---|
+| make study-body | one cell read at nine levels with its follower well on OUT and on VSS, at the five corners |
+| make study-gmin | one cell holding 2.4 V for 1 ms at three values of gmin and three temperatures |
 
 ## 4 Repository
 

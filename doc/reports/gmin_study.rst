@@ -20,7 +20,7 @@ with a maximum time step of 100 ns.
 Every run goes through ``arasize sim``, which takes the options of the
 [spice] section of the limits file and replaces gmin alone. The run is
 ``make study-gmin`` of 2026-12-21 on the development machine (ngspice 45, one
-thread for each run, 1.5 s for each 1 ms run).
+thread for each run, about 1.5 s for each 1 ms run).
 
 For the hand calculation, ``benches/studies/cell_hold_op.sp`` forces ST to
 2.4 V with the write gate off and VIN at 0.6 V. Its operating point gives the

@@ -40,8 +40,16 @@ time, including the apt and pip installs of packages that were already
 present, 38 pytest tests (0.6 s), the netlist and layout stages and the whole
 ``signoff run`` (drc 5.1 s, lvs 0.5 s, pex 0.5 s).
 
+After the ngspice runner landed, the same run took 16.6 s, with 63 pytest
+tests (1.0 s, four of them short ngspice runs) and the checks of ``signoff
+run`` within 1 s of the times above.
+
 4 Other runs
 ------------
+
+Each 1 ms hold run of ``make study-gmin`` took about 1.5 s, and the whole
+target, nine hold runs and nine operating-point runs, took 23 s on
+2026-12-21.
 
 The kit's DRC deck run directly, with its extra rules and without density
 (``run_drc.py --no_density --mp=2``), took 52.2 s on aram_cell and found no

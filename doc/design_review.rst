@@ -163,11 +163,12 @@ section 1, and were not rerun here.
        built yet)
    * - S3
      - medium
-     - Magic's extraction of aram_cell puts as=2.892 um2 and ps=23.56 um on the
-       source of MDP (node ST), where its drain of the same drawn size has
-       0.1095 um2, and as=0 on the source of MDN. The extracted droop at ff_hot with a 0.6 V
-       sample is then 2.03 mV against 3.61 mV on the schematic, so a halved
-       CS reads about 4 mV and cap_halved is missed on the extracted netlist.
+     - Magic's extraction of aram_cell puts as=2.892 um2 and ps=23.56 um on
+       the source of MDP (node ST), where its drain of the same drawn size has
+       0.1095 um2, and as=0 on the source of MDN. The extracted droop at
+       ff_hot with a 0.6 V sample is then 2.03 mV against 3.61 mV on the
+       schematic, so a halved CS reads about 4 mV and cap_halved is missed on
+       the extracted netlist.
      - The p+ and n+ areas on ST are measured from the drawn layout and
        compared with Magic's and klayout-pex's device areas, with a 'tool:'
        pending row and the drawn figure if Magic's is wrong. CS is sized from

@@ -59,8 +59,10 @@ def test_option_without_value_fails():
 
 
 def test_replaced_option_keeps_the_others():
-    text = spice.replace_options(spice.options(LIMITS), {"gmin": "1e-12"})
-    assert text == "reltol=1e-4 abstol=1e-14 chgtol=1e-17 gmin=1e-12"
+    locked = spice.options(LIMITS).split()
+    text = spice.replace_options(" ".join(locked), {"gmin": "1e-12"})
+    assert text.split() == [("gmin=1e-12" if item.startswith("gmin=") else item) for item in locked]
+    assert text != " ".join(locked)
 
 
 def test_replacing_an_unset_option_fails():

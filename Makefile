@@ -7,7 +7,7 @@ PYTHON  ?= python3
 ARASIZE := $(PYTHON) -m arasize.cli
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install netlist layout signoff pytest test clean study-body study-gmin
+.PHONY: all install tables characterise netlist layout signoff pytest test clean study-body study-gmin
 
 # ------------------------------------------------------------------------------
 # main job
@@ -18,6 +18,14 @@ all: install signoff
 install:
 	$(PYTHON) -m pip install --quiet -e .
 
+# the committed tables, from the kit's models at every corner
+tables:
+	$(ARASIZE) characterise --out tables
+
+# the same tables rebuilt, which signoff's rebuilt check compares with the committed ones
+characterise:
+	$(ARASIZE) characterise --out build/tables
+
 netlist:
 	$(ARASIZE) netlist
 
@@ -25,7 +33,7 @@ layout:
 	$(ARASIZE) layout
 
 # signoff run exits 0 on SIGNOFF OPEN, so its last line is kept for the log
-signoff: netlist layout
+signoff: characterise netlist layout
 	mkdir -p build
 	signoff run signoff/aram8.toml 2>&1 | tee build/signoff.txt
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'

@@ -38,6 +38,12 @@ def _sim(args):
         print(f"{name} = {value:.6g}")
 
 
+def _characterise(args):
+    from arasize import characterise
+    for path in characterise.characterise(args.out, args.runs, args.workers, args.limits, args.corner):
+        print(f"table {path}")
+
+
 def _setting(text):
     name, _, value = text.partition("=")
     if not name or not value:
@@ -67,6 +73,14 @@ def main(argv=None):
     sim.add_argument("--limits", default="signoff/aram8.limits.toml")
     sim.add_argument("--folder", default="build/sim/run")
     sim.set_defaults(run=_sim)
+
+    tables = commands.add_parser("characterise", help="device, leakage and capacitor tables per corner")
+    tables.add_argument("--out", default="tables")
+    tables.add_argument("--runs", default="build/characterise", help="run folders, one per run")
+    tables.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: cores)")
+    tables.add_argument("--corner", action="append", default=[], help="only this table corner")
+    tables.add_argument("--limits", default="signoff/aram8.limits.toml")
+    tables.set_defaults(run=_characterise)
 
     args = parser.parse_args(argv)
     try:

@@ -142,8 +142,9 @@ def figures(text: str) -> dict[str, float]:
     return values
 
 
-def run(deck: str, folder, timeout_s: int = TIMEOUT_S) -> dict[str, float]:
-    ngspice = tool("ngspice")
+def ngspice(deck: str, folder, timeout_s: int = TIMEOUT_S) -> str:
+    """Run one deck in an emptied folder and return its log; any failure is an error."""
+    binary = tool("ngspice")
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -156,7 +157,7 @@ def run(deck: str, folder, timeout_s: int = TIMEOUT_S) -> dict[str, float]:
 
     environment = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK=KIT, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment,
+        result = subprocess.run([binary, "-b", "deck.sp"], cwd=folder, env=environment,
                                 capture_output=True, text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice took more than {timeout_s} s, run kept in {folder}") from None
@@ -168,6 +169,11 @@ def run(deck: str, folder, timeout_s: int = TIMEOUT_S) -> dict[str, float]:
     bad = [line.strip() for line in log.splitlines() if FAILED.match(line)]
     if bad:
         raise SpiceError(f"ngspice reported '{bad[0]}', run kept in {folder}")
+    return log
+
+
+def run(deck: str, folder, timeout_s: int = TIMEOUT_S) -> dict[str, float]:
+    log = ngspice(deck, folder, timeout_s)
     values = figures(log)
     if not values:
         raise SpiceError(f"ngspice printed no figure, run kept in {folder}")

@@ -1,0 +1,192 @@
+# ==============================================================================
+# test_characterise.py   characterisation runs and their tables
+# ==============================================================================
+
+import math
+from pathlib import Path
+
+import pytest
+
+from arasize import capacitor, characterise, cli, kit, spice, tables
+
+ROOT   = Path(__file__).parents[1]
+CASES  = Path(__file__).parent / "cases"
+LIMITS = ROOT / "signoff" / "aram8.limits.toml"
+TABLES = ROOT / "tables"
+
+
+def _run(deck, corner, folder):
+    head = spice.header(spice.corners(LIMITS)[corner], spice.options(LIMITS))
+    return spice.run(spice.render((CASES / deck).read_text(), head), folder)
+
+
+# ------------------------------------------------------------------------------
+# table points against a second simulation or the model's constants
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+@pytest.mark.parametrize("vgs", [0.3, 1.0])
+def test_gm_id_is_the_slope_of_ln_id(device, vgs):
+    table = tables.load("tt", device, TABLES)
+    point = dict(l_um=1.0, vsb=0.0, vds=1.65)
+    step = characterise.VGS_STEP
+    low = table.at("id_w", **point, vgs=vgs - step)
+    high = table.at("id_w", **point, vgs=vgs + step)
+    slope = (math.log(high) - math.log(low)) / (2 * step)
+    assert table.at("gm_id", **point, vgs=vgs) == pytest.approx(slope, rel=0.05)
+
+
+def test_leakage_matches_transient_droop(tmp_path):
+    # off PMOS, 1 um wide, node at 0.6 V and VIN at 2.4 V, ff and 85 C: I = C dV/dt on 1 pF
+    table = tables.load("ff_hot", "leakage", TABLES)
+    current = table.at("i_node_a", device="pmos", mode="off", l_um=0.4, v_held=0.6, v_in=2.4)
+    droop = _run("leak_transient.sp", "ff_hot", tmp_path / "run")
+    assert current > 0
+    assert droop["i_pa"] == pytest.approx(current * 1e12, rel=0.2)
+
+
+def test_cgg_matches_gate_charge(tmp_path):
+    # a 10 mV gate step at VGS 1 V, VDS 1.65 V, L 1 um, tt: cgg = Q / dV
+    table = tables.load("tt", "nmos", TABLES)
+    cgg = table.at("cgg_w", l_um=1.0, vsb=0.0, vds=1.65, vgs=1.0) * 1.0
+    charge = _run("gate_charge.sp", "tt", tmp_path / "run")
+    assert charge["cgg_ff"] == pytest.approx(cgg * 1e15, rel=0.05)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_cap_density_matches_model_constants(corner):
+    row = tables.load(corner, "cap", TABLES).rows[0]
+    area, perimeter = capacitor.mim_density(row["cap"])
+    assert row["area_f_um2"] == pytest.approx(area, rel=0.005)
+    assert row["perimeter_f_um"] == pytest.approx(perimeter, rel=0.05)
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_body_bias_raises_vth(device):
+    # the switches' body at its rail holds vth above the follower's, body on source
+    table = tables.load("tt", device, TABLES)
+    tied = table.at("vth", l_um=1.0, vsb=0.0, vds=0.1, vgs=1.5)
+    biased = max(characterise._mos_biases(device, 3.3))[0]
+    assert table.at("vth", l_um=1.0, vsb=biased, vds=0.1, vgs=1.5) > tied + 0.1
+
+
+def test_off_switches_leak_towards_their_bodies():
+    # at 85 C the off PMOS, well at VDD, charges the node up, most with a 0.6 V sample under
+    # VIN at 2.4 V; the off NMOS, body at VSS, pulls it down, most at 2.4 V
+    table = tables.load("tt_85", "leakage", TABLES)
+    pmos = dict(device="pmos", mode="off", l_um=0.4)
+    nmos = dict(device="nmos", mode="off", l_um=0.45)
+    low = table.at("i_node_a", **pmos, v_held=0.6, v_in=2.4)
+    high = table.at("i_node_a", **pmos, v_held=2.4, v_in=0.6)
+    assert low > high > 0
+    low = table.at("i_node_a", **nmos, v_held=0.6, v_in=2.4)
+    high = table.at("i_node_a", **nmos, v_held=2.4, v_in=0.6)
+    assert high < low < 0
+
+
+# ------------------------------------------------------------------------------
+# corners and folders
+# ------------------------------------------------------------------------------
+
+def test_hot_corner_names():
+    corners = spice.corners(LIMITS)
+    assert characterise.hot_name(corners["tt"]) == "tt_85"
+    assert characterise.hot_name(corners["ss_cold"]) == "ss_85"
+    assert characterise.hot_name(corners["ff_hot"]) == "ff_hot"
+
+
+def test_committed_tables_hold_every_corner():
+    expected = characterise.table_corners(LIMITS)
+    assert sorted(expected) == tables.corners(TABLES)
+    assert len(expected) == 8
+    for name, (corner, kinds) in expected.items():
+        files = sorted(path.name for path in (TABLES / name).iterdir())
+        wanted = ["leakage.csv"] + (["cap.csv", "nmos.csv", "pmos.csv"] if "mos" in kinds else [])
+        assert files == sorted(wanted)
+        if "mos" not in kinds:
+            assert corner.temp == characterise.HOT_C
+
+
+def test_one_corner_prints_a_line_per_run(tmp_path):
+    lines = []
+    written = characterise.characterise(tmp_path / "tables", tmp_path / "runs", 2, LIMITS,
+                                        ["tt_85"], lines.append)
+    assert [path.name for path in written] == ["leakage.csv"]
+    assert len(lines) == 10
+    assert lines[-1].startswith("[10/10] tt_85 leakage_")
+    header = written[0].read_text().splitlines()[0]
+    assert header.startswith("# generated by `arasize characterise`")
+
+
+# ------------------------------------------------------------------------------
+# failures
+# ------------------------------------------------------------------------------
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="not found"):
+        characterise.characterise(tmp_path / "t", tmp_path / "r", 1, LIMITS, ["tt_85"], print)
+
+
+def test_nokit_limits_fail(tmp_path):
+    with pytest.raises(kit.KitError, match="names kit 'nokit'"):
+        characterise.characterise(tmp_path / "t", tmp_path / "r", 1, CASES / "limits_nokit.toml")
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(kit.KitError, match="ngspice is not on PATH"):
+        characterise.characterise(tmp_path / "t", tmp_path / "r", 1, LIMITS, ["tt_85"], print)
+
+
+def test_garbled_deck_fails_and_keeps_folder(tmp_path):
+    garbled = (CASES / "deck_garbled.sp").read_text()
+    decks = dict(characterise.DECKS, leakage=lambda job: (garbled, ["x"]))
+    with pytest.raises(spice.SpiceError, match="run kept in") as error:
+        characterise.characterise(tmp_path / "t", tmp_path / "r", 1, LIMITS, ["tt_85"], print, decks)
+    folder = Path(str(error.value).rsplit("run kept in ", 1)[1])
+    assert (folder / "deck.sp").is_file() and (folder / "run.out").is_file()
+    assert not (tmp_path / "t").exists()
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="corner nokit_85 is not a table corner"):
+        characterise.characterise(tmp_path / "t", tmp_path / "r", 1, LIMITS, ["nokit_85"])
+
+
+def test_zero_workers_fails(tmp_path, capsys):
+    assert cli.main(["characterise", "--workers", "0", "--out", str(tmp_path)]) == 2
+    assert "workers must be at least 1" in capsys.readouterr().err
+
+
+def test_missing_data_file_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="ngspice wrote no data.txt"):
+        characterise.read_data(tmp_path / "data.txt", ["a"])
+
+
+def test_data_file_with_other_columns_fails(tmp_path):
+    (tmp_path / "data.txt").write_text(" v-sweep b\n 0 1\n")
+    with pytest.raises(spice.SpiceError, match=r"has columns \['b'\], expected \['a'\]"):
+        characterise.read_data(tmp_path / "data.txt", ["a"])
+
+
+def test_garbled_data_line_fails(tmp_path):
+    (tmp_path / "data.txt").write_text(" v-sweep a\n 0 1\n 0.1 x\n")
+    with pytest.raises(spice.SpiceError, match="line 3 is not numeric"):
+        characterise.read_data(tmp_path / "data.txt", ["a"])
+
+
+def test_truncated_data_line_fails(tmp_path):
+    (tmp_path / "data.txt").write_text(" v-sweep a\n 0 1\n 0.1\n")
+    with pytest.raises(spice.SpiceError, match="line 3 has 1 fields, expected 2"):
+        characterise.read_data(tmp_path / "data.txt", ["a"])
+
+
+def test_nonpositive_drain_current_fails(tmp_path):
+    job = characterise.Job(spice.corners(LIMITS)["tt"], "mos", "nmos", 1.0)
+    width = len(characterise.OP_VARS)
+    count = len(characterise._mos_biases("nmos", 3.3))
+    record = [0.0] + [0.0, 1e-6, 1e-7, 0.6, 1e-15, 0, 0, 0, 0] * count
+    assert len(record) == 1 + width * count
+    with pytest.raises(spice.SpiceError, match="drain current 0 A at VGS 0 V is not positive"):
+        characterise._mos_rows(job, [record], tmp_path)

@@ -53,6 +53,25 @@ def test_cgg_matches_gate_charge(tmp_path):
     assert charge["cgg_ff"] == pytest.approx(cgg * 1e15, rel=0.05)
 
 
+def test_current_and_gds_match_a_second_run(tmp_path):
+    # op runs at VDS 1.64, 1.65 and 1.66 V, VGS 1 V, L 1 um, tt: gds = dI / dV
+    table = tables.load("tt", "nmos", TABLES)
+    point = dict(l_um=1.0, vsb=0.0, vds=1.65, vgs=1.0)
+    second = _run("output_conductance.sp", "tt", tmp_path / "run")
+    assert table.at("id_w", **point) * 1.0 == pytest.approx(second["id_a"], rel=0.01)
+    assert table.at("gds_id", **point) == pytest.approx(second["gds_s"] / second["id_a"], rel=0.05)
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_vth_matches_linear_extrapolation(device):
+    # at VDS 0.05 V, the tangent at the greatest gm meets zero current at vth + VDS/2
+    table = tables.load("tt", device, TABLES)
+    rows = [row for row in table.rows if row["l_um"] == 1.0 and row["vsb"] == 0 and row["vds"] == 0.05]
+    top = max(rows, key=lambda row: row["gm_id"] * row["id_w"])
+    extrapolated = top["vgs"] - 1 / top["gm_id"] - 0.05 / 2
+    assert top["vth"] == pytest.approx(extrapolated, abs=0.05)
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
 def test_cap_density_matches_model_constants(corner):
     row = tables.load(corner, "cap", TABLES).rows[0]

@@ -141,8 +141,9 @@ the device's leakage, below 85 °C.
 4 Cross-checks
 --------------
 
-tests/test_characterise.py compares one point of each kind of table with a
-second simulation or with the model's constants:
+tests/test_characterise.py compares one point of each kind of figure with a
+second simulation, a second reading of the same sweep, or the model's
+constants:
 
 - gm/ID: against the slope of ln(ID) over VGS ± 0.1 V in the same sweep, at
   VGS 0.3 V and 1.0 V, L 1 um, tt, within 5 %. A probe at five points (0.3,
@@ -155,6 +156,14 @@ second simulation or with the model's constants:
 - cgg: a 10 mV gate step at VGS 1 V, VDS 1.65 V, L 1 um and tt drew
   3.797 fF of charge per volt, against 3.771 fF in the table, within 5 %.
   PSP's intrinsic cgg alone is 2.750 fF.
+- ID and gds/ID: op runs at VDS 1.64, 1.65 and 1.66 V, VGS 1 V, L 1 um and
+  tt. They gave 10.305 uA and gds/ID = 0.05317 /V, both within 0.01 % of
+  the table. The bounds are 1 % and 5 %.
+- vth: against the linear extrapolation at the VGS of greatest gm, VDS
+  0.05 V, L 1 um and tt, within 50 mV. The model gives 0.624 V (NMOS) and
+  0.671 V (PMOS), against 0.631 V and 0.656 V extrapolated on the 0.1 V grid.
+  At L 4 um the two methods were 0.1 V apart for the NMOS, and that length
+  is not in the test.
 - cap_cmim: area capacitance within 0.5 % and perimeter capacitance within
   5 % of the constants in the kit's model files, at tt, ss_cold and ff_hot.
   Both lay within 0.03 %.

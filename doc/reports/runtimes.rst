@@ -44,8 +44,8 @@ After the ngspice runner landed, the same run took 16.6 s, with 63 pytest
 tests (1.0 s, four of them short ngspice runs) and the checks of ``signoff
 run`` within 1 s of the times above.
 
-After ``arasize characterise`` landed, the same run took 17.1 s. It ran
-106 pytest tests (2.3 s), rebuilt the 23 tables with 8 workers and compared
+After ``arasize characterise`` landed, the same run took 17.6 s. It ran
+109 pytest tests (2.2 s), rebuilt the 23 tables with 8 workers and compared
 them in signoff's rebuilt check. doc/reports/characterisation.rst gives the
 characterisation's own times on two cores: 6.6 s with 2 workers and 14.5 s
 with 1.

@@ -143,7 +143,8 @@ the device's leakage, below 85 °C.
 
 tests/test_characterise.py compares one point of each kind of figure with a
 second simulation, a second reading of the same sweep, or the model's
-constants:
+constants. The figures below come from its runs and probes of 2026-12-21,
+against the committed tables:
 
 - gm/ID: against the slope of ln(ID) over VGS ± 0.1 V in the same sweep, at
   VGS 0.3 V and 1.0 V, L 1 um, tt, within 5 %. A probe at five points (0.3,

@@ -7,7 +7,7 @@ PYTHON  ?= python3
 ARASIZE := $(PYTHON) -m arasize.cli
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install tables characterise netlist layout signoff pytest test clean study-body study-gmin
+.PHONY: all install tables characterise design size netlist layout signoff pytest test clean study-body study-gmin
 
 # ------------------------------------------------------------------------------
 # main job
@@ -26,6 +26,14 @@ tables:
 characterise:
 	$(ARASIZE) characterise --out build/tables
 
+# the committed sizes, from the committed tables
+design:
+	$(ARASIZE) size --out design/aram8.json
+
+# the same sizes rebuilt, which signoff's rebuilt check compares with the committed ones
+size:
+	$(ARASIZE) size --out build/design/aram8.json
+
 netlist:
 	$(ARASIZE) netlist
 
@@ -33,7 +41,7 @@ layout:
 	$(ARASIZE) layout
 
 # signoff run exits 0 on SIGNOFF OPEN, so its last line is kept for the log
-signoff: characterise netlist layout
+signoff: characterise size netlist layout
 	mkdir -p build
 	signoff run signoff/aram8.toml 2>&1 | tee build/signoff.txt
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'

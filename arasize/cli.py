@@ -44,6 +44,12 @@ def _characterise(args):
         print(f"table {path}")
 
 
+def _size(args):
+    from arasize import size
+    path = size.size(args.out, args.limits, args.tables)
+    print(f"sizes {path}")
+
+
 def _setting(text):
     name, _, value = text.partition("=")
     if not name or not value:
@@ -81,6 +87,12 @@ def main(argv=None):
     tables.add_argument("--corner", action="append", default=[], help="only this table corner")
     tables.add_argument("--limits", default="signoff/aram8.limits.toml")
     tables.set_defaults(run=_characterise)
+
+    sizing = commands.add_parser("size", help="closed-form sizes and predicted figures from the tables")
+    sizing.add_argument("--out", default=str(DEFAULT))
+    sizing.add_argument("--tables", default="tables")
+    sizing.add_argument("--limits", default="signoff/aram8.limits.toml")
+    sizing.set_defaults(run=_size)
 
     args = parser.parse_args(argv)
     try:

@@ -43,7 +43,7 @@ class Corner:
 # limits file
 # ------------------------------------------------------------------------------
 
-def _limits(path) -> dict:
+def limits_file(path) -> dict:
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"limits file {path} not found")
@@ -57,7 +57,7 @@ def _limits(path) -> dict:
 
 
 def options(limits=LIMITS) -> str:
-    section = _limits(limits).get("spice")
+    section = limits_file(limits).get("spice")
     if not isinstance(section, dict):
         raise SpiceError(f"limits file {limits} has no [spice] section")
     text = section.get("options")
@@ -79,7 +79,7 @@ def replace_options(text: str, changes: dict) -> str:
 
 
 def corners(limits=LIMITS) -> dict[str, Corner]:
-    table = _limits(limits).get("corner")
+    table = limits_file(limits).get("corner")
     if not isinstance(table, list) or not table:
         raise SpiceError(f"limits file {limits} has no [[corner]]")
     found = {}

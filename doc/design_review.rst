@@ -31,9 +31,9 @@ cover marked *not built yet* comes with a later part and is listed in
        endpoint line. The unselected cells add about 0.08 pF each to OUT.
      - WR[k] is held 1 us after SEL[k] rises and SEL[k] 0.1 us longer. The
        settling closed form counts the unselected cells in C_OUT.
-     - writeread row at tt, ss_cold and ff_hot on the schematic and the
-       extracted netlist; unit test of C_OUT against a ramp simulation (both
-       not built yet)
+     - the unselected cell's term of C_OUT against a ramp of one cell in
+       tests/test_size.py; writeread row at tt, ss_cold and ff_hot on the
+       schematic and the extracted netlist (not built yet)
    * - R2
      - high
      - At ss_cold a 2.4 V sample leaves 0.12 V across the current source. A
@@ -41,8 +41,12 @@ cover marked *not built yet* comes with a later part and is listed in
        INL.
      - Output of four 40/4 um units on a 40/4 um reference. Headroom is a
        current drop of at most 2 % read from the ss_cold and fs_cold tables.
-     - inl row at every corner; unit test of the headroom check just past 2 %
-       (both not built yet)
+       ``arasize size`` now sizes the units, and with MF at 40/0.4 um it takes
+       four 20/4 um units, which lose 0.66 % at ss_cold.
+     - unit test of the headroom check just past 2 % in
+       tests/test_equations.py; the follower and mirror against an ngspice op
+       at ss_cold in tests/test_size.py; inl row at every corner (not built
+       yet)
    * - R3
      - high
      - With no cell selected during the hold, OUT rises to VDD, ST is coupled

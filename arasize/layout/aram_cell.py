@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from arasize.layout.primitives import (
-    COLUMN_METAL, CONT, CONT_GATE, FOOT_CLEAR, HEAD_CLEAR, METAL1_SPACE, METAL_END, METAL_SPACE, METAL_WIDTH,
+    COLUMN_METAL, CONT, DBU, CONT_GATE, FOOT_CLEAR, HEAD_CLEAR, METAL1_SPACE, METAL_END, METAL_SPACE, METAL_WIDTH,
     NWELL_NTAP, NWELL_PTAP, PSD_GATE, PSD_PACTIV, RING, SIDE_CLEAR, VIA, LayoutError, Placed, box, cut, draw,
     guard_ring, insert, label, mos, snap,
 )
@@ -287,6 +287,24 @@ class Floorplan:
 # cell
 # ------------------------------------------------------------------------------
 
+def follower_well(plan: Floorplan, width: float) -> db.DBox:
+    """The NWell of MF, which sits on OUT: the follower ring with its NW.e1 enclosure."""
+    rows = plan.rows
+    return box(0, rows["mf_ring"] - RING - NWELL_NTAP, width, rows["mf_ring_top"] + RING + NWELL_NTAP)
+
+
+def measure(sizes: dict) -> dict:
+    """Outline and follower well of the cell as it would be drawn, um and um2."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    plan = Floorplan(layout, sizes)
+    width = plan.width()
+    well = follower_well(plan, width)
+    return {"width_um": width, "height_um": plan.rows["top"],
+            "well_area_um2": well.width() * well.height(),
+            "well_perimeter_um": 2 * (well.width() + well.height())}
+
+
 def draw_cell(layout, sizes: dict) -> db.Cell:
     plan = Floorplan(layout, sizes)
     rows, width, height = plan.rows, plan.width(), plan.rows["top"]
@@ -306,8 +324,8 @@ def draw_cell(layout, sizes: dict) -> db.Cell:
                                           width - NWELL_NTAP - RING, rows["ntap_top"]))
     for ring in (mf_ring, ptap, ntap):
         cell.insert(db.DCellInstArray(ring.cell.cell_index(), db.DTrans()))
-    for ring in (mf_ring, ntap):
-        draw(cell, "NWell", box(0, ring.outer.bottom - NWELL_NTAP, width, ring.outer.top + NWELL_NTAP))
+    draw(cell, "NWell", follower_well(plan, width))
+    draw(cell, "NWell", box(0, ntap.outer.bottom - NWELL_NTAP, width, ntap.outer.top + NWELL_NTAP))
     draw(cell, "ThickGateOx", box(0, 0, width, height))
     draw(cell, "prBoundary", box(0, 0, width, height))
 

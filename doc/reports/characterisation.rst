@@ -33,7 +33,8 @@ width               1 um, one finger
 NMOS lengths        0.45, 0.7, 1, 2 and 4 um
 PMOS lengths        0.4, 0.7, 1, 2 and 4 um
 VGS                 0 to 3.3 V in 0.1 V steps, as a magnitude
-VDS, body on source 0.05, 0.1, 0.2, 0.4, 1.0, 1.65 and 3.3 V
+VDS, body on source 0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.3, 0.4, 1.0,
+                    1.65 and 3.3 V
 body at its rail    VDS 0.1 V; NMOS source at 0.6, 1.5 and 2.4 V over VSS
                     (vsb 0.6, 1.5, 2.4 V); PMOS source at 2.4, 1.5 and
                     0.6 V under a well at VDD (vsb 0.9, 1.8, 2.7 V)
@@ -67,6 +68,14 @@ Some columns need a note:
 - A positive leakage current raises the node, so a table value times the
   hold time over the capacitance is the droop with its sign.
 
+The VDS points below 0.2 V are closely spaced because the follower's current
+source works there. At ss_cold a 2.4 V sample leaves about 0.12 V across it,
+and between the first grid points of 0.1 and 0.2 V the output current of the
+bias mirror changes by 4 %, too much for linear interpolation to give the
+2 % headroom condition of the sizing. The points 0.075, 0.125, 0.15 and 0.3 V
+were added for this. The rows of the earlier grid did not change, apart from
+a last digit in three subthreshold rows with the body at its rail.
+
 arasize/tables.py reads the tables. It interpolates each numeric key in the
 order given, with id_w in log, and it can invert a column along one axis,
 for example the VGS of a given current density. A missing file or column, a
@@ -77,15 +86,15 @@ do not hold are each an error.
 ----------
 
 The whole characterisation is 110 ngspice runs, which give 23 files,
-19 497 lines and 1.15 MB. On 2026-12-21 the runs below were made on the
+26 297 lines and 1.58 MB. On 2026-12-21 the runs below were made on the
 development machine (``nproc`` reports 8), with ``taskset -c 0,1`` to
 stand in for CI's two cores. Both runs wrote byte-identical tables.
 
 =========  ===========  =============
 workers    wall time    CPU time
 =========  ===========  =============
-1          14.5 s       13.0 s
-2          6.6 s        11.3 s
+1          13.6 s       12.2 s
+2          6.3 s        11.1 s
 =========  ===========  =============
 
 CI runs ``make characterise``, which writes build/tables. signoff's rebuilt

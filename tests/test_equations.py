@@ -1,0 +1,161 @@
+# ==============================================================================
+# test_equations.py   closed forms against hand calculations
+# ==============================================================================
+
+import math
+
+import pytest
+
+from arasize import equations
+from arasize.equations import EquationError, worst
+
+
+# ------------------------------------------------------------------------------
+# one point of each closed form against a written-out calculation
+# ------------------------------------------------------------------------------
+
+def test_sampled_noise():
+    # kT at 85 C = 1.380649e-23 * 358.15 = 4.9448e-21 J
+    # 0.5 pF alone: sqrt(4.9448e-21 / 0.5e-12) = 99.44 uV
+    # with 2 pF: sqrt(9.8897e-9 + 2.4724e-9) = 111.18 uV
+    assert equations.sampled_noise(0.5e-12, 1e3, 85) == pytest.approx(99.44e-6, rel=1e-3)
+    assert equations.sampled_noise(0.5e-12, 2e-12, 85) == pytest.approx(111.18e-6, rel=1e-3)
+
+
+def test_pedestal_of_bare_switches():
+    # 2 fC in the NMOS, 1 fC in the PMOS, half of each into 0.5 pF:
+    # (0.5 * 1 fC - 0.5 * 2 fC) / 0.5 pF = -1 mV
+    assert equations.pedestal(2e-15, 1e-15, 0, 0, 0.5e-12, 3.3, 0.5, 0, 0) == pytest.approx(-1e-3)
+
+
+def test_pedestal_of_nmos_alone_is_negative():
+    assert equations.pedestal(2e-15, 0, 0, 0, 0.5e-12, 3.3, 0.5, 0, 0) < 0
+    assert equations.pedestal(0, 2e-15, 0, 0, 0.5e-12, 3.3, 0.5, 0, 0) > 0
+
+
+def test_half_size_dummies_cancel_an_even_split():
+    assert equations.pedestal(2e-15, 1e-15, 0.2e-15, 0.1e-15, 0.5e-12, 3.3, 0.5, 0.5, 0.5) == pytest.approx(0)
+
+
+def test_half_size_dummies_leave_the_uneven_split():
+    # alpha 0.4: (-0.1 * 1 fC + 0.1 * 2 fC) / 0.5 pF = +0.2 mV
+    assert equations.pedestal(2e-15, 1e-15, 0, 0, 0.5e-12, 3.3, 0.4, 0.5, 0.5) == pytest.approx(0.2e-3)
+
+
+def test_overlap_feedthrough_without_dummies():
+    # (0.1 fF - 0.2 fF) * 3.3 V / 0.5 pF = -0.66 mV
+    assert equations.pedestal(0, 0, 0.2e-15, 0.1e-15, 0.5e-12, 3.3, 0.5, 0, 0) == pytest.approx(-0.66e-3)
+
+
+def test_droop():
+    # 1.7 pA for 1 ms on 0.5 pF = 3.4 mV, and a current out of the node lowers it
+    assert equations.droop(1.7e-12, 1e-3, 0.5e-12) == pytest.approx(3.4e-3)
+    assert equations.droop(-1.7e-12, 1e-3, 0.5e-12) == pytest.approx(-3.4e-3)
+
+
+def test_slew_time():
+    # 1.8 V at 8 uA into 2.7 pF: 2.7e-12 * 1.8 / 8e-6 = 0.6075 us
+    assert equations.slew_time(2.7e-12, 1.8, 8e-6) == pytest.approx(0.6075e-6)
+
+
+def test_settle_time():
+    # gm 160 uS: the exponential takes over 8 uA / 160 uS = 50 mV short
+    # slew 2.7 pF * 1.75 V / 8 uA = 0.590625 us, then 2.7 pF / 160 uS * ln(50) = 66.01 ns
+    time = equations.settle_time(2.7e-12, 1.8, 8e-6, 160e-6, 1e-3)
+    assert time == pytest.approx(0.590625e-6 + 16.875e-9 * math.log(50), rel=1e-6)
+    assert time == pytest.approx(0.6566e-6, rel=1e-3)
+
+
+def test_residue_is_the_error_at_the_settle_time():
+    time = equations.settle_time(2.7e-12, 1.8, 8e-6, 160e-6, 1e-3)
+    assert equations.residue(2.7e-12, 1.8, 8e-6, 160e-6, time) == pytest.approx(1e-3, rel=1e-6)
+    assert equations.residue(2.7e-12, 1.8, 8e-6, 160e-6, 0.3e-6) == pytest.approx(1.8 - 8e-6 * 0.3e-6 / 2.7e-12)
+
+
+def test_integrated_slew_at_constant_current():
+    assert equations.integrated_slew(2.7e-12, [3.0, 2.1, 1.2], [8e-6] * 3) == pytest.approx(0.6075e-6)
+
+
+def test_c_out():
+    # 2 pF + 7 * (0.1 pF * 0.5 pF / 0.6 pF) + 60 fF + 20 fF = 2.66333 pF
+    assert equations.c_out(2e-12, 8, 0.1e-12, 0.5e-12, 60e-15, 20e-15) == pytest.approx(2.66333e-12, rel=1e-5)
+
+
+def test_follower_gain():
+    # 160 / (160 + 1 + 0.6) = 0.990099
+    assert equations.follower_gain(160e-6, 1e-6, 0.6e-6) == pytest.approx(0.990099, rel=1e-6)
+
+
+def test_inl_and_endpoint_gain():
+    assert equations.inl([0.6, 1.5, 2.4], [1.2, 2.101, 3.0]) == pytest.approx(1e-3)
+    assert equations.inl([0.6, 1.5, 2.4], [1.2, 2.099, 3.0]) == pytest.approx(1e-3)
+    assert equations.endpoint_gain([0.6, 2.4], [1.2, 2.991]) == pytest.approx(0.995)
+
+
+def test_offset_sigma():
+    # 4.5 mV um / sqrt(40 um * 0.7 um) = 0.8504 mV, times sqrt(2) = 1.2027 mV
+    assert equations.offset_sigma(4.5e-3, 0, 40, 0.7, 20, 0) == pytest.approx(1.2027e-3, rel=1e-4)
+
+
+def test_mean_junction_cap():
+    # cj 1, vj 1, m 0.5 from 0 to 3 V: 1 * 1 / 0.5 * (2 - 1) / 3 = 0.6667
+    assert equations.mean_junction_cap(1.0, 1.0, 0.5, 0.0, 3.0) == pytest.approx(2 / 3)
+    assert equations.mean_junction_cap(1.0, 1.0, 0.5, 3.0, 3.0) == pytest.approx(0.5)
+
+
+# ------------------------------------------------------------------------------
+# headroom, just either side of 2 %
+# ------------------------------------------------------------------------------
+
+def test_headroom_just_past_two_percent_fails():
+    drop = equations.current_drop(8e-6 * (1 - 0.0201), 8e-6)
+    assert drop == pytest.approx(0.0201)
+    assert not equations.headroom_holds(drop)
+
+
+def test_headroom_just_under_two_percent_holds():
+    assert equations.headroom_holds(equations.current_drop(8e-6 * (1 - 0.0199), 8e-6))
+
+
+# ------------------------------------------------------------------------------
+# the worst-corner pick
+# ------------------------------------------------------------------------------
+
+def test_worst_of_a_max_row_is_the_greatest():
+    assert worst({"tt": 1.0, "ff_hot": 3.0}, "max") == "ff_hot"
+    assert worst({"ff_hot": 3.0, "tt": 1.0}, "max") == "ff_hot"
+
+
+def test_worst_of_a_min_row_is_the_least():
+    assert worst({"tt": 0.99, "ss_cold": 0.96}, "min") == "ss_cold"
+    assert worst({"ss_cold": 0.96, "tt": 0.99}, "min") == "ss_cold"
+
+
+def test_worst_refuses_garbled_figures():
+    with pytest.raises(EquationError):
+        worst({"tt": float("nan"), "ff_hot": 1.0})
+    with pytest.raises(EquationError):
+        worst({"tt": "1.0"})
+    with pytest.raises(EquationError):
+        worst({})
+    with pytest.raises(EquationError):
+        worst({"tt": 1.0}, "greatest")
+
+
+# ------------------------------------------------------------------------------
+# garbled inputs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("call", [
+    lambda: equations.sampled_noise(0, 2e-12, 27),
+    lambda: equations.droop(1e-12, 1e-3, -0.5e-12),
+    lambda: equations.slew_time(2.7e-12, 1.8, 0),
+    lambda: equations.settle_time(2.7e-12, 1.8, 8e-6, float("nan"), 1e-3),
+    lambda: equations.c_out(2e-12, 0, 0.1e-12, 0.5e-12, 0, 0),
+    lambda: equations.inl([0.6], [1.2]),
+    lambda: equations.integrated_slew(1e-12, [1.0, 2.0], [1e-6, 0.0]),
+    lambda: equations.variation([]),
+])
+def test_garbled_inputs_fail(call):
+    with pytest.raises(EquationError):
+        call()

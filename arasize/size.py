@@ -208,6 +208,14 @@ class Device:
         return width * self.at("id_w", vds, vgs)
 
 
+def greatest(values: dict) -> float:
+    return values[worst(values, "max")]
+
+
+def least(values: dict) -> float:
+    return values[worst(values, "min")]
+
+
 def _bisect(function, low, high, steps=40):
     """Root of an increasing function on [low, high]; an end when it has no sign change."""
     if function(low) >= 0:
@@ -323,7 +331,7 @@ class Corner:
     def c_gg_max(self, sizes: Sizes) -> float:
         """Gate capacitance of an unselected MF, strongly inverted at its least VDS."""
         mf = self.device(sizes.follower, self.mf_length(sizes))
-        return sizes.mf_w * max(mf.at("cgg_w", mf.vds[0], vgs) for vgs in mf.vgs)
+        return sizes.mf_w * greatest({vgs: mf.at("cgg_w", mf.vds[0], vgs) for vgs in mf.vgs})
 
     def c_well(self, sizes: Sizes, measured: dict, out_low: float, out_high: float) -> float:
         bottom, edge = self.well
@@ -408,7 +416,8 @@ class Corner:
                                        alpha, ratio, ratio) for c in charges]
         with_dummies = [steps(alpha, DUMMY_RATIO) for alpha in ALPHA]
         bare = steps(ALPHA[1], 0.0)
-        figures["pedestal"] = max(equations.variation(values) for values in with_dummies)
+        figures["pedestal"] = greatest({alpha: equations.variation(values)
+                                        for alpha, values in zip(ALPHA, with_dummies)})
         detail["pedestal_bare_mv"] = equations.variation(bare) * 1e3
         detail["pedestal_bare_06_mv"] = bare[0] * 1e3
         detail["pedestal_bare_24_mv"] = bare[-1] * 1e3
@@ -417,10 +426,10 @@ class Corner:
         cases = {(INPUT_V[0], INPUT_V[1]), (INPUT_V[1], INPUT_V[0])}
         leaks = {case: self.leakage_current(self.hot, sizes, *case) for case in sorted(cases)}
         droops = {case: equations.droop(leak, HOLD_S, cs) for case, leak in leaks.items()}
-        figures["droop"] = max(abs(value) for value in droops.values())
+        figures["droop"] = greatest({case: abs(value) for case, value in droops.items()})
         detail["droop_06_mv"] = droops[(INPUT_V[0], INPUT_V[1])] * 1e3
         detail["droop_24_mv"] = droops[(INPUT_V[1], INPUT_V[0])] * 1e3
-        detail["leak_pa"] = max(abs(value) for value in leaks.values()) * 1e12
+        detail["leak_pa"] = greatest({case: abs(value) for case, value in leaks.items()}) * 1e12
 
         # offset of a cell pair
         a_vt, a_beta = self.a_vt["pmos"]
@@ -443,15 +452,16 @@ class Corner:
                       rise_us=rise_time * 1e6, fall_us=fall_time * 1e6)
 
         # write gate into ST within the strobe
-        g_on = min(self.conductance(sizes, level) for level in LEVELS)
+        g_on = least({level: self.conductance(sizes, level) for level in LEVELS})
         write = c_st / g_on * math.log((INPUT_V[1] - INPUT_V[0]) / ERROR_V)
         detail["write_us"] = write * 1e6
         detail["select_drop_mv"] = self.select_drop(sizes, low["current"]) * 1e3
 
         # supply, noise, write-and-read, area
-        figures["current"] = IBIAS_A + max(point["current"] for point in points)
+        currents = {level: point["current"] for level, point in zip(LEVELS, points)}
+        figures["current"] = IBIAS_A + greatest(currents)
         figures["noise"] = equations.sampled_noise(c_st, LOAD_F, self.corner.temp)
-        own = max(abs(self.leakage_current(self.leakage, sizes, *case)) for case in sorted(cases))
+        own = greatest({case: abs(self.leakage_current(self.leakage, sizes, *case)) for case in sorted(cases)})
         figures["writeread"] = (figures["inl"] + figures["pedestal"]
                                 + abs(equations.droop(own, PATTERN_S, cs)))
         figures["area"] = area_um2(sizes, measured)
@@ -628,7 +638,7 @@ class Sizer:
 
     def time_margin(self, sizes: Sizes, key: str) -> float:
         _, details = self.evaluate(sizes)
-        return min(SETTLE_S * 1e6 / detail[key] for detail in details.values())
+        return least({corner: SETTLE_S * 1e6 / detail[key] for corner, detail in details.items()})
 
     def headroom(self, sizes: Sizes) -> dict:
         return {name: self.corners[name].headroom(sizes) for name in HEADROOM_AT if name in self.corners}
@@ -701,7 +711,7 @@ class Sizer:
 
     def _failing(self, sizes: Sizes, names) -> str:
         margins = self.margins(sizes, names)
-        return min(margins, key=margins.get) if margins else names[0]
+        return worst(margins, "min") if margins else names[0]
 
     def size(self, start: Sizes = Sizes()) -> Sizes:
         sizes = start
@@ -738,7 +748,7 @@ class Sizer:
         found = {}
         for kind in ("pmos", "nmos"):
             drops = self.headroom(replace(sizes, follower=kind))
-            name = max(drops, key=lambda corner: drops[corner]["drop"])
+            name = worst({corner: point["drop"] for corner, point in drops.items()}, "max")
             point = drops[name]
             holds = equations.headroom_holds(point["drop"], HEADROOM)
             found[kind] = {"holds": holds, "corner": name, "drop": point["drop"], "level_v": point["level_v"],

@@ -140,3 +140,14 @@ def test_build_garbled_sizes_fails(tmp_path):
 def test_build_nokit_fails(tmp_path):
     with pytest.raises(kit.KitError, match="nokit"):
         layout.build(CASES / "sizes_nokit.json", tmp_path)
+
+
+def test_measured_follower_well_is_the_drawn_one():
+    sizes = design.load(SIZES)
+    drawn = _layout()
+    cell = layout.aram_cell.draw_cell(drawn, sizes)
+    measured = layout.aram_cell.measure(sizes)
+    wells = [polygon.area() / NM**2 for polygon in _region(cell, "NWell").each()]
+    assert any(area == pytest.approx(measured["well_area_um2"], abs=1e-6) for area in wells)
+    outline = cell.dbbox()
+    assert measured["width_um"] * measured["height_um"] == pytest.approx(outline.width() * outline.height(), rel=1e-6)

@@ -100,6 +100,20 @@ def test_judge_takes_the_least_for_a_lower_limit():
     assert size.judge(row, {"ss_cold": 0.990, "tt": 0.998})["worst"] == "ss_cold"
 
 
+def test_judge_keeps_the_tighter_side_of_a_window():
+    row = Row("gain", "V/V", 0.95, 1.01, False, None)
+    assert size.judge(row, {"tt": 0.97, "ff_hot": 1.008})["worst"] == "ff_hot"
+    assert size.judge(row, {"ff_hot": 1.008, "tt": 0.97})["worst"] == "ff_hot"
+    assert size.judge(row, {"tt": 1.002, "ss_cold": 0.97})["worst"] == "ss_cold"
+
+
+def test_greatest_and_least_in_both_orders():
+    assert size.greatest({0.6: 2.0, 2.4: 3.0}) == 3.0
+    assert size.greatest({2.4: 3.0, 0.6: 2.0}) == 3.0
+    assert size.least({0.6: 2.0, 2.4: 3.0}) == 2.0
+    assert size.least({2.4: 3.0, 0.6: 2.0}) == 2.0
+
+
 def test_judge_keeps_only_the_rows_corners():
     row = Row("writeread", "mV", None, 4, False, ("tt", "ss_cold", "ff_hot"))
     assert size.judge(row, {"tt": 1.0, "sf_hot": 9.0, "ff_hot": 2.0})["worst"] == "ff_hot"
@@ -230,3 +244,11 @@ def test_length_off_the_table_grid_fails(sizer):
 def test_nokit_limits_fail():
     with pytest.raises(kit.KitError, match="nokit"):
         size.rows(CASES / "limits_nokit.toml")
+
+
+def test_command_fails_on_missing_tables(tmp_path, capsys):
+    from arasize import cli
+    out = tmp_path / "aram8.json"
+    assert cli.main(["size", "--tables", str(tmp_path / "none"), "--out", str(out)]) == 2
+    assert "not found" in capsys.readouterr().err
+    assert not out.exists()

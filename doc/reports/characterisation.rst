@@ -85,7 +85,7 @@ do not hold are each an error.
 2 Run time
 ----------
 
-The whole characterisation is 110 ngspice runs, which give 23 files,
+The whole characterisation is 135 ngspice runs, which give 23 files,
 26 297 lines and 1.58 MB. On 2026-12-21 the runs below were made on the
 development machine (``nproc`` reports 8), with ``taskset -c 0,1`` to
 stand in for CI's two cores. Both runs wrote byte-identical tables.

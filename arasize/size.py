@@ -739,8 +739,11 @@ class Sizer:
             if verdict["margin"] < MARGIN:
                 short.append(f"{name} {verdict['value']:.4g} {row.unit} at {verdict['worst']} "
                              f"(margin {verdict['margin']:.2f})")
+        for name, key in (("settle_rise", "rise_us"), ("settle_fall", "fall_us")):
+            if name in self.rows and self.time_margin(sizes, key) < MARGIN:
+                short.append(f"{name} time to 1 mV (margin {self.time_margin(sizes, key):.2f})")
         if short:
-            raise SizingError("the sizes miss a margin of 1.25: " + "; ".join(short))
+            raise SizingError(f"the sizes miss a margin of {MARGIN:g}: " + "; ".join(short))
 
     # ---------------------------------------------------------------- follower choice
     def choice(self, sizes: Sizes) -> dict:

@@ -252,3 +252,9 @@ def test_command_fails_on_missing_tables(tmp_path, capsys):
     assert cli.main(["size", "--tables", str(tmp_path / "none"), "--out", str(out)]) == 2
     assert "not found" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_check_flags_a_slow_read(sizer):
+    # one mirror unit gives 2 uA, which slews 1.8 V into 2.6 pF in about 2.3 us
+    with pytest.raises(SizingError, match="settle_rise time to 1 mV"):
+        sizer.check(replace(DECK_SIZES, mirror_units=1))

@@ -50,6 +50,13 @@ them in signoff's rebuilt check. doc/reports/characterisation.rst gives the
 characterisation's own times on two cores: 6.6 s with 2 workers and 14.5 s
 with 1.
 
+After ``arasize size`` landed, the same run took 47.1 s. It ran 187 pytest
+tests (15.0 s, of which about 11 s is the sizing of an infeasible
+specification), rebuilt the 23 tables on the finer VDS grid, and ran
+``make size``, which takes about 17 s alone. signoff's rebuilt check
+compared the tables and the sizes file, and its faults check planted
+worst_is_min in 1 s.
+
 4 Other runs
 ------------
 

@@ -26,21 +26,21 @@ leakage.csv.
 
 The grid is set by the counts below.
 
-==================  ====================================================
-item                grid
-==================  ====================================================
-width               1 um, one finger
-NMOS lengths        0.45, 0.7, 1, 2 and 4 um
-PMOS lengths        0.4, 0.7, 1, 2 and 4 um
-VGS                 0 to 3.3 V in 0.1 V steps, as a magnitude
-VDS, body on source 0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.3, 0.4, 1.0,
-                    1.65 and 3.3 V
-body at its rail    VDS 0.1 V; NMOS source at 0.6, 1.5 and 2.4 V over VSS
-                    (vsb 0.6, 1.5, 2.4 V); PMOS source at 2.4, 1.5 and
-                    0.6 V under a well at VDD (vsb 0.9, 1.8, 2.7 V)
-leakage levels      held node and VIN at 0.6, 1.0, 1.5, 2.0 and 2.4 V
-cap_cmim            10 um and 20 um squares, AC at 1 MHz
-==================  ====================================================
+====================  ====================================================
+item                  grid
+====================  ====================================================
+width                 1 um, one finger
+NMOS lengths          0.45, 0.7, 1, 2 and 4 um
+PMOS lengths          0.4, 0.7, 1, 2 and 4 um
+VGS                   0 to 3.3 V in 0.1 V steps, as a magnitude
+VDS, body on source   0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.3, 0.4, 1.0,
+                      1.65 and 3.3 V
+body at its rail      VDS 0.1 V; NMOS source at 0.6, 1.5 and 2.4 V over VSS
+                      (vsb 0.6, 1.5, 2.4 V); PMOS source at 2.4, 1.5 and
+                      0.6 V under a well at VDD (vsb 0.9, 1.8, 2.7 V)
+leakage levels        held node and VIN at 0.6, 1.0, 1.5, 2.0 and 2.4 V
+cap_cmim              10 um and 20 um squares, AC at 1 MHz
+====================  ====================================================
 
 Each table folder holds the files below. Every file starts with a comment
 line that names its generator and command, then lines with the corner, the

@@ -57,7 +57,7 @@ MWN     0.6/0.45 um          the least width whose half-size dummy is drawable
 MWP     0.6/0.40 um          as MWN
 MDN     0.3/0.45 um          half of MWN
 MDP     0.3/0.40 um          half of MWP
-MF      40/0.4 um, 8 fingers set by offset, 1.594 mV against 2 mV
+MF      40/0.4 um, ng 8      set by offset, 1.594 mV against 2 mV
 MS      0.6/0.45 um          25 mV on-voltage at 8 uA at sf_hot
 MBR     20/4 um, 2 fingers   mirror reference at IBIAS = 2 uA
 MBO     4 x 20/4 um          8 uA output, set by rising settling
@@ -78,22 +78,22 @@ The droop row is evaluated at 85 °C at every process corner, with the
 leakage tables of tt_85, ss_85, fs_85, ff_hot and sf_hot. The writeread row
 is evaluated at tt, ss_cold and ff_hot only, as the limits file says.
 
-=============  ============  ===============  ========  ======
-row            limit         prediction       worst     margin
-=============  ============  ===============  ========  ======
-inl            <= 4 mV       0.415 mV         ss_cold   9.64
-gain           0.95 to 1.01  0.9895           ss_cold   4.78
-pedestal       <= 3 mV       0.798 mV         ff_hot    3.76
-droop          <= 5 mV       3.674 mV         ff_hot    1.36
-offset         <= 2 mV       1.594 mV         ff_hot    1.25
-settle_rise    <= 1 mV       0.653 us to 1 mV ff_hot    1.53
-settle_fall    <= 1 mV       0.121 us to 1 mV sf_hot    8.24
-current        <= 20 uA      10.03 uA         ff_hot    1.99
-writeread      <= 4 mV       2.151 mV         ff_hot    1.86
-area           <= 10000 um2  7817 um2         all       1.28
-noise          <= 300 uV     111.3 uV         sf_hot    2.70
+=============  ============  ================  ========  ======
+row            limit         prediction        worst     margin
+=============  ============  ================  ========  ======
+inl            <= 4 mV       0.415 mV          ss_cold   9.64
+gain           0.95 to 1.01  0.9895            ss_cold   4.78
+pedestal       <= 3 mV       0.798 mV          ff_hot    3.76
+droop          <= 5 mV       3.674 mV          ff_hot    1.36
+offset         <= 2 mV       1.594 mV          ff_hot    1.25
+settle_rise    <= 1 mV       0.653 us to 1 mV  ff_hot    1.53
+settle_fall    <= 1 mV       0.121 us to 1 mV  sf_hot    8.24
+current        <= 20 uA      10.03 uA          ff_hot    1.99
+writeread      <= 4 mV       2.151 mV          ff_hot    1.86
+area           <= 10000 um2  7817 um2          all       1.28
+noise          <= 300 uV     111.3 uV          sf_hot    2.70
 crosstalk      >= 60 dB      not predicted
-=============  ============  ===============  ========  ======
+=============  ============  ================  ========  ======
 
 design/aram8.json holds every row at every corner, the time to 1 mV of both
 settling rows and the quantities behind them. At tt the load on OUT is

@@ -7,7 +7,7 @@ PYTHON  ?= python3
 ARASIZE := $(PYTHON) -m arasize.cli
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install tables characterise design size netlist layout signoff pytest test clean study-body study-gmin
+.PHONY: all install tables characterise design size netlist layout signoff pytest test clean study-body study-gmin study-offset
 
 # ------------------------------------------------------------------------------
 # main job
@@ -97,3 +97,21 @@ study-gmin: netlist
 	      "$$(grep -hE '^(droop_mv|st_droop_mv|held_v|leak_pa|cst_pf|hand_droop_mv)' $(STUDIES)/gmin/*-$$temp-$$gmin.txt | tr '\n' ' ')"; \
 	  done; \
 	done | tee $(STUDIES)/gmin/summary.txt
+
+# offset closed form against fixed-seed follower pairs, at the sized follower and
+# at 40/0.4 um, 40 and 400 pairs, two seeds
+study-offset:
+	rm -rf $(STUDIES)/offset && mkdir -p $(STUDIES)/offset
+	for corner in tt ff_hot; do \
+	  for follower in sized short; do \
+	    case $$follower in short) sizes="--mf-l 0.4 --mf-ng 8";; *) sizes="";; esac; \
+	    for pairs in 40 400; do \
+	      for seed in 101 202; do \
+	        run=$$corner-$$follower-$$pairs-$$seed; \
+	        $(ARASIZE) offset --corner $$corner --pairs $$pairs --seed $$seed $$sizes \
+	          --folder $(STUDIES)/offset/$$run > $(STUDIES)/offset/$$run.txt || exit 1; \
+	        printf '%s\n' "$$(grep -E '^(offset at|predicted_sigma_mv|sampled_sigma_mv|ratio) ' $(STUDIES)/offset/$$run.txt | tr '\n' ' ')"; \
+	      done; \
+	    done; \
+	  done; \
+	done | tee $(STUDIES)/offset/summary.txt

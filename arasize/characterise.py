@@ -6,7 +6,7 @@ import math
 import os
 import shutil
 import time
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -27,17 +27,23 @@ SOURCES  = (0.6, 1.5, 2.4)
 VSB_VDS  = 0.1
 LEVELS   = (0.6, 1.0, 1.5, 2.0, 2.4)
 CAP_SIDES_UM = (10.0, 20.0)
+STEP_UM  = 0.003           # length and width step either side, the kit's dl and dw sigma
 
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 # PSP's cgg is the intrinsic part; overlaps and outer fringes are added for the whole gate
 OP_VARS = ("ids", "gm", "gds", "vth", "cgg", "cgsol", "cgdol", "lp_cfr", "lp_cfrd")
-MOS_COLUMNS  = ("l_um", "vsb", "vds", "vgs", "id_w", "gm_id", "gds_id", "vth", "cgg_w")
+# drawn length and width moved by STEP_UM either side, for the current's sensitivity to each
+SHIFTS = (("l", -1), ("l", 1), ("w", -1), ("w", 1))
+MOS_COLUMNS  = ("l_um", "vsb", "vds", "vgs", "id_w", "gm_id", "gds_id", "vth", "cgg_w",
+                "dlnid_dl", "dlnid_dw")
 LEAK_COLUMNS = ("device", "mode", "l_um", "v_held", "v_in", "i_node_a")
 CAP_COLUMNS  = ("cap", "area_f_um2", "perimeter_f_um")
 UNITS = {
     "mos":     "l_um um; vsb, vds, vgs V as magnitudes (source at 0); id_w A/um; gm_id, gds_id 1/V; "
                f"vth V (model op value, magnitude); cgg_w F/um, the whole gate: intrinsic cgg, "
-               f"both overlaps and both outer fringes; W = {WIDTH_UM:g} um, ng = 1",
+               f"both overlaps and both outer fringes; dlnid_dl, dlnid_dw 1/um, d(ln ID)/dL and "
+               f"d(ln ID)/dW at fixed bias, central differences over +-{STEP_UM * 1e3:g} nm; "
+               f"W = {WIDTH_UM:g} um, ng = 1",
     "leakage": f"i_node_a A into the held node of a {WIDTH_UM:g} um wide switch, positive raises it; "
                "off: drain on the node, source on VIN, NMOS gate and body at 0, PMOS gate and well at VDD; "
                "dummy: source and drain on the node, gate on, body at its rail, v_in left empty",
@@ -128,6 +134,12 @@ def mos_deck(job: Job) -> tuple[str, list[str]]:
                   f"vb{index} b{index} 0 {-sign * vsb:g}",
                   f"{name} d{index} g 0 b{index} {MODELS[job.device]} w={WIDTH_UM:g}u l={job.length:g}u"]
         saved += [_op(job.device, name, var) for var in OP_VARS]
+        for shift, (axis, side) in enumerate(SHIFTS):
+            size = {"w": WIDTH_UM, "l": job.length}
+            size[axis] = round(size[axis] + side * STEP_UM, 6)
+            lines.append(f"{name}s{shift} d{index} g 0 b{index} {MODELS[job.device]} "
+                         f"w={size['w']:g}u l={size['l']:g}u")
+            saved.append(_op(job.device, f"{name}s{shift}", "ids"))
     steps = round(vdd / VGS_STEP)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
               "save " + " ".join(saved),
@@ -211,16 +223,21 @@ def run_job(job: Job, option_text: str, runs: Path, decks=DECKS) -> list[tuple]:
 def _mos_rows(job: Job, data: list[list[float]], folder: Path) -> list[tuple]:
     rows = []
     biases = _mos_biases(job.device, job.corner.vdd)
+    width = len(OP_VARS) + len(SHIFTS)
     for record in data:
         vgs = abs(record[0])
         for index, (vsb, vds) in enumerate(biases):
-            width = len(OP_VARS)
-            ids, gm, gds, vth, *gate = record[1 + width * index: 1 + width * (index + 1)]
-            if not ids > 0:
-                raise SpiceError(f"{job.label} at {job.corner.name}: drain current {ids:g} A at "
-                                 f"VGS {vgs:g} V is not positive, run kept in {folder}")
+            values = record[1 + width * index: 1 + width * (index + 1)]
+            ids, gm, gds, vth, *gate = values[:len(OP_VARS)]
+            shifted = dict(zip(SHIFTS, values[len(OP_VARS):]))
+            for current in (ids, *shifted.values()):
+                if not current > 0:
+                    raise SpiceError(f"{job.label} at {job.corner.name}: drain current {current:g} A at "
+                                     f"VGS {vgs:g} V is not positive, run kept in {folder}")
+            slope = {axis: (math.log(shifted[(axis, 1)]) - math.log(shifted[(axis, -1)])) / (2 * STEP_UM)
+                     for axis in ("l", "w")}
             rows.append((job.length, vsb, vds, round(vgs, 6), ids / WIDTH_UM, gm / ids, gds / ids,
-                         abs(vth), sum(gate) / WIDTH_UM))
+                         abs(vth), sum(gate) / WIDTH_UM, slope["l"], slope["w"]))
     return rows
 
 
@@ -289,18 +306,17 @@ def characterise(out=OUT, runs=RUNS, workers: int | None = None, limits=spice.LI
     results: dict[Job, list[tuple]] = {}
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        pending = {pool.submit(run_job, job, option_text, runs, decks): job for job in todo}
-        while pending:
-            done, _ = wait(pending, return_when=FIRST_EXCEPTION)
-            for future in done:
-                job = pending.pop(future)
-                if future.exception() is not None:
-                    for other in pending:
-                        other.cancel()
-                    raise future.exception()
+        submitted = {pool.submit(run_job, job, option_text, runs, decks): job for job in todo}
+        try:
+            for future in as_completed(submitted):
+                job = submitted[future]
                 results[job] = future.result()
                 echo(f"[{len(results)}/{len(todo)}] {job.corner.name} {job.label} "
                      f"({time.monotonic() - start:.1f} s)")
+        except BaseException:
+            for future in submitted:
+                future.cancel()
+            raise
 
     written = []
     for name, (corner, kinds) in table_corners(limits).items():

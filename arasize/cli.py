@@ -50,6 +50,28 @@ def _size(args):
     print(f"sizes {path}")
 
 
+def _offset(args):
+    from dataclasses import replace
+
+    from arasize import design, offset, size
+    sizes = size.from_json(design.load(args.design))
+    if args.mf_l is not None:
+        sizes = replace(sizes, mf_l=args.mf_l)
+    if args.mf_ng is not None:
+        sizes = replace(sizes, mf_ng=args.mf_ng)
+    result = offset.compare(sizes, args.corner, args.limits, args.tables, args.pairs, args.seed, args.folder)
+    w, l, ng = result["mf"]
+    print(f"offset at {result['corner']}: MF {w:g}/{l:g} um ng {ng}, {result['pairs']} pairs, "
+          f"seed {result['seed']}")
+    print(f"current_ua = {result['current_ua']:.4f}")
+    for name, value in result["terms_mv"].items():
+        print(f"{name} = {value:.4f}")
+    print(f"predicted_sigma_mv = {result['predicted_mv']:.4f}")
+    print(f"sampled_sigma_mv = {result['sigma_mv']:.4f}")
+    print(f"sampled_mean_mv = {result['mean_mv']:.4f}")
+    print(f"ratio = {result['ratio']:.4f}")
+
+
 def _setting(text):
     name, _, value = text.partition("=")
     if not name or not value:
@@ -93,6 +115,17 @@ def main(argv=None):
     sizing.add_argument("--tables", default="tables")
     sizing.add_argument("--limits", default="signoff/aram8.limits.toml")
     sizing.set_defaults(run=_size)
+
+    pairs = commands.add_parser("offset", help="offset closed form against a mismatch run of follower pairs")
+    pairs.add_argument("--corner", default="tt")
+    pairs.add_argument("--pairs", type=int, default=40)
+    pairs.add_argument("--seed", type=int, default=101)
+    pairs.add_argument("--mf-l", type=float, help="follower length instead of the sizes file's, um")
+    pairs.add_argument("--mf-ng", type=int, help="follower fingers of 5 um instead of the sizes file's")
+    pairs.add_argument("--tables", default="tables")
+    pairs.add_argument("--limits", default="signoff/aram8.limits.toml")
+    pairs.add_argument("--folder", default="build/offset")
+    pairs.set_defaults(run=_offset)
 
     args = parser.parse_args(argv)
     try:

@@ -157,15 +157,27 @@ def headroom_holds(drop: float, limit: float = 0.02) -> bool:
 # ------------------------------------------------------------------------------
 
 def offset_sigma(a_vt: float, a_beta: float, w_um: float, l_um: float, gm_id: float,
-                 sigma_pedestal: float) -> float:
+                 sigma_pedestal: float, dvgs_dl: float = 0.0, sigma_l: float = 0.0,
+                 dvgs_dw: float = 0.0, sigma_w: float = 0.0) -> float:
     """Sigma of the difference of two cells' reads, V.
 
     a_vt is in V um and a_beta in um (relative), as the kit gives them; the current
-    factor's share reaches the gate through ID/gm.
+    factor's share reaches the gate through ID/gm. dvgs_dl and dvgs_dw (V/um) are the
+    follower's gate-source sensitivity to its drawn length and width at its current,
+    and sigma_l and sigma_w (um) the kit's per-instance deviations, which do not shrink
+    with area.
     """
     _positive(a_vt=a_vt, w_um=w_um, l_um=l_um, gm_id=gm_id)
+    for name, value in (("a_beta", a_beta), ("sigma_pedestal", sigma_pedestal), ("dvgs_dl", dvgs_dl),
+                        ("sigma_l", sigma_l), ("dvgs_dw", dvgs_dw), ("sigma_w", sigma_w)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise EquationError(f"{name} must be a finite number, not {value!r}")
+    for name, value in (("sigma_l", sigma_l), ("sigma_w", sigma_w)):
+        if value < 0:
+            raise EquationError(f"{name} is a sigma and cannot be negative, not {value!r}")
     root = math.sqrt(w_um * l_um)
-    one = (a_vt / root) ** 2 + (a_beta / root / gm_id) ** 2 + sigma_pedestal ** 2
+    one = ((a_vt / root) ** 2 + (a_beta / root / gm_id) ** 2 + (dvgs_dl * sigma_l) ** 2
+           + (dvgs_dw * sigma_w) ** 2 + sigma_pedestal ** 2)
     return math.sqrt(2) * math.sqrt(one)
 
 

@@ -3,11 +3,12 @@
 # ==============================================================================
 
 import ast
+import math
 import operator
 import re
 from dataclasses import dataclass
 
-from arasize.kit import KitError, kit_path
+from arasize.kit import KIT, KitError, kit_path
 
 DEVICES = ("nmos", "pmos")
 
@@ -77,14 +78,49 @@ def expression(text: str, **names) -> float:
 # mismatch
 # ------------------------------------------------------------------------------
 
-def mismatch(device: str) -> tuple[float, float]:
-    """Pelgrom coefficients of an sg13_hv device: threshold in V um, current factor in um."""
+@dataclass(frozen=True)
+class Mismatch:
+    """Per-instance mismatch of an sg13_hv device, as the kit's mismatch section applies it.
+
+    delvto (V um) and factuo (relative, um) shrink with the root of the gate area;
+    dl and dw (um) are the sigma of the drawn length and width of every instance.
+    """
+    delvto: float
+    factuo: float
+    dl: float
+    dw: float
+
+
+MISMATCH_FILE = "sg13g2_moshv_mismatch.lib"
+
+# parameter, scale into the units of Mismatch
+MISMATCH_PARAMETERS = {"delvto": 1.0, "factuo": 1.0, "dl": 1e6, "dw": 1e6}
+
+
+def mismatch(device: str, kit: str = KIT) -> Mismatch:
+    """Every mismatch parameter of an sg13_hv device from the kit's mismatch file."""
     if device not in DEVICES:
         raise KitError(f"device {device!r} is not one of {', '.join(DEVICES)}")
-    where = "sg13g2_moshv_mismatch.lib"
-    text = _read(where)
-    return (_number(text, f"sg13g2_hv_{device}_delvto_mm", where),
-            _number(text, f"sg13g2_hv_{device}_factuo_mm", where))
+    path = kit_path(kit) / "libs.tech" / "ngspice" / "models" / MISMATCH_FILE
+    if not path.is_file():
+        raise KitError(f"kit model file {path} not found")
+    text = path.read_text()
+    values = {}
+    for name, scale in MISMATCH_PARAMETERS.items():
+        key = f"sg13g2_hv_{device}_{name}_mm"
+        found = re.findall(rf"^\.param\s+{key}\s*=\s*(\S+)\s*$", text, re.M | re.I)
+        if not found:
+            raise KitError(f"{key} not found in {MISMATCH_FILE}")
+        if len(found) > 1:
+            raise KitError(f"{key} is set {len(found)} times in {MISMATCH_FILE}")
+        try:
+            value = float(found[0].strip("'"))
+        except ValueError:
+            raise KitError(f"{key} in {MISMATCH_FILE} is {found[0]!r}, not a number") from None
+        if not (math.isfinite(value) and value >= 0):
+            raise KitError(f"{key} in {MISMATCH_FILE} is {found[0]}, not a sigma")
+        values[name] = value * scale
+    return Mismatch(**values)
 
 
 # ------------------------------------------------------------------------------

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from arasize import capacitor, equations, models, spice, tables
-from arasize.characterise import VSB_VDS, hot_name
+from arasize.characterise import VSB_VDS, WIDTH_UM, hot_name
 from arasize.equations import EquationError, worst
 from arasize.kit import KIT
 
@@ -135,7 +135,7 @@ class Sizes:
 class Device:
     """Table columns of one device length as curves over VGS, for fast lookups."""
 
-    COLUMNS = ("id_w", "gm_id", "gds_id", "vth", "cgg_w")
+    COLUMNS = ("id_w", "gm_id", "gds_id", "vth", "cgg_w", "dlnid_dl", "dlnid_dw")
 
     def __init__(self, table: tables.Table, length: float):
         self.path = table.path
@@ -248,7 +248,7 @@ class Corner:
         self.devices, self.references = {}, {}
         self.well = models.nwell_junction()
         self.drain = models.drain_junction("pmos", corner.process)
-        self.a_vt = {device: models.mismatch(device) for device in ("nmos", "pmos")}
+        self.mismatch = {device: models.mismatch(device) for device in ("nmos", "pmos")}
 
     def device(self, kind: str, length: float) -> Device:
         key = (kind, round(length, 6))
@@ -316,6 +316,9 @@ class Corner:
             found["gm"] = mf.at("gm_id", vds, vgs) * current
             found["gds"] = mf.at("gds_id", vds, vgs) * current
             found["cgg"] = mf.at("cgg_w", vds, vgs) * sizes.mf_w
+            # the length step is per instance; the width step is spread over the whole width
+            found["dvgs_dl"] = -mf.at("dlnid_dl", vds, vgs) / mf.at("gm_id", vds, vgs)
+            found["dvgs_dw"] = -mf.at("dlnid_dw", vds, vgs) * WIDTH_UM / sizes.mf_w / mf.at("gm_id", vds, vgs)
         if across >= source_unit.vds[0]:
             found["gds_source"] = source_unit.at("gds_id", across, v_ref) * current
         return found
@@ -432,11 +435,7 @@ class Corner:
         detail["leak_pa"] = greatest({case: abs(value) for case, value in leaks.items()}) * 1e12
 
         # offset of a cell pair
-        a_vt, a_beta = self.a_vt["pmos"]
-        detail["sigma_pedestal_mv"] = self.sigma_pedestal(sizes, c_st) * 1e3
-        gm_id = middle["gm"] / middle["current"]
-        figures["offset"] = equations.offset_sigma(a_vt, a_beta, sizes.mf_w, sizes.mf_l, gm_id,
-                                                   detail["sigma_pedestal_mv"] * 1e-3)
+        figures["offset"] = self.offset(sizes, middle, self.sigma_pedestal(sizes, c_st), detail)
 
         # settling
         c_well = self.c_well(sizes, measured, low["out"], high["out"])
@@ -469,17 +468,40 @@ class Corner:
         return ({row: None if value is None else value * ROW_UNITS[row] for row, value in figures.items()},
                 detail)
 
+    def offset(self, sizes: Sizes, point: dict, sigma_pedestal: float, detail: dict | None = None) -> float:
+        """Offset sigma of a cell pair read at one follower point, V."""
+        kit = self.mismatch[sizes.follower]
+        gm_id = point["gm"] / point["current"]
+        length = self.mf_length(sizes)
+        sigma = equations.offset_sigma(kit.delvto, kit.factuo, sizes.mf_w, length, gm_id, sigma_pedestal,
+                                       point["dvgs_dl"], kit.dl, point["dvgs_dw"], kit.dw)
+        if detail is not None:
+            root = math.sqrt(sizes.mf_w * length)
+            detail.update(sigma_pedestal_mv=sigma_pedestal * 1e3,
+                          offset_vt_mv=kit.delvto / root * 1e3,
+                          offset_mobility_mv=kit.factuo / root / gm_id * 1e3,
+                          offset_length_mv=abs(point["dvgs_dl"]) * kit.dl * 1e3,
+                          offset_width_mv=abs(point["dvgs_dw"]) * kit.dw * 1e3,
+                          dvgs_dl_mv_nm=point["dvgs_dl"])
+        return sigma
+
     def sigma_pedestal(self, sizes: Sizes, c_st: float) -> float:
-        """Pedestal sigma from the threshold mismatch of the switches and dummies, V."""
+        """Pedestal sigma from the mismatch of the switches and dummies, V.
+
+        The threshold term moves the channel charge by its share of the overdrive, the
+        length and width steps by their share of the drawn size.
+        """
         total = 0.0
         level = sum(INPUT_V) / 2
         for kind, vsb, vgs in (("nmos", level, self.vdd - level), ("pmos", self.vdd - level, level)):
-            a_vt = self.a_vt[kind][0]
+            kit = self.mismatch[kind]
             length = SWITCH_L[kind]
             charge, _ = self.channel(kind, 1.0, length, vsb, vgs)
             per_area = charge / max(vgs - self.device(kind, length).at_rail("vth", vsb, vgs), 0.05) / length
             for width, share in ((sizes.switch_w, ALPHA[1]), (sizes.dummy_w, 1.0)):
-                total += (share * per_area * math.sqrt(width * length) * a_vt) ** 2
+                total += (share * per_area * math.sqrt(width * length) * kit.delvto) ** 2
+                total += (share * charge * width * kit.dl / length) ** 2
+                total += (share * charge * kit.dw) ** 2
         return math.sqrt(total) / c_st
 
     def fall(self, sizes: Sizes, c_out: float, low: dict, high: dict) -> tuple[float, float]:
@@ -790,6 +812,21 @@ def to_json(sizes: Sizes, report: dict, choice: dict) -> dict:
         data["rows"] = report["rows"]
         data["corners"] = report["corners"]
     return data
+
+
+def from_json(data: dict) -> Sizes:
+    """Sizes of a sizes file, which must be exactly what arasize size would write for them."""
+    devices = data.get("devices", {})
+    try:
+        sizes = Sizes(unit_pf=data["storage"]["unit_pf"], switch_w=devices["MWN"]["w_um"],
+                      mf_l=devices["MF"]["l_um"], mf_ng=devices["MF"]["ng"], ms_w=devices["MS"]["w_um"],
+                      mirror_w=devices["MBO"]["w_um"], mirror_units=devices["MBO"]["units"],
+                      follower="pmos" if devices["MF"]["model"] == "sg13_hv_pmos" else "nmos")
+    except (KeyError, TypeError) as error:
+        raise SizingError(f"sizes file has no {error}") from None
+    if sizes.devices() != devices:
+        raise SizingError("sizes file devices are not those of arasize size for its own sizes")
+    return sizes
 
 
 def report(sizer: Sizer, sizes: Sizes) -> dict:

@@ -103,14 +103,24 @@ def corners(limits=LIMITS) -> dict[str, Corner]:
 # deck
 # ------------------------------------------------------------------------------
 
-def header(corner: Corner, option_text: str, includes=(), temp: float | None = None) -> str:
+def header(corner: Corner, option_text: str, includes=(), temp: float | None = None,
+           seed: int | None = None) -> str:
+    """Models, temperature and options of a corner; a seed selects the kit's mismatch section."""
+    section = f"mos_{corner.process}"
+    if seed is not None:
+        if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+            raise SpiceError(f"mismatch seed must be a positive integer, not {seed!r}")
+        section += "_mismatch"
     lines = [
-        f".lib cornerMOShv.lib mos_{corner.process}",
+        f".lib cornerMOShv.lib {section}",
         f".lib cornerCAP.lib cap_{corner.cap}",
         f".temp {corner.temp if temp is None else temp:g}",
         f".option {option_text}",
-        f".param vdd={corner.vdd:g}",
     ]
+    # ngspice seeds agauss from the process id unless the netlist names a seed
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines.append(f".param vdd={corner.vdd:g}")
     lines += [f".include {Path(path).resolve()}" for path in includes]
     return "\n".join(lines) + "\n"
 

@@ -41,8 +41,8 @@ cover marked *not built yet* comes with a later part and is listed in
        INL.
      - Output of four 40/4 um units on a 40/4 um reference. Headroom is a
        current drop of at most 2 % read from the ss_cold and fs_cold tables.
-       ``arasize size`` now sizes the units, and with MF at 40/0.4 um it takes
-       four 20/4 um units, which lose 0.66 % at ss_cold.
+       ``arasize size`` now sizes the units, and with MF at 35/0.7 um it takes
+       four 60/4 um units, which lose 1.93 % at ss_cold.
      - unit test of the headroom check just past 2 % in
        tests/test_equations.py; the follower and mirror against an ngspice op
        at ss_cold in tests/test_size.py; inl row at every corner (not built
@@ -127,7 +127,10 @@ section 2. The figures of S2 come from ``make study-gmin`` of 2026-12-21,
 reported in *Hold droop against gmin, one-cell study*, section 2. The device
 areas of S3 were read from the extracted aram_cell of ``make signoff`` of
 2026-12-21. Its droop figures come from finding S3 of the ARAM8 design review,
-section 1, and were not rerun here.
+section 1, and were not rerun here. The cell-pair figure of S4 and the
+klayout-pex run of S5 also come from that review and were not rerun. The
+follower-pair figures that cover S4 come from ``arasize offset`` of
+2026-12-22, reported in *Closed-form sizing of ARAM8*, section 6.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +183,34 @@ section 1, and were not rerun here.
        weaker for the fault.
      - droop row on the extracted netlist; cap_halved fault; the area
        comparison in the klayout-pex step (not built yet)
+   * - S4
+     - high
+     - The sizer chose MF at 40/0.4 um with 8 fingers and predicted an offset
+       sigma of 1.594 mV, a margin of 1.25. A 40-sample mismatch run of the
+       cell pair at those sizes (cell 0 and cell 7 written at 1.5 V, seeds
+       101 to 140) gave 2.61 mV, because the kit's mismatch section moves the
+       drawn length and width of every instance by 3 nm sigma, which does not
+       shrink with area, and at 0.4 um the follower's gate-source voltage
+       moves by about 0.5 mV per nm of length. The closed form held only the
+       threshold and mobility terms.
+     - The offset form adds the length and width terms, each the follower's
+       gate-source sensitivity at its operating point times the kit's
+       per-instance sigma. ``arasize characterise`` gives d(ln ID)/dL and
+       d(ln ID)/dW at every table point from 3 nm steps either side, and all
+       four mismatch parameters are read from the kit's file. The sizer now
+       takes MF at 35/0.7 um with 7 fingers (1.553 mV at ff_hot, margin
+       1.29).
+     - ``arasize offset``: the closed form against 40 fixed-seed follower
+       pairs at 40/0.4 um and at the chosen size, within 30 %, in
+       tests/test_offset.py; offset row over 40 samples (not built yet)
+   * - S5
+     - medium
+     - klayout-pex requires Python 3.12 or later and does not install under
+       the tool's Python 3.11. In a virtual environment of its own it
+       extracts aram_cell through the kit's KLayout LVS deck and gives each
+       dummy its own drawn diffusion, where Magic lumps both onto one
+       terminal (S3).
+     - klayout-pex runs as a step of its own in a Python 3.12 or later
+       virtual environment that .ci/run creates.
+     - the klayout-pex step, its report and the S3 area comparison (not built
+       yet)

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import threading
 from pathlib import Path
 
 import pytest
@@ -72,6 +73,23 @@ def test_vth_matches_linear_extrapolation(device):
     assert top["vth"] == pytest.approx(extrapolated, abs=0.05)
 
 
+def test_length_and_width_sensitivity_match_a_second_run(tmp_path):
+    # op runs 10 nm either side of L 0.4 um and W 1 um, against the tables' 3 nm steps
+    table = tables.load("tt", "pmos", TABLES)
+    point = dict(l_um=0.4, vsb=0.0, vds=1.65, vgs=0.6)
+    second = _run("length_step.sp", "tt", tmp_path / "run")
+    assert table.at("dlnid_dl", **point) < 0
+    assert table.at("dlnid_dl", **point) == pytest.approx(second["dlnid_dl"], rel=0.05)
+    assert table.at("dlnid_dw", **point) == pytest.approx(second["dlnid_dw"], rel=0.05)
+
+
+def test_length_sensitivity_falls_with_length():
+    table = tables.load("tt", "pmos", TABLES)
+    steps = [abs(table.at("dlnid_dl", l_um=length, vsb=0.0, vds=1.65, vgs=0.8))
+             for length in characterise.LENGTHS["pmos"]]
+    assert steps == sorted(steps, reverse=True)
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
 def test_cap_density_matches_model_constants(corner):
     row = tables.load(corner, "cap", TABLES).rows[0]
@@ -124,6 +142,26 @@ def test_committed_tables_hold_every_corner():
         assert files == sorted(wanted)
         if "mos" not in kinds:
             assert corner.temp == characterise.HOT_C
+
+
+def test_a_line_is_printed_before_the_last_run_ends(tmp_path, monkeypatch):
+    # the last run waits for the first progress line; a progress loop that prints only
+    # once every run has ended leaves it to time out
+    todo = characterise.jobs(LIMITS, ["tt_85"])
+    printed = threading.Event()
+    seen = []
+
+    def run_job(job, option_text, runs, decks):
+        if job == todo[-1]:
+            seen.append(printed.wait(timeout=60))
+        return []
+
+    def echo(line):
+        printed.set()
+
+    monkeypatch.setattr(characterise, "run_job", run_job)
+    characterise.characterise(tmp_path / "t", tmp_path / "r", 2, LIMITS, ["tt_85"], echo)
+    assert seen == [True]
 
 
 def test_one_corner_prints_a_line_per_run(tmp_path):
@@ -203,9 +241,28 @@ def test_truncated_data_line_fails(tmp_path):
 
 def test_nonpositive_drain_current_fails(tmp_path):
     job = characterise.Job(spice.corners(LIMITS)["tt"], "mos", "nmos", 1.0)
-    width = len(characterise.OP_VARS)
+    width = len(characterise.OP_VARS) + len(characterise.SHIFTS)
     count = len(characterise._mos_biases("nmos", 3.3))
-    record = [0.0] + [0.0, 1e-6, 1e-7, 0.6, 1e-15, 0, 0, 0, 0] * count
+    record = [0.0] + [0.0, 1e-6, 1e-7, 0.6, 1e-15, 0, 0, 0, 0, 1e-9, 1e-9, 1e-9, 1e-9] * count
     assert len(record) == 1 + width * count
     with pytest.raises(spice.SpiceError, match="drain current 0 A at VGS 0 V is not positive"):
         characterise._mos_rows(job, [record], tmp_path)
+
+
+def test_nonpositive_shifted_current_fails(tmp_path):
+    job = characterise.Job(spice.corners(LIMITS)["tt"], "mos", "nmos", 1.0)
+    count = len(characterise._mos_biases("nmos", 3.3))
+    record = [0.0] + [1e-9, 1e-6, 1e-7, 0.6, 1e-15, 0, 0, 0, 0, 1e-9, -1e-12, 1e-9, 1e-9] * count
+    with pytest.raises(spice.SpiceError, match="drain current -1e-12 A"):
+        characterise._mos_rows(job, [record], tmp_path)
+
+
+def test_sensitivity_is_the_central_difference(tmp_path):
+    # currents 0.99 and 1.01 nA at L -+ 3 nm: ln(1.01 / 0.99) / 6 nm = 3.3335 /um;
+    # width: 1.02 and 0.98 nA, ln(0.98 / 1.02) / 6 nm = -6.6676 /um
+    job = characterise.Job(spice.corners(LIMITS)["tt"], "mos", "nmos", 1.0)
+    count = len(characterise._mos_biases("nmos", 3.3))
+    record = [0.0] + [1e-9, 1e-8, 1e-10, 0.6, 1e-15, 0, 0, 0, 0, 0.99e-9, 1.01e-9, 1.02e-9, 0.98e-9] * count
+    row = characterise._mos_rows(job, [record], tmp_path)[0]
+    assert row[characterise.MOS_COLUMNS.index("dlnid_dl")] == pytest.approx(3.3335, rel=1e-4)
+    assert row[characterise.MOS_COLUMNS.index("dlnid_dw")] == pytest.approx(-6.6676, rel=1e-4)

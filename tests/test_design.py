@@ -26,7 +26,8 @@ def _write(tmp_path, data):
 
 def test_plan_sizes_load():
     data = design.load(SIZES)
-    assert data["devices"]["MF"]["w_um"] == 40.0
+    assert data == json.loads(SIZES.read_text())
+    assert data["devices"]["MF"]["model"] == "sg13_hv_pmos"
     assert data["storage"]["cs_pf"] == 0.5
 
 

@@ -97,6 +97,42 @@ def test_offset_sigma():
     assert equations.offset_sigma(4.5e-3, 0, 40, 0.7, 20, 0) == pytest.approx(1.2027e-3, rel=1e-4)
 
 
+def test_offset_sigma_with_length_and_width_steps():
+    # 40/0.4 um: threshold 4.5 / 4 = 1.125 mV, mobility 0.4 % / 4 / 17 = 0.0588 mV,
+    # length 0.5 V/um * 3 nm = 1.5 mV, width 0.01 V/um * 3 nm = 0.03 mV
+    # sqrt(1.125^2 + 0.0588^2 + 1.5^2 + 0.03^2) = 1.8763 mV, times sqrt(2) = 2.6535 mV
+    sigma = equations.offset_sigma(4.5e-3, 4e-3, 40, 0.4, 17, 0, 0.5, 3e-3, 0.01, 3e-3)
+    assert sigma == pytest.approx(2.6535e-3, rel=1e-4)
+    # the sign of a sensitivity does not matter
+    assert equations.offset_sigma(4.5e-3, 4e-3, 40, 0.4, 17, 0, -0.5, 3e-3, -0.01, 3e-3) == sigma
+
+
+def test_offset_sigma_without_length_and_width_steps_is_the_area_form():
+    area = equations.offset_sigma(4.5e-3, 4e-3, 35, 0.7, 14, 2e-5)
+    assert equations.offset_sigma(4.5e-3, 4e-3, 35, 0.7, 14, 2e-5, 0.17, 0, 0.02, 0) == area
+    assert equations.offset_sigma(4.5e-3, 4e-3, 35, 0.7, 14, 2e-5, 0, 3e-3, 0, 3e-3) == area
+
+
+@pytest.mark.parametrize("past, fails", [(1.0025, True), (0.9975, False)])
+def test_offset_just_either_side_of_two_millivolts(past, fails):
+    from arasize import size
+    row = next(row for row in size.rows() if row.name == "offset")
+    # the length term that brings the 40/0.7 um pair to 2 mV times past
+    one = (2e-3 * past / math.sqrt(2)) ** 2 - (4.5e-3 / math.sqrt(28)) ** 2
+    sigma = equations.offset_sigma(4.5e-3, 0, 40, 0.7, 14, 0, math.sqrt(one) / 3e-3, 3e-3)
+    assert sigma * 1e3 == pytest.approx(2 * past, rel=1e-9)
+    assert (size.judge(row, {"tt": sigma * 1e3})["margin"] < 1) is fails
+
+
+@pytest.mark.parametrize("changes", [{"sigma_l": -3e-3}, {"dvgs_dl": math.nan}, {"sigma_w": math.inf},
+                                     {"dvgs_dw": "0.1"}])
+def test_offset_sigma_refuses_a_garbled_term(changes):
+    arguments = dict(dvgs_dl=0.5, sigma_l=3e-3, dvgs_dw=0.01, sigma_w=3e-3)
+    arguments.update(changes)
+    with pytest.raises(EquationError):
+        equations.offset_sigma(4.5e-3, 4e-3, 40, 0.4, 17, 0, **arguments)
+
+
 def test_mean_junction_cap():
     # cj 1, vj 1, m 0.5 from 0 to 3 V: 1 * 1 / 0.5 * (2 - 1) / 3 = 0.6667
     assert equations.mean_junction_cap(1.0, 1.0, 0.5, 0.0, 3.0) == pytest.approx(2 / 3)

@@ -13,10 +13,10 @@ from arasize import kit, models
 # values, against the numbers in the kit's files
 # ------------------------------------------------------------------------------
 
-def test_mismatch_coefficients():
-    # delvto_mm and factuo_mm of sg13g2_moshv_mismatch.lib
-    assert models.mismatch("pmos") == (0.0045, 0.004)
-    assert models.mismatch("nmos") == (0.007, 0.005)
+def test_mismatch_parameters():
+    # delvto_mm, factuo_mm, dl_mm and dw_mm of sg13g2_moshv_mismatch.lib, the last two in m
+    assert models.mismatch("pmos") == models.Mismatch(0.0045, 0.004, 3e-9 * 1e6, 3e-9 * 1e6)
+    assert models.mismatch("nmos") == models.Mismatch(0.007, 0.005, 3e-9 * 1e6, 3e-9 * 1e6)
 
 
 def test_nwell_junction_at_zero_block_distance():
@@ -56,6 +56,8 @@ def test_garbled_expression_fails(text):
 def test_unknown_device_and_process_fail():
     with pytest.raises(kit.KitError, match="nokit"):
         models.mismatch("nokit")
+    with pytest.raises(kit.KitError, match="kit 'nokit' is not supported"):
+        models.mismatch("pmos", kit="nokit")
     with pytest.raises(kit.KitError, match="mos_nokit"):
         models.drain_junction("pmos", "nokit")
 
@@ -77,3 +79,40 @@ def test_model_file_without_the_value_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.KitError, match="cj of doutcaparea_mod"):
         models.nwell_junction()
+
+
+def _mismatch_copy(tmp_path, monkeypatch, old, new):
+    folder = tmp_path / kit.KIT / "libs.tech" / "ngspice" / "models"
+    folder.mkdir(parents=True)
+    source = kit.kit_path() / "libs.tech" / "ngspice" / "models" / models.MISMATCH_FILE
+    text = source.read_text()
+    assert old in text
+    (folder / models.MISMATCH_FILE).write_text(text.replace(old, new))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".param sg13g2_hv_pmos_dl_mm      = 3e-9\n", "", "sg13g2_hv_pmos_dl_mm not found"),
+    ("sg13g2_hv_pmos_dw_mm      = 3e-9", "sg13g2_hv_pmos_dw_mm      = 3e-9x", "'3e-9x', not a number"),
+    ("sg13g2_hv_pmos_delvto_mm  = 0.0045", "sg13g2_hv_pmos_delvto_mm  = ", "delvto_mm not found"),
+    ("sg13g2_hv_pmos_factuo_mm  = 0.004", "sg13g2_hv_pmos_factuo_mm  = -0.004", "not a sigma"),
+    ("sg13g2_hv_pmos_dl_mm      = 3e-9", "sg13g2_hv_pmos_dl_mm      = nan", "not a sigma"),
+])
+def test_garbled_mismatch_file_fails(tmp_path, monkeypatch, old, new, message):
+    _mismatch_copy(tmp_path, monkeypatch, old, new)
+    with pytest.raises(kit.KitError, match=message):
+        models.mismatch("pmos")
+
+
+def test_mismatch_parameter_set_twice_fails(tmp_path, monkeypatch):
+    line = ".param sg13g2_hv_pmos_dl_mm      = 3e-9\n"
+    _mismatch_copy(tmp_path, monkeypatch, line, line + ".param sg13g2_hv_pmos_dl_mm = 6e-9\n")
+    with pytest.raises(kit.KitError, match="set 2 times"):
+        models.mismatch("pmos")
+
+
+def test_missing_mismatch_file_fails(tmp_path, monkeypatch):
+    (tmp_path / kit.KIT / "libs.tech" / "ngspice" / "models").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="sg13g2_moshv_mismatch.lib not found"):
+        models.mismatch("nmos")

@@ -86,8 +86,10 @@ def test_one_changed_width_changes_one_device(tmp_path, schematics):
     committed = {path.name: path.read_bytes() for path in SCHEMATICS.iterdir()}
     plan = schematic.netlist(SIZES, tmp_path / "plan", schematics)
 
+    width = json.loads(SIZES.read_text())["devices"]["MF"]["w_um"]
+
     def widen(data):
-        data["devices"]["MF"]["w_um"] = 44.0
+        data["devices"]["MF"]["w_um"] = width + 4
     wider = schematic.netlist(_sizes(tmp_path, widen), tmp_path / "wider", schematics)
 
     before = plan[0].read_text().splitlines()
@@ -95,11 +97,11 @@ def test_one_changed_width_changes_one_device(tmp_path, schematics):
     changed = [(old, new) for old, new in zip(before, after) if old != new]
     assert len(before) == len(after)
     assert len(changed) == 1
-    assert changed[0][0].startswith("XMF ") and " w=40u " in changed[0][0]
-    assert changed[0][1].startswith("XMF ") and " w=44u " in changed[0][1]
+    assert changed[0][0].startswith("XMF ") and f" w={width:g}u " in changed[0][0]
+    assert changed[0][1].startswith("XMF ") and f" w={width + 4:g}u " in changed[0][1]
     assert plan[1].read_text() == wider[1].read_text()
 
-    assert re.search(r"name=MF\n(.*\n)*?w=44u\n", (schematics / "aram_cell.sch").read_text())
+    assert re.search(rf"name=MF\n(.*\n)*?w={width + 4:g}u\n", (schematics / "aram_cell.sch").read_text())
     assert committed == {path.name: path.read_bytes() for path in SCHEMATICS.iterdir()}
 
 

@@ -222,7 +222,7 @@ def test_table_without_a_column_fails(tmp_path):
     header = next(index for index, line in enumerate(lines) if not line.startswith("#"))
     path.write_text("\n".join(lines[:header] + [",".join(line.split(",")[:-1]) for line in lines[header:]]) + "\n")
     sizer = size.Sizer(LIMITS, tmp_path / "tables")
-    with pytest.raises(SizingError, match="cgg_w"):
+    with pytest.raises(SizingError, match="dlnid_dw"):
         sizer.evaluate(DECK_SIZES)
 
 

@@ -38,6 +38,8 @@ VDS, body on source   0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.3, 0.4, 1.0,
 body at its rail      VDS 0.1 V; NMOS source at 0.6, 1.5 and 2.4 V over VSS
                       (vsb 0.6, 1.5, 2.4 V); PMOS source at 2.4, 1.5 and
                       0.6 V under a well at VDD (vsb 0.9, 1.8, 2.7 V)
+length and width      3 nm either side of each length and of the 1 um
+steps                 width, at every bias point
 leakage levels        held node and VIN at 0.6, 1.0, 1.5, 2.0 and 2.4 V
 cap_cmim              10 um and 20 um squares, AC at 1 MHz
 ====================  ====================================================
@@ -49,8 +51,8 @@ options and the units.
 ==============  ===========================================================
 file            contents
 ==============  ===========================================================
-nmos.csv        id_w, gm_id, gds_id, vth and cgg_w over length, vsb, VDS
-                and VGS
+nmos.csv        id_w, gm_id, gds_id, vth, cgg_w, dlnid_dl and dlnid_dw
+                over length, vsb, VDS and VGS
 pmos.csv        the same for the PMOS, as magnitudes
 leakage.csv     signed current into a held node of a 1 um switch, off (drain
                 on the node, source on VIN) and as an on dummy (source and
@@ -65,6 +67,12 @@ Some columns need a note:
 - cgg_w is the whole gate capacitance: the model's intrinsic cgg, both
   overlaps (cgsol, cgdol) and both outer fringes (lp_cfr, lp_cfrd). PSP's
   cgg alone was 27 % below the gate charge of a step.
+- dlnid_dl and dlnid_dw are d(ln ID)/dL and d(ln ID)/dW in 1/um at a fixed
+  bias, central differences between two more instances of each run drawn
+  3 nm shorter and longer, and 3 nm narrower and wider. The step is the
+  per-instance sigma of the kit's mismatch section. The sizer divides them
+  by gm/ID to get the follower's gate-source sensitivity to its drawn size
+  (design review, S4).
 - A positive leakage current raises the node, so a table value times the
   hold time over the capacitance is the droop with its sign.
 
@@ -86,16 +94,22 @@ do not hold are each an error.
 ----------
 
 The whole characterisation is 135 ngspice runs, which give 23 files,
-26 297 lines and 1.58 MB. On 2026-12-21 the runs below were made on the
+26 297 lines and 2.00 MB. On 2026-12-22 the runs below were made on the
 development machine (``nproc`` reports 8), with ``taskset -c 0,1`` to
-stand in for CI's two cores. Both runs wrote byte-identical tables.
+stand in for CI's two cores. Both runs wrote byte-identical tables, equal to
+the committed ones.
 
 =========  ===========  =============
 workers    wall time    CPU time
 =========  ===========  =============
-1          13.6 s       12.2 s
-2          6.3 s        11.1 s
+1          20.7 s       20.7 s
+2          10.3 s       20.0 s
 =========  ===========  =============
+
+The length and width steps added four instances to every bias point of a
+MOS run and took the time from 13.6 s to 20.7 s with one worker. The other
+columns kept their values, apart from a last digit or two in 21 rows with
+currents below 1 fA, where the larger circuit changes the solver's floor.
 
 CI runs ``make characterise``, which writes build/tables. signoff's rebuilt
 check then compares every committed table with the rebuilt one, byte for
@@ -105,7 +119,7 @@ byte.
 ---------
 
 The table below gives the tt figures at 1 uA/um, read from the committed
-tables of the run of 2026-12-21. The point is VDS 1.65 V with the body on
+tables of the run of 2026-12-22. The point is VDS 1.65 V with the body on
 the source. The VGS for 1 uA/um is found by inverting id_w.
 
 ======  ========  ============  =======  ==========  ============
@@ -118,6 +132,25 @@ PMOS    0.4       0.709         0.595    11.0        1.42
 PMOS    0.7       0.816         0.652    8.7         2.42
 PMOS    4         1.178         0.689    3.8         13.87
 ======  ========  ============  =======  ==========  ============
+
+The table below gives the follower's sensitivity to its drawn length at
+tt, VDS 1.65 V and 0.2 uA/um, the current density of the read (8 uA in
+about 40 um). Each is -dlnid_dl over gm/ID. A device with ID inversely
+proportional to L would have d(ln ID)/dL = -1/L, and the rest is the
+threshold's roll-off at short lengths.
+
+=========  ========  ==============  ==========  ===============
+L (um)     VGS (V)   dlnid_dl (/um)  gm/ID (/V)  dVGS/dL (mV/nm)
+=========  ========  ==============  ==========  ===============
+0.4        0.594     -8.90           17.7        0.503
+0.7        0.678     -2.50           15.1        0.166
+1          0.716     -1.45           13.6        0.107
+2          0.790     -0.59           10.5        0.056
+=========  ========  ==============  ==========  ===============
+
+With the kit's 3 nm sigma, a PMOS at 0.4 um moves its gate-source voltage
+by 1.5 mV per instance from its length alone, more than the 1.1 mV of the
+threshold term of a 40/0.4 um device.
 
 The worst leakage at 85 °C is that of the off PMOS at L 0.4 um with a
 0.6 V sample under VIN at 2.4 V. The table below gives it for each process
@@ -153,7 +186,8 @@ the device's leakage, below 85 °C.
 tests/test_characterise.py compares one point of each kind of figure with a
 second simulation, a second reading of the same sweep, or the model's
 constants. The figures below come from its runs and probes of 2026-12-21,
-against the committed tables:
+and of 2026-12-22 for the length and width steps, against the committed
+tables:
 
 - gm/ID: against the slope of ln(ID) over VGS ± 0.1 V in the same sweep, at
   VGS 0.3 V and 1.0 V, L 1 um, tt, within 5 %. A probe at five points (0.3,
@@ -177,6 +211,11 @@ against the committed tables:
 - cap_cmim: area capacitance within 0.5 % and perimeter capacitance within
   5 % of the constants in the kit's model files, at tt, ss_cold and ff_hot.
   Both lay within 0.03 %.
+- dlnid_dl and dlnid_dw: an op run of four PMOS at L 0.39 and 0.41 um and
+  W 0.99 and 1.01 um (tests/cases/length_step.sp, 10 nm steps against the
+  tables' 3 nm), VGS 0.6 V, VDS 1.65 V and tt, within 5 %. On 2026-12-22 it
+  gave -8.798 /um and 0.7726 /um, against -8.787 /um and 0.7726 /um in the
+  table.
 
 The same file checks the sense of the body-bias grid, with vth raised by
 more than 0.1 V at the largest vsb. It also checks the sign of the leakage:

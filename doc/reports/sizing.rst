@@ -45,7 +45,7 @@ R5).
 2 Sizes
 -------
 
-The sizes below come from ``make design`` of 2026-12-21 on the committed
+The sizes below come from ``make design`` of 2026-12-22 on the committed
 tables.
 
 ======  ===================  ==================================================
@@ -57,17 +57,25 @@ MWN     0.6/0.45 um          the least width whose half-size dummy is drawable
 MWP     0.6/0.40 um          as MWN
 MDN     0.3/0.45 um          half of MWN
 MDP     0.3/0.40 um          half of MWP
-MF      40/0.4 um, ng 8      set by offset, 1.594 mV against 2 mV
+MF      35/0.7 um, ng 7      set by offset, 1.553 mV against 2 mV at ff_hot
 MS      0.6/0.45 um          25 mV on-voltage at 8 uA at sf_hot
-MBR     20/4 um, 2 fingers   mirror reference at IBIAS = 2 uA
-MBO     4 x 20/4 um          8 uA output, set by rising settling
+MBR     60/4 um, 6 fingers   mirror reference at IBIAS = 2 uA
+MBO     4 x 60/4 um          8 uA output, set by rising settling; the unit
+                             width by the current drop at ss_cold
 ======  ===================  ==================================================
 
-The plan's review asked for 40/4 um mirror units (design review, R2), when
-MF was 40/0.7 um. The shorter MF needs about 75 mV less gate-source voltage,
-so a 2.4 V sample leaves 0.19 V across the source at ss_cold instead of
-0.12 V, and 20/4 um units keep the current within 0.66 %. The sizes do not
-change the topology of the plan.
+The first sizing took MF at 40/0.4 um with 8 fingers, on an offset form that
+held only the threshold and mobility terms. The kit's per-instance length
+deviation adds about 1.6 mV per device at that length (section 5), so 40/0.4
+um now predicts 2.74 mV at tt and 3.12 mV at ff_hot and is ruled out. The
+smallest gate that holds the offset row with a margin of 1.25 is 35/0.7 um.
+
+The longer MF needs about 85 mV more gate-source voltage than 40/0.4 um at
+8 uA, so a 2.4 V sample puts OUT at 3.188 V at ss_cold and leaves 0.11 V
+across the source. Units of 20/4 um and 40/4 um then lose more than 2 % of
+their current there, and 60/4 um units lose 1.93 %. The plan's review asked
+for 40/4 um units at MF 40/0.7 um (design review, R2). The sizes do not change
+the topology of the plan.
 
 3 Predicted figures
 -------------------
@@ -81,34 +89,36 @@ is evaluated at tt, ss_cold and ff_hot only, as the limits file says.
 =============  ============  ================  ========  ======
 row            limit         prediction        worst     margin
 =============  ============  ================  ========  ======
-inl            <= 4 mV       0.415 mV          ss_cold   9.64
-gain           0.95 to 1.01  0.9895            ss_cold   4.78
-pedestal       <= 3 mV       0.798 mV          ff_hot    3.76
+inl            <= 4 mV       0.703 mV          ss_cold   5.69
+gain           0.95 to 1.01  0.9975            ff_hot    20.4
+pedestal       <= 3 mV       0.758 mV          ff_hot    3.96
 droop          <= 5 mV       3.674 mV          ff_hot    1.36
-offset         <= 2 mV       1.594 mV          ff_hot    1.25
-settle_rise    <= 1 mV       0.653 us to 1 mV  ff_hot    1.53
-settle_fall    <= 1 mV       0.121 us to 1 mV  sf_hot    8.24
-current        <= 20 uA      10.03 uA          ff_hot    1.99
-writeread      <= 4 mV       2.151 mV          ff_hot    1.86
-area           <= 10000 um2  7817 um2          all       1.28
-noise          <= 300 uV     111.3 uV          sf_hot    2.70
+offset         <= 2 mV       1.553 mV          ff_hot    1.29
+settle_rise    <= 1 mV       0.727 us to 1 mV  ff_hot    1.38
+settle_fall    <= 1 mV       0.161 us to 1 mV  sf_hot    6.21
+current        <= 20 uA      10.04 uA          ff_hot    1.99
+writeread      <= 4 mV       2.045 mV          ff_hot    1.96
+area           <= 10000 um2  9079 um2          all       1.10
+noise          <= 300 uV     109.1 uV          sf_hot    2.75
 crosstalk      >= 60 dB      not predicted
 =============  ============  ================  ========  ======
 
 design/aram8.json holds every row at every corner, the time to 1 mV of both
 settling rows and the quantities behind them. At tt the load on OUT is
-2.62 pF: the 2 pF pin load, 0.48 pF of seven unselected cells, 116 fF of
-follower well and 11 fF of mirror drains.
+2.83 pF: the 2 pF pin load, 0.68 pF of seven unselected cells, 115 fF of
+follower well and 34 fF of mirror drains. The offset at ff_hot is made of
+0.91 mV of threshold, 0.06 mV of mobility, 0.61 mV of length and 0.005 mV of
+width mismatch for each device, and 0.02 mV of pedestal mismatch.
 
 4 Follower choice
 -----------------
 
 Both followers that the statement of work allows are evaluated with the
 chosen sizes, each with a current source of its own kind. The PMOS follower
-in its own well loses 0.66 % of its source current at ss_cold for a 2.4 V
-sample, with OUT at 3.106 V, and is kept. The isolated NMOS follower puts OUT
-at 0.016 V for a 0.6 V sample at ss_cold, where its current sink has lost
-78 % of its current, and is rejected. ``arasize size`` prints both lines.
+in its own well loses 1.93 % of its source current at ss_cold for a 2.4 V
+sample, with OUT at 3.188 V, and is kept. The isolated NMOS follower puts OUT
+at 0.005 V for a 0.6 V sample at ss_cold, where its current sink has lost
+92 % of its current, and is rejected. ``arasize size`` prints both lines.
 
 5 Closed forms
 --------------
@@ -126,7 +136,9 @@ them on the tables. The points below are not obvious from the architecture.
   The share of that charge that enters ST is taken between 0.35 and 0.5,
   and the variation is the greater of the two ends. With half-size dummies
   only the difference from one half is left. The same form without dummies
-  gives 2.15 to 3.10 mV of variation, which is the no_dummies fault's case.
+  gives 2.06 to 2.95 mV of variation, which is the no_dummies fault's case.
+  The larger gate of MF adds to C_ST, so the closed form no longer puts the
+  fault above 3 mV at any corner, and its catch rests on the pedestal bench.
 - The droop takes the leakage tables at the held cell's own level, with VIN
   at the other end of the range, scaled by width. It divides by CS alone,
   because MF's gate capacitance follows ST when the cell is selected.
@@ -141,6 +153,17 @@ them on the tables. The points below are not obvious from the architecture.
 - The writeread figure is the INL plus the pedestal variation plus the droop
   over the 330 us from the first write to the last read, at the corner's own
   temperature.
+- The offset of a cell pair adds, for each device, the threshold term
+  A_VT / sqrt(WL), the mobility term A_u / sqrt(WL) / (gm/ID), and the drawn
+  length and width terms, dVGS/dL times sigma_L and dVGS/dW times sigma_W,
+  in power, times sqrt(2). The kit's mismatch section moves the length and
+  width of every instance by 3 nm sigma whatever its area, so the length
+  term does not shrink with the gate and sets a floor at short lengths.
+  dVGS/dL is -d(ln ID)/dL over gm/ID from the tables at MF's own operating
+  point at 1.5 V. The width term uses the 1 um table's d(ln ID)/dW scaled by
+  1 um over MF's whole width, because the kit applies dw to the instance's
+  total width. A pedestal term from the mismatch of the write gate and its
+  dummies is added in power.
 - The area is an estimate: eight cells as drawn, a 4 x 4 array of units with
   1.6 um gaps and a 3 um dummy ring, the mirror, and 20 % for routing.
 
@@ -149,8 +172,9 @@ them on the tables. The points below are not obvious from the architecture.
 
 tests/test_equations.py compares each closed form at one point with a hand
 calculation written out in the test, and tests/test_size.py compares the
-follower model and the load of an unselected cell with ngspice. The figures
-below come from the runs of 2026-12-21.
+follower model and the load of an unselected cell with ngspice, at the sizes
+of the first sizing (MF 40/0.4 um, 20/4 um mirror units), which the test
+fixes. The figures below come from the runs of 2026-12-21.
 
 - Follower: tests/cases/follower_op.sp, an op run of MF 40/0.4 um, the
   select switch and the mirror at ss_cold. OUT was 3.1111 V for a 2.4 V
@@ -170,6 +194,39 @@ below come from the runs of 2026-12-21.
   the slope of the DC solution between 1.4 V and 1.6 V. The test's bound is
   50 %.
 
+The offset form is compared with a mismatch simulation by ``arasize
+offset``. It runs one operating point of 40 follower pairs, each follower
+with its select switch and an ideal source at the read current of the sized
+mirror, gate at 1.5 V, in the kit's mismatch section with a fixed seed
+(``.option seed``). Every instance draws its own deviations, so one run gives
+every pair. The pairs have no write gate, so the prediction here leaves out
+the pedestal term (0.02 mV). tests/test_offset.py holds the prediction within
+30 % of the 40-pair sigma at tt with seed 101, at MF 40/0.4 um and at the
+sized MF, and checks that the threshold and mobility terms alone fall outside
+that band at 40/0.4 um. The table below comes from ``make study-offset`` of
+2026-12-22.
+
+=======  ============  ===========  =====  =========  =========  =====
+corner   MF            pairs        seed   predicted  sampled    ratio
+=======  ============  ===========  =====  =========  =========  =====
+tt       35/0.7 um     40           101    1.483 mV   1.713 mV   0.87
+tt       35/0.7 um     40           202    1.483 mV   1.215 mV   1.22
+tt       35/0.7 um     400          101    1.483 mV   1.553 mV   0.95
+tt       35/0.7 um     400          202    1.483 mV   1.429 mV   1.04
+tt       40/0.4 um     40           101    2.740 mV   2.662 mV   1.03
+tt       40/0.4 um     400          101    2.740 mV   2.559 mV   1.07
+ff_hot   35/0.7 um     400          101    1.553 mV   1.594 mV   0.97
+ff_hot   35/0.7 um     400          202    1.553 mV   1.472 mV   1.06
+ff_hot   40/0.4 um     400          101    3.124 mV   2.818 mV   1.11
+=======  ============  ===========  =====  =========  =========  =====
+
+With 400 pairs the form lies within -5 % and +11 % of the sampled sigma. A
+sigma from 40 samples scatters by about 11 % (one standard deviation), which
+the two seeds at 40 pairs show. At 40/0.4 um the threshold and mobility terms
+alone give 1.593 mV at tt, 0.60 of the sampled 2.66 mV. The design review
+(S4) found 2.61 mV at the same size from a cell-pair run with one seed a
+run, which agrees with the follower pairs.
+
 The pedestal, droop and settling predictions are not yet compared with a
 simulation of the cell. That comparison is the row arasize:agreement of
 signoff/pending.
@@ -177,8 +234,9 @@ signoff/pending.
 7 Run time
 ----------
 
-``arasize size`` took 17 s on the development machine on 2026-12-21, most of
-it in the search over MF's lengths and widths.
+``arasize size`` took 11 s on the development machine on 2026-12-22, most of
+it in the search over MF's lengths and widths. ``make study-offset``, sixteen
+runs of ``arasize offset`` with 40 or 400 pairs, took 68 s.
 
 8 Open points
 -------------

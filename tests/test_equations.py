@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+from pathlib import Path
 
 import pytest
 
@@ -116,7 +117,8 @@ def test_offset_sigma_without_length_and_width_steps_is_the_area_form():
 @pytest.mark.parametrize("past, fails", [(1.0025, True), (0.9975, False)])
 def test_offset_just_either_side_of_two_millivolts(past, fails):
     from arasize import size
-    row = next(row for row in size.rows() if row.name == "offset")
+    limits = Path(__file__).parents[1] / "signoff" / "aram8.limits.toml"
+    row = next(row for row in size.rows(limits) if row.name == "offset")
     # the length term that brings the 40/0.7 um pair to 2 mV times past
     one = (2e-3 * past / math.sqrt(2)) ** 2 - (4.5e-3 / math.sqrt(28)) ** 2
     sigma = equations.offset_sigma(4.5e-3, 0, 40, 0.7, 14, 0, math.sqrt(one) / 3e-3, 3e-3)

@@ -140,6 +140,41 @@ def test_follower_matches_ngspice_op(tmp_path, sizer):
     assert drop == pytest.approx(1 - simulated["i_high_ua"] / 8.0, abs=0.005)
 
 
+def _follower_deck(sizes):
+    # follower_op.sp at any sizes: one reference, the output units, MF and MS at 2.4 V and 0.6 V
+    fingers = max(1, round(sizes.mirror_w / 10))
+    mirror = f"sg13_hv_pmos w={sizes.mirror_w:g}u l={size.MIRROR_L:g}u ng={fingers}"
+    lines = ["* follower at the sizes of the sizes file", "vdd vdd 0 3.3", "vsel sel 0 3.3",
+             f"ibias ref 0 {size.IBIAS_A:g}", f"xr ref ref vdd vdd {mirror}"]
+    for tag, level in (("high", 2.4), ("low", 0.6)):
+        lines += [f"vst{tag} st{tag} 0 {level:g}"]
+        lines += [f"xu{tag}{unit} src{tag} ref vdd vdd {mirror}" for unit in range(sizes.mirror_units)]
+        lines += [f"vi{tag} src{tag} out{tag} 0",
+                  f"xf{tag} df{tag} st{tag} out{tag} out{tag} sg13_hv_pmos w={sizes.mf_w:g}u "
+                  f"l={sizes.mf_l:g}u ng={sizes.mf_ng}",
+                  f"xs{tag} df{tag} sel 0 0 sg13_hv_nmos w={sizes.ms_w:g}u l={size.SWITCH_L['nmos']:g}u"]
+    lines += [".control", "op"]
+    for tag in ("high", "low"):
+        lines += [f"let i_{tag}_ua = i(vi{tag}) * 1e6", f'echo "out_{tag}_v = $&v(out{tag})"',
+                  f'echo "i_{tag}_ua = $&i_{tag}_ua"']
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def test_follower_at_the_committed_sizes_matches_ngspice(tmp_path, sizer):
+    # ss_cold, where the committed mirror units keep least headroom
+    sizes = size.from_json(json.loads(SIZES.read_text()))
+    head = spice.header(spice.corners(LIMITS)["ss_cold"], spice.options(LIMITS))
+    simulated = spice.run(spice.render(_follower_deck(sizes), head), tmp_path / "run")
+    corner = sizer.corners["ss_cold"]
+    high, low = corner.follower(sizes, 2.4), corner.follower(sizes, 0.6)
+    assert high["out"] == pytest.approx(simulated["out_high_v"], abs=0.02)
+    assert low["out"] == pytest.approx(simulated["out_low_v"], abs=0.02)
+    assert high["current"] * 1e6 == pytest.approx(simulated["i_high_ua"], rel=0.005)
+    assert low["current"] * 1e6 == pytest.approx(simulated["i_low_ua"], rel=0.005)
+    drop = 1 - high["current"] / high["saturated"]
+    assert drop == pytest.approx(1 - simulated["i_high_ua"] / 8.0, abs=0.005)
+
+
 def test_unselected_cell_load_matches_a_ramp(tmp_path, sizer):
     # tt: charge drawn by one unselected cell while OUT ramps 1.8 V, against its term of C_OUT
     head = spice.header(spice.corners(LIMITS)["tt"], spice.options(LIMITS))

@@ -187,6 +187,14 @@ fixes. The figures below come from the runs of 2026-12-21.
 - At tt and ff_hot, outside the test, the same deck put OUT 10 to 17 mV above
   the tables at both levels. The tables are for 1 um wide devices and MF has
   5 um fingers.
+- Follower at the committed sizes: the same circuit generated from
+  design/aram8.json (MF 35/0.7 um, four 60/4 um units) at ss_cold, run on
+  2026-12-22 by the test of the committed sizes with the same bounds. OUT
+  was 3.1921 V and 1.3965 V against 3.1885 V and 1.3928 V from the tables,
+  and the currents 7.867 uA and 8.025 uA against 7.846 uA and 8.027 uA. The
+  current drop at 2.4 V was 1.67 % simulated against 1.93 % from the tables,
+  so the 2 % headroom condition holds in the simulation with more room than
+  the sizer counts.
 - Unselected cell: tests/cases/unselected_ramp.sp ramps OUT by 1.8 V past one
   unselected cell at tt and integrates the current. It drew 67.2 fF of
   charge per volt, against 70.3 fF from the tables. The bound is 10 %.

@@ -57,13 +57,15 @@ specification), rebuilt the 23 tables on the finer VDS grid, and ran
 compared the tables and the sizes file, and its faults check planted
 worst_is_min in 1 s.
 
-After the offset repair, the same run took 56.6 s on 2026-12-22, this time
-under ``taskset -c 0,1`` to stand in for CI's two cores. It ran 238 pytest
-tests (18.8 s), of which the offset comparisons are seven short ngspice runs
+After the offset repair, the same run took 68.8 s on 2026-12-22, this time
+under ``taskset -c 0,1`` to stand in for CI's two cores. It ran 239 pytest
+tests (22.6 s), of which tests/test_offset.py makes eight short ngspice runs
 of up to 80 followers each. The characterisation, now with the length and
 width steps, rebuilt the 23 tables with 2 workers, and ``signoff run`` took
-drc 7.8 s, lvs 0.7 s, pex 0.7 s and faults 1.2 s. The lock check had nothing
-to judge in the clone, which has no shared folder beside it.
+drc 9.2 s, lvs 0.9 s, pex 0.9 s and faults 1.7 s. An earlier run of the
+same change with one test fewer took 56.6 s, so the machine's load moves
+these times by about 20 %. The lock check had nothing to judge in the
+clone, which has no shared folder beside it.
 
 4 Other runs
 ------------

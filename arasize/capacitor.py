@@ -8,6 +8,10 @@ import re
 from arasize.kit import KitError, kit_path
 
 GRID_UM = 0.005
+# a characterised cap table against the kit's constants: the area term is fitted from two
+# squares and lands within a part in a thousand, the perimeter term is a small difference
+AREA_REL      = 0.005
+PERIMETER_REL = 0.05
 
 
 # ------------------------------------------------------------------------------
@@ -32,6 +36,26 @@ def mim_density(corner: str = "typ") -> tuple[float, float]:
     if sidewall is None:
         raise KitError("CJSW of cmim_core not found in capacitors_mod.lib")
     return density, float(sidewall.group(1))
+
+
+def check_table(rows: list[dict], section: str):
+    """A corner's cap table holds one row of the corner's own cap section, at the kit's densities.
+
+    rows are the table's rows (cap, area_f_um2, perimeter_f_um); section is the cornerCAP
+    section that the limits file names for the corner. A wrong name, a density off the
+    kit's constants or a table of more or fewer rows is an error.
+    """
+    if len(rows) != 1:
+        raise KitError(f"the cap table holds {len(rows)} rows, expected one of cap section {section}")
+    row = rows[0]
+    if row.get("cap") != section:
+        raise KitError(f"the cap table holds cap section {row.get('cap')!r}, the corner uses {section!r}")
+    area, perimeter = mim_density(section)
+    for name, want, rel in (("area_f_um2", area, AREA_REL), ("perimeter_f_um", perimeter, PERIMETER_REL)):
+        value = row.get(name)
+        if value is None or not abs(value - want) <= rel * want:
+            raise KitError(f"the cap table's {name} {value} is more than {rel:.1%} from the kit's "
+                           f"{want:.6g} at cap section {section}")
 
 
 def capacitance_pf(width_um: float, length_um: float, corner: str = "typ") -> float:

@@ -30,19 +30,23 @@ CAP_SIDES_UM = (10.0, 20.0)
 STEP_UM  = 0.003           # length and width step either side, the kit's dl and dw sigma
 
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
-# PSP's cgg is the intrinsic part; overlaps and outer fringes are added for the whole gate
-OP_VARS = ("ids", "gm", "gds", "vth", "cgg", "cgsol", "cgdol", "lp_cfr", "lp_cfrd")
+# PSP's cgg and cgd are intrinsic; cgsol and cgdol hold each side's overlap with its outer
+# fringe, and the gate-bulk overlap is a linear charge of lp_cgbov, so the whole gate is
+# cgg + cgsol + cgdol + lp_cgbov and the whole gate-drain coupling cgd + cgdol
+OP_VARS = ("ids", "gm", "gds", "vth", "cgg", "cgsol", "cgdol", "lp_cgbov", "cgd")
 # drawn length and width moved by STEP_UM either side, for the current's sensitivity to each
 SHIFTS = (("l", -1), ("l", 1), ("w", -1), ("w", 1))
-MOS_COLUMNS  = ("l_um", "vsb", "vds", "vgs", "id_w", "gm_id", "gds_id", "vth", "cgg_w",
+MOS_COLUMNS  = ("l_um", "vsb", "vds", "vgs", "id_w", "gm_id", "gds_id", "vth", "cgg_w", "cgd_w",
                 "dlnid_dl", "dlnid_dw")
 LEAK_COLUMNS = ("device", "mode", "l_um", "v_held", "v_in", "i_node_a")
 CAP_COLUMNS  = ("cap", "area_f_um2", "perimeter_f_um")
 UNITS = {
     "mos":     "l_um um; vsb, vds, vgs V as magnitudes (source at 0); id_w A/um; gm_id, gds_id 1/V; "
                f"vth V (model op value, magnitude); cgg_w F/um, the whole gate: intrinsic cgg, "
-               f"both overlaps and both outer fringes; dlnid_dl, dlnid_dw 1/um, d(ln ID)/dL and "
-               f"d(ln ID)/dW at fixed bias, central differences over +-{STEP_UM * 1e3:g} nm; "
+               f"both overlaps with their outer fringes and the gate-bulk overlap; cgd_w F/um, "
+               f"gate to drain: intrinsic cgd and the drain overlap with its fringe; "
+               f"dlnid_dl, dlnid_dw 1/um, d(ln ID)/dL and d(ln ID)/dW at fixed bias, "
+               f"central differences over +-{STEP_UM * 1e3:g} nm; "
                f"W = {WIDTH_UM:g} um, ng = 1",
     "leakage": f"i_node_a A into the held node of a {WIDTH_UM:g} um wide switch, positive raises it; "
                "off: drain on the node, source on VIN, NMOS gate and body at 0, PMOS gate and well at VDD; "
@@ -228,7 +232,7 @@ def _mos_rows(job: Job, data: list[list[float]], folder: Path) -> list[tuple]:
         vgs = abs(record[0])
         for index, (vsb, vds) in enumerate(biases):
             values = record[1 + width * index: 1 + width * (index + 1)]
-            ids, gm, gds, vth, *gate = values[:len(OP_VARS)]
+            ids, gm, gds, vth, cgg, cgsol, cgdol, cgbov, cgd = values[:len(OP_VARS)]
             shifted = dict(zip(SHIFTS, values[len(OP_VARS):]))
             for current in (ids, *shifted.values()):
                 if not current > 0:
@@ -237,7 +241,8 @@ def _mos_rows(job: Job, data: list[list[float]], folder: Path) -> list[tuple]:
             slope = {axis: (math.log(shifted[(axis, 1)]) - math.log(shifted[(axis, -1)])) / (2 * STEP_UM)
                      for axis in ("l", "w")}
             rows.append((job.length, vsb, vds, round(vgs, 6), ids / WIDTH_UM, gm / ids, gds / ids,
-                         abs(vth), sum(gate) / WIDTH_UM, slope["l"], slope["w"]))
+                         abs(vth), (cgg + cgsol + cgdol + cgbov) / WIDTH_UM, (cgd + cgdol) / WIDTH_UM,
+                         slope["l"], slope["w"]))
     return rows
 
 

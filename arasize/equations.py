@@ -119,6 +119,88 @@ def integrated_slew(c: float, volts, amps) -> float:
 
 
 # ------------------------------------------------------------------------------
+# the mirror's gate kick
+#
+# The output units' gate-drain capacitance couples a step at OUT into the mirror's
+# gate node, which the diode-connected reference recovers with tau_gate = C_gate /
+# gm_ref. While the gate is off its rest the units source gm_out times its offset
+# more or less current, which slows the rise's slew, and which the follower turns
+# into an error at OUT of the excess over its own gm after either edge.
+# ------------------------------------------------------------------------------
+
+def edge_kick(c_gd: float, c_gate: float, gm_ref: float, dv: float, t_edge: float) -> float:
+    """Offset of the mirror's gate after OUT moves dv at an even rate over t_edge, V, signed as dv."""
+    _positive(c_gd=c_gd, c_gate=c_gate, gm_ref=gm_ref, t_edge=t_edge)
+    tau = c_gate / gm_ref
+    return c_gd * dv / (gm_ref * t_edge) * (1 - math.exp(-t_edge / tau))
+
+
+def kicked_slew(c_out: float, dv: float, i: float, gm_out: float, c_gd: float, c_gate: float,
+                gm_ref: float) -> tuple[float, float]:
+    """Time to slew dv at a mirror current i that the rising OUT kicks down, s, and the gate's offset then, V.
+
+    The gate follows C_gate dx/dt = C_gd dV/dt - gm_ref x while C_out dV/dt = i - gm_out x.
+    """
+    _positive(c_out=c_out, i=i, gm_out=gm_out, c_gd=c_gd, c_gate=c_gate, gm_ref=gm_ref)
+    dv = abs(dv)
+    if dv == 0:
+        return 0.0, 0.0
+    rate = (gm_ref + gm_out * c_gd / c_out) / c_gate
+    settled = c_gd * i / (c_out * c_gate) / rate
+
+    def moved(t):
+        return (i * t - gm_out * settled * (t - (1 - math.exp(-rate * t)) / rate)) / c_out
+    low, high = 0.0, c_out * dv / i
+    while moved(high) < dv:
+        high *= 2
+        if high > 1.0:
+            raise EquationError(f"the kicked slew does not cover {dv:g} V within 1 s")
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if moved(middle) < dv else (low, middle)
+    return high, settled * (1 - math.exp(-rate * high))
+
+
+def follower_tail(linear: float, excess: float, tau_out: float, tau_gate: float, t: float) -> float:
+    """Distance of OUT from its final value t after the follower takes over, V.
+
+    linear is the distance at t = 0; excess is the mirror's excess current over the
+    follower's gm at t = 0, in V, which decays with tau_gate while OUT follows with tau_out.
+    """
+    _positive(tau_out=tau_out, tau_gate=tau_gate)
+    if t < 0:
+        raise EquationError(f"the tail starts at 0, not at {t!r}")
+    if abs(tau_gate - tau_out) <= 1e-6 * tau_gate:
+        kick = excess * t / tau_out * math.exp(-t / tau_out)
+    else:
+        kick = excess * tau_gate / (tau_gate - tau_out) * (math.exp(-t / tau_gate) - math.exp(-t / tau_out))
+    return linear * math.exp(-t / tau_out) + kick
+
+
+def time_within(distance, start: float, stop: float, error: float, steps: int = 400) -> float:
+    """The last time in start .. stop at which distance(t) still exceeds error, s.
+
+    The span is scanned in a fixed count of steps and the last crossing refined by
+    bisection. A distance still above error at stop is an error.
+    """
+    _positive(error=error)
+    if not stop > start or steps < 2:
+        raise EquationError(f"no span to search from {start!r} to {stop!r} in {steps} steps")
+    times = [start + (stop - start) * k / (steps - 1) for k in range(steps)]
+    values = [abs(distance(t)) for t in times]
+    if values[-1] > error:
+        raise EquationError(f"the distance is still {values[-1]:.3g} V at {stop:g} s, above {error:g} V")
+    above = [k for k, value in enumerate(values) if value > error]
+    if not above:
+        return start
+    low, high = times[above[-1]], times[above[-1] + 1]
+    for _ in range(50):
+        middle = (low + high) / 2
+        low, high = (middle, high) if abs(distance(middle)) > error else (low, middle)
+    return high
+
+
+# ------------------------------------------------------------------------------
 # follower
 # ------------------------------------------------------------------------------
 

@@ -2,6 +2,7 @@
 # size.py   closed-form sizing of ARAM8 from the tables
 # ==============================================================================
 
+import bisect
 import json
 import math
 from dataclasses import dataclass, replace
@@ -51,8 +52,8 @@ MF_LENGTHS   = (0.4, 0.7, 1.0, 2.0)
 MF_FINGER_W  = 5.0
 MF_FINGERS   = range(2, 25)
 MS_W         = (0.6, 1.0, 2.0, 4.0)
-MIRROR_L     = 4.0
-MIRROR_W     = (20.0, 40.0, 60.0, 80.0, 120.0, 160.0)
+MIRROR_L     = (1.0, 2.0, 4.0)
+MIRROR_W     = (20.0, 30.0, 40.0, 50.0, 60.0, 80.0, 120.0, 160.0)
 MIRROR_UNITS = range(1, 9)
 UNIT_PF      = tuple(round(0.05 + 0.025 * step, 3) for step in range(39))   # 0.05 to 1.0 pF
 UNITS        = 2
@@ -90,6 +91,7 @@ class Sizes:
     mf_ng: int = 8
     ms_w: float = 2.0
     mirror_w: float = 40.0
+    mirror_l: float = 4.0
     mirror_units: int = 4
     follower: str = "pmos"
 
@@ -116,8 +118,8 @@ class Sizes:
             "MF":   ("sg13_hv_pmos", self.mf_w, self.mf_l, self.mf_ng,
                      "follower input, gate ST, source and well on OUT"),
             "MS":   ("sg13_hv_nmos", self.ms_w, SWITCH_L["nmos"], 1, "read select"),
-            "MBR":  ("sg13_hv_pmos", self.mirror_w, MIRROR_L, mirror_ng, "bias mirror reference"),
-            "MBO":  ("sg13_hv_pmos", self.mirror_w, MIRROR_L, mirror_ng, "bias mirror output unit"),
+            "MBR":  ("sg13_hv_pmos", self.mirror_w, self.mirror_l, mirror_ng, "bias mirror reference"),
+            "MBO":  ("sg13_hv_pmos", self.mirror_w, self.mirror_l, mirror_ng, "bias mirror output unit"),
         }
         found = {}
         for name, (model, w, l, ng, role) in entries.items():
@@ -135,7 +137,7 @@ class Sizes:
 class Device:
     """Table columns of one device length as curves over VGS, for fast lookups."""
 
-    COLUMNS = ("id_w", "gm_id", "gds_id", "vth", "cgg_w", "dlnid_dl", "dlnid_dw")
+    COLUMNS = ("id_w", "gm_id", "gds_id", "vth", "cgg_w", "cgd_w", "dlnid_dl", "dlnid_dw")
 
     def __init__(self, table: tables.Table, length: float):
         self.path = table.path
@@ -165,22 +167,34 @@ class Device:
                 values = np.array([row[column] for row in group], dtype=float)
                 curve[column] = np.log(values) if column == "id_w" else values
             self.curves[key] = curve
+        self.grid = [float(value) for value in self.vgs]
+        self.lists = {key: {column: [float(value) for value in values] for column, values in curve.items()}
+                      for key, curve in self.curves.items()}
         self.vds = sorted(vds for vsb, vds in self.curves if vsb == 0)
         self.vsb = sorted(vsb for vsb, vds in self.curves if vds == VSB_VDS)
         if len(self.vds) < 2 or len(self.vsb) < 2:
             raise SizingError(f"table {table.path} has too few VDS or body points at {length:g} um")
 
     def _along(self, key, column, vgs):
-        if vgs < self.vgs[0] - 1e-9 or vgs > self.vgs[-1] + 1e-9:
+        grid = self.grid
+        if vgs < grid[0] - 1e-9 or vgs > grid[-1] + 1e-9:
             raise SizingError(f"table {self.path}: VGS {vgs:.4g} V is outside "
-                              f"{self.vgs[0]:g} .. {self.vgs[-1]:g}")
-        return float(np.interp(vgs, self.vgs, self.curves[key][column]))
+                              f"{grid[0]:g} .. {grid[-1]:g}")
+        values = self.lists[key][column]
+        # linear interpolation on the sorted grid, clamped at its ends as np.interp does
+        index = bisect.bisect_right(grid, vgs)
+        if index <= 0:
+            return values[0]
+        if index >= len(grid):
+            return values[-1]
+        x0, x1 = grid[index - 1], grid[index]
+        return values[index - 1] + (vgs - x0) / (x1 - x0) * (values[index] - values[index - 1])
 
     def _between(self, grid, x, name, key, column, vgs):
         if x < grid[0] - 1e-9 or x > grid[-1] + 1e-9:
             raise SizingError(f"table {self.path}: {name} {x:.4g} V is outside {grid[0]:g} .. {grid[-1]:g}")
         x = min(max(x, grid[0]), grid[-1])
-        high = next(index for index, value in enumerate(grid) if value >= x)
+        high = bisect.bisect_left(grid, x)
         if grid[high] == x or high == 0:
             value = self._along(key(grid[high]), column, vgs)
         else:
@@ -243,6 +257,7 @@ class Corner:
         self.name = corner.name
         self.vdd = corner.vdd
         self.tables = {kind: tables.load(corner.name, kind, root) for kind in ("nmos", "pmos", "cap")}
+        capacitor.check_table(self.tables["cap"].rows, corner.cap)
         self.leakage = tables.load(corner.name, "leakage", root)
         self.hot = tables.load(hot_name(corner), "leakage", root)
         self.devices, self.references = {}, {}
@@ -271,15 +286,15 @@ class Corner:
     # ---------------------------------------------------------------- follower
     def reference(self, sizes: Sizes) -> float:
         """Gate-source voltage of the diode-connected mirror reference at IBIAS."""
-        key = (sizes.follower, sizes.mirror_w)
+        key = (sizes.follower, sizes.mirror_w, sizes.mirror_l)
         if key not in self.references:
-            unit = self.device(sizes.follower, MIRROR_L)
+            unit = self.device(sizes.follower, sizes.mirror_l)
             self.references[key] = _bisect(lambda v: unit.current(sizes.mirror_w, v, v) - IBIAS_A,
                                            0.2, self.vdd)
         return self.references[key]
 
     def source(self, sizes: Sizes, v_across: float, v_ref: float) -> float:
-        unit = self.device(sizes.follower, MIRROR_L)
+        unit = self.device(sizes.follower, sizes.mirror_l)
         return sizes.mirror_units * unit.current(sizes.mirror_w, v_across, v_ref)
 
     def saturated(self, sizes: Sizes, v_ref: float) -> float:
@@ -309,13 +324,14 @@ class Corner:
             out = _bisect(excess, 0.0, level)
             vgs, vds, across = level - out, self.vdd - out, out
         current = self.source(sizes, across, v_ref)
-        source_unit = self.device(sizes.follower, MIRROR_L)
+        source_unit = self.device(sizes.follower, sizes.mirror_l)
         found = {"out": out, "current": current, "across": across, "v_ref": v_ref,
                  "saturated": self.saturated(sizes, v_ref), "vgs": vgs}
         if vds >= mf.vds[0] and vgs >= 0:
             found["gm"] = mf.at("gm_id", vds, vgs) * current
             found["gds"] = mf.at("gds_id", vds, vgs) * current
             found["cgg"] = mf.at("cgg_w", vds, vgs) * sizes.mf_w
+            found["cgd"] = mf.at("cgd_w", vds, vgs) * sizes.mf_w
             # the length step is per instance; the width step is spread over the whole width
             found["dvgs_dl"] = -mf.at("dlnid_dl", vds, vgs) / mf.at("gm_id", vds, vgs)
             found["dvgs_dw"] = -mf.at("dlnid_dw", vds, vgs) * WIDTH_UM / sizes.mf_w / mf.at("gm_id", vds, vgs)
@@ -358,13 +374,14 @@ class Corner:
 
     # ---------------------------------------------------------------- switches
     def channel(self, kind: str, width: float, length: float, vsb: float, vgs_on: float) -> tuple:
-        """Channel charge (gate charge above its off value) and one side's overlap, C and F."""
+        """Channel charge (gate charge above its off value) and the gate's coupling to one side
+        when off (the drain overlap with its fringe, table cgd_w), C and F."""
         device = self.device(kind, length)
         steps = np.linspace(0.0, vgs_on, 34)
         off = device.at_rail("cgg_w", vsb, 0.0)
         above = [device.at_rail("cgg_w", vsb, v) - off for v in steps]
         charge = width * float(np.sum((np.array(above[1:]) + np.array(above[:-1])) / 2 * np.diff(steps)))
-        return charge, width * off / 2
+        return charge, width * device.at_rail("cgd_w", vsb, 0.0)
 
     def switch_charges(self, sizes: Sizes, level: float) -> dict:
         q_n, c_n = self.channel("nmos", sizes.switch_w, SWITCH_L["nmos"], level, self.vdd - level)
@@ -443,10 +460,8 @@ class Corner:
         c_out = equations.c_out(LOAD_F, CELLS, self.c_gg_max(sizes), cs, c_well, c_drain)
         detail.update(c_out_pf=c_out * 1e12, c_well_ff=c_well * 1e15, c_drain_ff=c_drain * 1e15)
         step = high["out"] - low["out"]
-        rise_time = equations.settle_time(c_out, step, high["current"], high["gm"], ERROR_V)
-        figures["settle_rise"] = equations.residue(c_out, step, high["current"], high["gm"], SETTLE_S)
-        fall_time, fall_residue = self.fall(sizes, c_out, low, high)
-        figures["settle_fall"] = fall_residue
+        rise_time, figures["settle_rise"] = self.rise(sizes, c_out, low, high, detail)
+        fall_time, figures["settle_fall"] = self.fall(sizes, c_out, low, high, detail)
         detail.update(slew_us=equations.slew_time(c_out, step, high["current"]) * 1e6,
                       rise_us=rise_time * 1e6, fall_us=fall_time * 1e6)
 
@@ -504,13 +519,69 @@ class Corner:
                 total += (share * charge * kit.dw) ** 2
         return math.sqrt(total) / c_st
 
-    def fall(self, sizes: Sizes, c_out: float, low: dict, high: dict) -> tuple[float, float]:
-        """Time to 1 mV and residue at 1 us of a read from a high sample to a low one."""
+    # ---------------------------------------------------------------- settling
+    def mirror_gate(self, sizes: Sizes, point: dict) -> dict:
+        """The mirror's gate node with the follower at point: its capacitance, the output units'
+        gate-drain capacitance to OUT, and the reference's and the output's transconductance."""
+        unit = self.device(sizes.follower, sizes.mirror_l)
+        v_ref, across = point["v_ref"], point["across"]
+        if across < unit.vds[0]:
+            raise SizingError(f"{self.name}: the mirror's output has {across * 1e3:.1f} mV across it, under "
+                              f"the tables' least VDS; it has no room to work there")
+        # the reference's own gate-drain capacitance is shorted by its diode connection
+        reference = sizes.mirror_w * (unit.at("cgg_w", v_ref, v_ref) - unit.at("cgd_w", v_ref, v_ref))
+        c_gd = sizes.mirror_units * sizes.mirror_w * unit.at("cgd_w", across, v_ref)
+        c_gate = reference + sizes.mirror_units * sizes.mirror_w * unit.at("cgg_w", across, v_ref)
+        gm_ref = unit.at("gm_id", v_ref, v_ref) * IBIAS_A
+        return {"c_gate": c_gate, "c_gd": c_gd, "gm_ref": gm_ref, "tau": c_gate / gm_ref,
+                "gm_out": unit.at("gm_id", across, v_ref) * point["current"]}
+
+    def follower_gm(self, sizes: Sizes, point: dict) -> float:
+        """The selected follower's gm less the share that its own gate gives back.
+
+        ST floats on CS, so the gate follows OUT through the follower's gate-source and
+        gate-body capacitance (the body is on OUT) by their share of the charge on ST.
+        """
+        cs = self.cs(sizes)
+        follows = (point["cgg"] - point["cgd"]) / (cs + point["cgg"])
+        return point["gm"] * (1 - follows)
+
+    def rise(self, sizes: Sizes, c_out: float, low: dict, high: dict, detail: dict | None = None) -> tuple:
+        """Time to 1 mV and residue at 1 us of a read from a low sample to a high one.
+
+        The mirror slews OUT while the rising OUT holds the mirror's gate up through the output
+        units' gate-drain capacitance, then the follower takes over one inverse gm/ID short of
+        the final value and the gate returns to its rest.
+        """
+        step = high["out"] - low["out"]
+        gate = self.mirror_gate(sizes, high)
+        linear = min(step, high["current"] / high["gm"])
+        slewed, offset = equations.kicked_slew(c_out, step - linear, high["current"], gate["gm_out"],
+                                               gate["c_gd"], gate["c_gate"], gate["gm_ref"])
+        gm = self.follower_gm(sizes, high)
+        excess = gate["gm_out"] * offset / gm
+        tau = c_out / gm
+
+        def distance(t):
+            if t <= slewed:
+                return step
+            return equations.follower_tail(linear, excess, tau, gate["tau"], t - slewed)
+        time = equations.time_within(distance, 0.0, slewed + 40 * max(tau, gate["tau"]), ERROR_V)
+        if detail is not None:
+            detail.update(gate_tau_ns=gate["tau"] * 1e9, kick_rise_mv=offset * 1e3)
+        return float(time), float(distance(SETTLE_S))
+
+    def fall(self, sizes: Sizes, c_out: float, low: dict, high: dict, detail: dict | None = None) -> tuple:
+        """Time to 1 mV and residue at 1 us of a read from a high sample to a low one.
+
+        The follower pulls OUT down at its own current less the mirror's, then settles;
+        the falling OUT pulls the mirror's gate down through the output units' gate-drain
+        capacitance, and the excess current that the gate then gives decays with the gate.
+        """
         mf = self.device(sizes.follower, self.mf_length(sizes))
         select = self.device("nmos", SWITCH_L["nmos"])
         v_ref = low["v_ref"]
-        gm = low["gm"]
-        linear = low["current"] / gm
+        linear = low["current"] / low["gm"]
         start, stop = high["out"], low["out"] + linear
         volts, amps = [], []
         for out in np.linspace(start, stop, 24):
@@ -526,10 +597,25 @@ class Corner:
             volts.append(out)
             amps.append(net)
         slewed = equations.integrated_slew(c_out, volts, amps) if start > stop else 0.0
+        gm = self.follower_gm(sizes, low)
         tau = c_out / gm
-        time = slewed + (tau * math.log(linear / ERROR_V) if linear > ERROR_V else 0.0)
-        left = linear * math.exp(-(SETTLE_S - slewed) / tau) if SETTLE_S > slewed else start - low["out"]
-        return float(time), float(left)
+        gate = self.mirror_gate(sizes, low)
+        # the slewed part of the fall taken as even over its time; the last inverse gm/ID, which
+        # the follower settles, kicks the gate by only a few per cent more and is left out
+        if start > stop:
+            offset = equations.edge_kick(gate["c_gd"], gate["c_gate"], gate["gm_ref"], start - stop, slewed)
+        else:
+            offset = equations.edge_kick(gate["c_gd"], gate["c_gate"], gate["gm_ref"], start - low["out"], tau)
+        excess = gate["gm_out"] * offset / gm
+
+        def distance(t):
+            if t <= slewed:
+                return start - low["out"]
+            return equations.follower_tail(linear, excess, tau, gate["tau"], t - slewed)
+        time = equations.time_within(distance, 0.0, slewed + 40 * max(tau, gate["tau"]), ERROR_V)
+        if detail is not None:
+            detail.update(kick_fall_mv=float(offset) * 1e3)
+        return float(time), float(distance(SETTLE_S))
 
 
 # ------------------------------------------------------------------------------
@@ -544,7 +630,7 @@ def area_um2(sizes: Sizes, measured: dict) -> float:
     array = (per_side * (side + CAP_GAP_UM) + 2 * (CAP_RING_UM + CAP_GAP_UM)) ** 2
     fingers = max(1, round(sizes.mirror_w / 10))
     one = ((sizes.mirror_w / fingers + 2 * DEVICE_EDGE)
-           * (fingers * (MIRROR_L + SD_UM) + SD_UM + 2 * DEVICE_EDGE))
+           * (fingers * (sizes.mirror_l + SD_UM) + SD_UM + 2 * DEVICE_EDGE))
     mirror = (sizes.mirror_units + 1) * one
     return ROUTING * (cells + array + mirror)
 
@@ -689,23 +775,34 @@ class Sizer:
                            f"{UNITS * UNIT_PF[-1]:g} pF meets its limit with a margin of {MARGIN:g}")
 
     def size_mirror(self, sizes: Sizes) -> Sizes:
+        """The fewest output units, then the least gate area of unit, that keep the current
+        within HEADROOM at the top of the range and settle both edges with a margin.
+
+        A longer or wider unit keeps more headroom but slows the gate's return from the
+        kick that each edge at OUT gives it, so the search runs over both.
+        """
+        shapes = sorted(((w * length, length, w) for length in MIRROR_L for w in MIRROR_W))
+
+        def headroom(candidate):
+            try:
+                drops = self.headroom(candidate)
+            except SizingError:
+                # the follower's point leaves the tables' VDS grid: the source has no room
+                return False
+            return all(equations.headroom_holds(point["drop"], HEADROOM) for point in drops.values())
+
         def settles(candidate):
             return (self.time_margin(candidate, "rise_us") >= MARGIN
                     and self.time_margin(candidate, "fall_us") >= MARGIN
-                    and self.holds(candidate, ("current",)))
-        sizes = self._first([replace(sizes, mirror_units=units) for units in MIRROR_UNITS], settles,
-                            f"settle_rise: no follower current of up to {MIRROR_UNITS[-1]} mirror units "
-                            f"settles to 1 mV within 1 us with a margin of {MARGIN:g} and meets the "
-                            f"current row")
-
-        def headroom(candidate):
-            drops = self.headroom(candidate)
-            return (all(equations.headroom_holds(point["drop"], HEADROOM) for point in drops.values())
-                    and self.holds(candidate, ("inl", "gain")))
-        return self._first([replace(sizes, mirror_w=w) for w in MIRROR_W], headroom,
-                           f"inl: no mirror unit of up to {MIRROR_W[-1]:g} um keeps the current within "
-                           f"{HEADROOM:.0%} at {' and '.join(HEADROOM_AT)} and the inl and gain rows "
-                           f"with a margin of {MARGIN:g}")
+                    and self.holds(candidate, ("current", "inl", "gain")))
+        candidates = [replace(sizes, mirror_units=units, mirror_l=length, mirror_w=w)
+                      for units in MIRROR_UNITS for _, length, w in shapes]
+        return self._first(candidates, lambda candidate: headroom(candidate) and settles(candidate),
+                           f"settle_rise: no mirror of up to {MIRROR_UNITS[-1]} units of "
+                           f"{' / '.join(f'{length:g}' for length in MIRROR_L)} um length and up to "
+                           f"{MIRROR_W[-1]:g} um width keeps the current within {HEADROOM:.0%} at "
+                           f"{' and '.join(HEADROOM_AT)}, settles to 1 mV within 1 us with a margin of "
+                           f"{MARGIN:g} and meets the current, inl and gain rows")
 
     def size_follower(self, sizes: Sizes) -> Sizes:
         rows = ("offset", "inl", "gain")
@@ -713,7 +810,12 @@ class Sizer:
         for length in MF_LENGTHS:
             for fingers in MF_FINGERS:
                 candidate = replace(sizes, mf_l=length, mf_ng=fingers)
-                if self.holds(candidate, rows) and self.time_margin(candidate, "rise_us") >= MARGIN:
+                try:
+                    passes = self.holds(candidate, rows) and self.time_margin(candidate, "rise_us") >= MARGIN
+                except SizingError:
+                    # a follower or mirror point off the tables' grid has no room to work
+                    passes = False
+                if passes:
                     passing.append((candidate.mf_w * length, length, fingers, candidate))
                     break
         if not passing:
@@ -820,7 +922,8 @@ def from_json(data: dict) -> Sizes:
     try:
         sizes = Sizes(unit_pf=data["storage"]["unit_pf"], switch_w=devices["MWN"]["w_um"],
                       mf_l=devices["MF"]["l_um"], mf_ng=devices["MF"]["ng"], ms_w=devices["MS"]["w_um"],
-                      mirror_w=devices["MBO"]["w_um"], mirror_units=devices["MBO"]["units"],
+                      mirror_w=devices["MBO"]["w_um"], mirror_l=devices["MBO"]["l_um"],
+                      mirror_units=devices["MBO"]["units"],
                       follower="pmos" if devices["MF"]["model"] == "sg13_hv_pmos" else "nmos")
     except (KeyError, TypeError) as error:
         raise SizingError(f"sizes file has no {error}") from None
@@ -879,8 +982,17 @@ def table_text(data: dict) -> str:
             continue
         value = entry["corners"][entry["worst"]]
         note = " stretch" if entry["stretch"] else ""
+        if "time_worst" in entry:
+            # the residue at 1 us at its own worst corner; the margin is that of the time to 1 mV,
+            # printed on the next line with the corner where the time is longest
+            slow = entry["time_worst"]
+            lines.append(f"{name:<12} {' '.join(bounds):>14} {value:>12.4g} {entry['unit']:<5} "
+                         f"{entry['worst']:<8} {'-':>7}{note}")
+            lines.append(f"{'  to 1 mV':<12} {'<= ' + format(SETTLE_S * 1e6, 'g'):>14} "
+                         f"{entry['time_us'][slow]:>12.4g} {'us':<5} {slow:<8} {entry['margin']:>7.2f}")
+            continue
         lines.append(f"{name:<12} {' '.join(bounds):>14} {value:>12.4g} {entry['unit']:<5} "
-                     f"{entry.get('time_worst', entry['worst']):<8} {entry['margin']:>7.2f}{note}")
+                     f"{entry['worst']:<8} {entry['margin']:>7.2f}{note}")
     return "\n".join(lines)
 
 

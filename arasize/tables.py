@@ -11,6 +11,9 @@ KINDS = ("nmos", "pmos", "leakage", "cap")
 TEXT  = ("device", "mode", "cap")
 LOG   = ("id_w",)          # interpolated in log, as it spans decades along VGS
 EPS   = 1e-9
+# fields that the writer leaves empty on purpose, and the rows where it does: a dummy's
+# source is on the held node, so its leakage row has no VIN
+BLANK = {"v_in": ("mode", "dummy")}
 
 
 class TableError(ValueError):
@@ -63,10 +66,20 @@ class Table:
             row = {}
             for name, field in zip(columns, fields):
                 row[name] = field if name in TEXT else cls._number(path, number, name, field)
+            for name, field in zip(columns, fields):
+                if field == "" and not cls._blank_allowed(name, row):
+                    raise TableError(f"table {path} line {number}: {name} is empty")
             rows.append(row)
         if not rows:
             raise TableError(f"table {path} has no data rows")
         return cls(path, columns, rows)
+
+    @staticmethod
+    def _blank_allowed(name: str, row: dict) -> bool:
+        if name not in BLANK:
+            return False
+        key, value = BLANK[name]
+        return row.get(key) == value
 
     @staticmethod
     def _number(path, number, name, field):

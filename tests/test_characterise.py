@@ -46,12 +46,38 @@ def test_leakage_matches_transient_droop(tmp_path):
     assert droop["i_pa"] == pytest.approx(current * 1e12, rel=0.2)
 
 
-def test_cgg_matches_gate_charge(tmp_path):
-    # a 10 mV gate step at VGS 1 V, VDS 1.65 V, L 1 um, tt: cgg = Q / dV
-    table = tables.load("tt", "nmos", TABLES)
-    cgg = table.at("cgg_w", l_um=1.0, vsb=0.0, vds=1.65, vgs=1.0) * 1.0
-    charge = _run("gate_charge.sp", "tt", tmp_path / "run")
-    assert charge["cgg_ff"] == pytest.approx(cgg * 1e15, rel=0.05)
+@pytest.mark.parametrize("device, length", [("nmos", 0.45), ("nmos", 4.0), ("pmos", 0.4), ("pmos", 4.0)])
+@pytest.mark.parametrize("vgs", [0.6, 1.0])
+def test_cgg_matches_gate_charge(tmp_path, device, length, vgs):
+    # a 10 mV gate step at VDS 1.65 V, tt: cgg = Q / dV, the whole gate within 2 %
+    table = tables.load("tt", device, TABLES)
+    cgg = table.at("cgg_w", l_um=length, vsb=0.0, vds=1.65, vgs=vgs) * characterise.WIDTH_UM
+    sign = 1 if device == "nmos" else -1
+    deck = (CASES / "gate_charge.sp").read_text().format(
+        model=characterise.MODELS[device], l=f"{length:g}", vds=1.65, vgs=f"{vgs:g}",
+        g0=f"{sign * (vgs - 0.005):g}", g1=f"{sign * (vgs + 0.005):g}", d=f"{sign * 1.65:g}")
+    head = spice.header(spice.corners(LIMITS)["tt"], spice.options(LIMITS))
+    charge = spice.run(spice.render(deck, head), tmp_path / "run")
+    assert charge["cgg_ff"] == pytest.approx(cgg * 1e15, rel=0.02)
+
+
+@pytest.mark.parametrize("device, length, vsb, vds, vgs", [
+    ("nmos", 0.45, 0.0, 1.65, 0.6),    # saturated, as the mirror's output units
+    ("pmos", 4.0, 0.0, 1.65, 0.6),
+    ("nmos", 0.45, 0.6, 0.1, 0.0),     # off with the body at its rail, as a write gate on ST
+    ("pmos", 0.4, 0.9, 0.1, 0.0),
+])
+def test_cgd_matches_a_drain_step(tmp_path, device, length, vsb, vds, vgs):
+    # a 10 mV drain step at tt: the charge drawn from the gate over dV, within 2 %
+    table = tables.load("tt", device, TABLES)
+    cgd = table.at("cgd_w", l_um=length, vsb=vsb, vds=vds, vgs=vgs) * characterise.WIDTH_UM
+    sign = 1 if device == "nmos" else -1
+    deck = (CASES / "drain_charge.sp").read_text().format(
+        model=characterise.MODELS[device], l=f"{length:g}", g=f"{sign * vgs:g}", b=f"{-sign * vsb:g}",
+        d0=f"{sign * (vds - 0.005):g}", d1=f"{sign * (vds + 0.005):g}")
+    head = spice.header(spice.corners(LIMITS)["tt"], spice.options(LIMITS))
+    charge = spice.run(spice.render(deck, head), tmp_path / "run")
+    assert charge["cgd_ff"] == pytest.approx(cgd * 1e15, rel=0.02)
 
 
 def test_current_and_gds_match_a_second_run(tmp_path):
@@ -92,10 +118,50 @@ def test_length_sensitivity_falls_with_length():
 
 @pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
 def test_cap_density_matches_model_constants(corner):
-    row = tables.load(corner, "cap", TABLES).rows[0]
-    area, perimeter = capacitor.mim_density(row["cap"])
-    assert row["area_f_um2"] == pytest.approx(area, rel=0.005)
-    assert row["perimeter_f_um"] == pytest.approx(perimeter, rel=0.05)
+    # each corner's cap section as the limits file names it, not as the table names it
+    section = spice.corners(LIMITS)[corner].cap
+    table = tables.load(corner, "cap", TABLES)
+    capacitor.check_table(table.rows, section)
+    area, perimeter = capacitor.mim_density(section)
+    assert table.rows[0]["area_f_um2"] == pytest.approx(area, rel=capacitor.AREA_REL)
+
+
+def test_typical_cap_table_at_the_slow_corner_fails():
+    # tables/tt/cap.csv copied over tables/ss_cold/cap.csv: typical density, 10 % low
+    table = tables.Table.read(CASES / "cap_tt_over_ss_cold.csv")
+    with pytest.raises(kit.KitError, match="holds cap section 'typ', the corner uses 'wcs'"):
+        capacitor.check_table(table.rows, spice.corners(LIMITS)["ss_cold"].cap)
+
+
+def test_typical_density_under_the_slow_name_fails():
+    table = tables.Table.read(CASES / "cap_tt_over_ss_cold.csv")
+    rows = [dict(table.rows[0], cap="wcs")]
+    with pytest.raises(kit.KitError, match="area_f_um2"):
+        capacitor.check_table(rows, "wcs")
+
+
+@pytest.mark.parametrize("name, rel", [("area_f_um2", capacitor.AREA_REL),
+                                       ("perimeter_f_um", capacitor.PERIMETER_REL)])
+@pytest.mark.parametrize("sense", [1, -1])
+def test_cap_density_just_past_its_tolerance_fails(name, rel, sense):
+    area, perimeter = capacitor.mim_density("wcs")
+    row = {"cap": "wcs", "area_f_um2": area, "perimeter_f_um": perimeter}
+    capacitor.check_table([dict(row, **{name: row[name] * (1 + sense * 0.9 * rel)})], "wcs")
+    with pytest.raises(kit.KitError, match=name):
+        capacitor.check_table([dict(row, **{name: row[name] * (1 + sense * 1.1 * rel)})], "wcs")
+
+
+def test_cap_table_of_two_rows_or_none_fails():
+    area, perimeter = capacitor.mim_density("typ")
+    row = {"cap": "typ", "area_f_um2": area, "perimeter_f_um": perimeter}
+    for rows in ([], [row, row]):
+        with pytest.raises(kit.KitError, match="expected one"):
+            capacitor.check_table(rows, "typ")
+
+
+def test_cap_table_without_a_density_fails():
+    with pytest.raises(kit.KitError, match="perimeter_f_um None"):
+        capacitor.check_table([{"cap": "typ", "area_f_um2": 1.5e-15}], "typ")
 
 
 @pytest.mark.parametrize("device", ["nmos", "pmos"])
@@ -255,6 +321,18 @@ def test_nonpositive_shifted_current_fails(tmp_path):
     record = [0.0] + [1e-9, 1e-6, 1e-7, 0.6, 1e-15, 0, 0, 0, 0, 1e-9, -1e-12, 1e-9, 1e-9] * count
     with pytest.raises(spice.SpiceError, match="drain current -1e-12 A"):
         characterise._mos_rows(job, [record], tmp_path)
+
+
+def test_gate_capacitances_sum_each_part_once(tmp_path):
+    # op values cgg 1, cgsol 2, cgdol 3, lp_cgbov 4, cgd 5 fF: the whole gate is 1 + 2 + 3 + 4,
+    # gate to drain 5 + 3; a fringe counted twice or a missing gate-bulk overlap moves either
+    job = characterise.Job(spice.corners(LIMITS)["tt"], "mos", "nmos", 1.0)
+    count = len(characterise._mos_biases("nmos", 3.3))
+    record = [0.0] + [1e-9, 1e-8, 1e-10, 0.6, 1e-15, 2e-15, 3e-15, 4e-15, 5e-15,
+                      1e-9, 1e-9, 1e-9, 1e-9] * count
+    row = characterise._mos_rows(job, [record], tmp_path)[0]
+    assert row[characterise.MOS_COLUMNS.index("cgg_w")] == pytest.approx(10e-15, rel=1e-9)
+    assert row[characterise.MOS_COLUMNS.index("cgd_w")] == pytest.approx(8e-15, rel=1e-9)
 
 
 def test_sensitivity_is_the_central_difference(tmp_path):

@@ -197,3 +197,103 @@ def test_worst_refuses_garbled_figures():
 def test_garbled_inputs_fail(call):
     with pytest.raises(EquationError):
         call()
+
+
+# ------------------------------------------------------------------------------
+# the mirror's gate kick and the settling tail
+# ------------------------------------------------------------------------------
+
+def test_fast_edge_kicks_the_gate_by_the_capacitive_divider():
+    # 40 fF onto a 3.2 pF gate, OUT down 1.8 V within 1 ps: 22.5 mV down
+    kick = equations.edge_kick(40e-15, 3.2e-12, 30e-6, -1.8, 1e-12)
+    assert kick == pytest.approx(-40e-15 * 1.8 / 3.2e-12, rel=1e-3)
+
+
+def test_slow_edge_kick_is_the_current_through_the_coupling():
+    # an edge 100 times slower than the gate: C_gd dV/dt over gm_ref, the gate at rest on it
+    kick = equations.edge_kick(40e-15, 3.2e-12, 30e-6, 1.8, 100 * 3.2e-12 / 30e-6)
+    assert kick == pytest.approx(40e-15 * 1.8 / (100 * 3.2e-12), rel=1e-3)
+
+
+def _euler_slew(c_out, dv, i, gm_out, c_gd, c_gate, gm_ref, steps=200000):
+    # the same two equations stepped in time, a second calculation of kicked_slew
+    moved, gate, time = 0.0, 0.0, 0.0
+    dt = 2 * c_out * dv / i / steps
+    while moved < dv:
+        current = i - gm_out * gate
+        rate = current / c_out
+        gate += (c_gd * rate - gm_ref * gate) / c_gate * dt
+        moved += rate * dt
+        time += dt
+    return time, gate
+
+
+def test_kicked_slew_matches_a_stepped_solution():
+    args = (2.8e-12, 1.75, 8e-6, 120e-6, 45e-15, 3.3e-12, 30e-6)
+    time, gate = equations.kicked_slew(*args)
+    stepped, stepped_gate = _euler_slew(*args)
+    assert time == pytest.approx(stepped, rel=2e-3)
+    assert gate == pytest.approx(stepped_gate, rel=2e-3)
+    assert time > 2.8e-12 * 1.75 / 8e-6
+
+
+def test_kicked_slew_without_coupling_is_the_plain_slew():
+    time, gate = equations.kicked_slew(2.8e-12, 1.75, 8e-6, 120e-6, 1e-24, 3.3e-12, 30e-6)
+    assert time == pytest.approx(2.8e-12 * 1.75 / 8e-6, rel=1e-6)
+    assert gate == pytest.approx(0, abs=1e-9)
+
+
+def test_kicked_slew_with_garbled_values_fails():
+    with pytest.raises(equations.EquationError, match="c_gd"):
+        equations.kicked_slew(2.8e-12, 1.75, 8e-6, 120e-6, -45e-15, 3.3e-12, 30e-6)
+    with pytest.raises(equations.EquationError, match="i must be"):
+        equations.kicked_slew(2.8e-12, 1.75, float("nan"), 120e-6, 45e-15, 3.3e-12, 30e-6)
+
+
+def test_tail_without_excess_is_the_followers_exponential():
+    assert equations.follower_tail(0.07, 0.0, 25e-9, 40e-9, 50e-9) == pytest.approx(0.07 * math.exp(-2))
+
+
+def test_tail_of_an_excess_alone_rises_then_follows_the_gate():
+    # OUT starts on its final value; the excess shows through the follower, then decays with the gate
+    early = equations.follower_tail(0.0, 0.02, 25e-9, 100e-9, 5e-9)
+    late = equations.follower_tail(0.0, 0.02, 25e-9, 100e-9, 500e-9)
+    assert 0 < early < 0.02
+    assert late == pytest.approx(0.02 * 100 / 75 * math.exp(-5), rel=1e-3)
+
+
+def test_tail_is_continuous_where_both_time_constants_meet():
+    equal = equations.follower_tail(0.01, 0.02, 30e-9, 30e-9, 60e-9)
+    near = equations.follower_tail(0.01, 0.02, 30e-9, 30e-9 * (1 + 1e-4), 60e-9)
+    assert equal == pytest.approx(near, rel=1e-3)
+
+
+def test_tail_before_its_start_fails():
+    with pytest.raises(equations.EquationError, match="starts at 0"):
+        equations.follower_tail(0.01, 0.0, 30e-9, 40e-9, -1e-9)
+
+
+def test_time_within_an_exponential_is_its_logarithm():
+    time = equations.time_within(lambda t: 0.07 * math.exp(-t / 25e-9), 0.0, 1e-6, 1e-3)
+    assert time == pytest.approx(25e-9 * math.log(70), rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.005, 0.002), (0.002, 0.005)])
+def test_time_within_takes_the_last_crossing(first, second):
+    # two humps above 1 mV at 100 ns and 300 ns, in both orders of height: the later one counts
+    def distance(t):
+        return first * math.exp(-((t - 100e-9) / 20e-9) ** 2) + second * math.exp(-((t - 300e-9) / 20e-9) ** 2)
+    time = equations.time_within(distance, 0.0, 1e-6, 1e-3)
+    assert 300e-9 < time < 360e-9
+
+
+def test_time_within_fails_when_still_above_at_the_end():
+    with pytest.raises(equations.EquationError, match="still"):
+        equations.time_within(lambda t: 0.07 * math.exp(-t / 25e-6), 0.0, 1e-6, 1e-3)
+
+
+def test_time_within_with_a_garbled_span_fails():
+    with pytest.raises(equations.EquationError, match="no span"):
+        equations.time_within(lambda t: 0.0, 1e-6, 1e-6, 1e-3)
+    with pytest.raises(equations.EquationError, match="error must be"):
+        equations.time_within(lambda t: 0.0, 0.0, 1e-6, 0.0)

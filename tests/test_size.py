@@ -143,7 +143,7 @@ def test_follower_matches_ngspice_op(tmp_path, sizer):
 def _follower_deck(sizes):
     # follower_op.sp at any sizes: one reference, the output units, MF and MS at 2.4 V and 0.6 V
     fingers = max(1, round(sizes.mirror_w / 10))
-    mirror = f"sg13_hv_pmos w={sizes.mirror_w:g}u l={size.MIRROR_L:g}u ng={fingers}"
+    mirror = f"sg13_hv_pmos w={sizes.mirror_w:g}u l={sizes.mirror_l:g}u ng={fingers}"
     lines = ["* follower at the sizes of the sizes file", "vdd vdd 0 3.3", "vsel sel 0 3.3",
              f"ibias ref 0 {size.IBIAS_A:g}", f"xr ref ref vdd vdd {mirror}"]
     for tag, level in (("high", 2.4), ("low", 0.6)):
@@ -200,11 +200,34 @@ def test_nmos_follower_fails_headroom_at_the_bottom(sizer):
     assert choice["nmos"]["level_v"] == 0.6
 
 
-def test_halved_capacitor_breaks_droop(sizer):
-    figures, _ = sizer.evaluate(DECK_SIZES)
-    halved, _ = sizer.evaluate(replace(DECK_SIZES, unit_pf=DECK_SIZES.unit_pf / 2))
-    assert halved["ff_hot"]["droop"] == pytest.approx(2 * figures["ff_hot"]["droop"], rel=0.05)
-    assert halved["ff_hot"]["droop"] > 5
+def _held_deck(sizes):
+    # one held cell's ST: both write gates off with VIN at 2.4 V, both dummies on, two units;
+    # ST starts from an op with .ic, as uic would start the cap_cmim subcircuit's own nodes at 0
+    side = size.capacitor.unit_side_um(sizes.unit_pf)
+    nl, pl = size.SWITCH_L["nmos"], size.SWITCH_L["pmos"]
+    lines = ["* droop of a held cell, ST from 0.6 V", "vdd vdd 0 {vdd}", "vin vin 0 2.4",
+             f"xwn st 0 vin 0 sg13_hv_nmos w={sizes.switch_w:g}u l={nl:g}u",
+             f"xwp st vdd vin vdd sg13_hv_pmos w={sizes.switch_w:g}u l={pl:g}u",
+             f"xdn st vdd st 0 sg13_hv_nmos w={sizes.dummy_w:g}u l={nl:g}u",
+             f"xdp st 0 st vdd sg13_hv_pmos w={sizes.dummy_w:g}u l={pl:g}u",
+             f"xca st 0 cap_cmim w={side:g}e-6 l={side:g}e-6",
+             f"xcb st 0 cap_cmim w={side:g}e-6 l={side:g}e-6",
+             ".ic v(st)=0.6", ".control", "tran 1u 1.01m 0 10u",
+             "meas tran v_start find v(st) at=10u", "meas tran v_end find v(st) at=1.01m",
+             "let droop_mv = (v_end - v_start) * 1e3", 'echo "droop_mv = $&droop_mv"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_halved_capacitor_breaks_droop(tmp_path, sizer):
+    # ff_hot, the committed cell with each unit halved: the droop over 1 ms from a transient
+    # of the held node against the closed form, and past the 5 mV row
+    sizes = size.from_json(json.loads(SIZES.read_text()))
+    halved = replace(sizes, unit_pf=sizes.unit_pf / 2)
+    figures, details = sizer.evaluate(halved)
+    head = spice.header(spice.corners(LIMITS)["ff_hot"], spice.options(LIMITS))
+    simulated = spice.run(spice.render(_held_deck(halved), head), tmp_path / "run")
+    assert details["ff_hot"]["droop_06_mv"] == pytest.approx(simulated["droop_mv"], rel=0.2)
+    assert figures["ff_hot"]["droop"] > 5
 
 
 def test_dummies_cut_the_pedestal(sizer):
@@ -293,3 +316,33 @@ def test_check_flags_a_slow_read(sizer):
     # one mirror unit gives 2 uA, which slews 1.8 V into 2.6 pF in about 2.3 us
     with pytest.raises(SizingError, match="settle_rise time to 1 mV"):
         sizer.check(replace(DECK_SIZES, mirror_units=1))
+
+
+# ------------------------------------------------------------------------------
+# the printed table and the cap table at load
+# ------------------------------------------------------------------------------
+
+def test_printed_settle_row_keeps_each_figure_with_its_own_corner():
+    # the residue is worst at sf_hot, the time to 1 mV at ff_hot: each is printed beside its corner
+    entry = {"unit": "mV", "min": None, "max": 1, "stretch": False,
+             "corners": {"ff_hot": 0.002, "sf_hot": 0.005}, "worst": "sf_hot", "margin": 1.3,
+             "time_us": {"ff_hot": 0.769, "sf_hot": 0.7}, "time_worst": "ff_hot"}
+    lines = size.table_text({"rows": {"settle_rise": entry}}).splitlines()
+    assert "0.005" in lines[1] and "sf_hot" in lines[1] and "ff_hot" not in lines[1]
+    assert "0.769" in lines[2] and "ff_hot" in lines[2] and "1.30" in lines[2]
+
+
+def test_typical_cap_table_at_the_slow_corner_stops_the_sizer(tmp_path):
+    shutil.copytree(TABLES, tmp_path / "tables")
+    shutil.copy(TABLES / "tt" / "cap.csv", tmp_path / "tables" / "ss_cold" / "cap.csv")
+    with pytest.raises(kit.KitError, match="holds cap section 'typ', the corner uses 'wcs'"):
+        size.Sizer(LIMITS, tmp_path / "tables")
+
+
+def test_mirror_without_room_is_an_error(sizer):
+    # 10 mV across the output units lies under the tables' least VDS of 50 mV
+    corner = sizer.corners["tt"]
+    sizes = size.from_json(json.loads(SIZES.read_text()))
+    point = dict(corner.follower(sizes, 2.4), across=0.01)
+    with pytest.raises(SizingError, match="no room to work"):
+        corner.mirror_gate(sizes, point)

@@ -119,3 +119,27 @@ def test_value_that_is_not_finite_fails(tmp_path):
     (tmp_path / "tt" / "nmos.csv").write_text(text)
     with pytest.raises(tables.TableError, match="id_w = nan is not finite"):
         tables.load("tt", "nmos", tmp_path)
+
+
+BLANK = CASES / "tables_blank"
+
+
+def test_empty_axis_field_fails():
+    with pytest.raises(tables.TableError, match="line 4: vgs is empty"):
+        tables.load("tt", "nmos", BLANK)
+
+
+def test_empty_value_field_fails():
+    with pytest.raises(tables.TableError, match="line 4: gm_id is empty"):
+        tables.load("tt", "pmos", BLANK)
+
+
+def test_empty_input_of_an_off_switch_fails():
+    # the writer leaves v_in empty only in dummy rows
+    with pytest.raises(tables.TableError, match="line 4: v_in is empty"):
+        tables.load("tt", "leakage", BLANK)
+
+
+def test_empty_input_of_a_dummy_is_read():
+    leak = tables.load("tt", "leakage", GOOD)
+    assert any(row["mode"] == "dummy" and row["v_in"] is None for row in leak.rows)

@@ -51,8 +51,8 @@ options and the units.
 ==============  ===========================================================
 file            contents
 ==============  ===========================================================
-nmos.csv        id_w, gm_id, gds_id, vth, cgg_w, dlnid_dl and dlnid_dw
-                over length, vsb, VDS and VGS
+nmos.csv        id_w, gm_id, gds_id, vth, cgg_w, cgd_w, dlnid_dl and
+                dlnid_dw over length, vsb, VDS and VGS
 pmos.csv        the same for the PMOS, as magnitudes
 leakage.csv     signed current into a held node of a 1 um switch, off (drain
                 on the node, source on VIN) and as an on dummy (source and
@@ -64,9 +64,19 @@ cap.csv         cap_cmim area and perimeter capacitance of the corner's cap
 Some columns need a note:
 
 - vth is the PSP model's own operating-point threshold.
-- cgg_w is the whole gate capacitance: the model's intrinsic cgg, both
-  overlaps (cgsol, cgdol) and both outer fringes (lp_cfr, lp_cfrd). PSP's
-  cgg alone was 27 % below the gate charge of a step.
+- cgg_w is the whole gate capacitance: the model's intrinsic cgg, the
+  source and drain overlaps (cgsol, cgdol) and the gate-bulk overlap
+  (lp_cgbov). In the kit's PSP model cgsol and cgdol already hold the outer
+  fringe (lp_cfr, lp_cfrd), so the fringe is not added again, and the
+  gate-bulk overlap is a linear charge of lp_cgbov on the gate-bulk voltage.
+  The tables before 2026-12-22 added the fringe a second time and left out
+  the gate-bulk overlap. For the NMOS that put cgg_w 7.6 % high at L 0.45 um
+  (1.613 against 1.499 fF/um at VGS 0.6 V, VDS 1.65 V) and 6 to 16 % low at
+  L 4 um; at L 1 um the two errors nearly cancelled. Both terms are zero in
+  the kit's hv PMOS card, so the PMOS rows did not move.
+- cgd_w is the gate-drain capacitance: the model's intrinsic cgd and the
+  drain overlap with its fringe (cgdol). The sizer takes it for the mirror's
+  gate kick (sizing report) and, at VGS 0, for a switch's coupling to ST.
 - dlnid_dl and dlnid_dw are d(ln ID)/dL and d(ln ID)/dW in 1/um at a fixed
   bias, central differences between two more instances of each run drawn
   3 nm shorter and longer, and 3 nm narrower and wider. The step is the
@@ -88,26 +98,29 @@ arasize/tables.py reads the tables. It interpolates each numeric key in the
 order given, with id_w in log, and it can invert a column along one axis,
 for example the VGS of a given current density. A missing file or column, a
 garbled or short line, a value outside the grid and a corner that the tables
-do not hold are each an error.
+do not hold are each an error. So is an empty field, except v_in in a
+dummy row of leakage.csv, which the writer leaves empty because a dummy's
+source is on the held node (tests/cases/tables_blank holds the cases).
 
 2 Run time
 ----------
 
 The whole characterisation is 135 ngspice runs, which give 23 files,
-26 297 lines and 2.00 MB. On 2026-12-22 the runs below were made on the
-development machine (``nproc`` reports 8), with ``taskset -c 0,1`` to
-stand in for CI's two cores. Both runs wrote byte-identical tables, equal to
-the committed ones.
+26 297 lines and 2.29 MB. On 2026-12-22, after the gate capacitance repair
+that added the cgd_w column, the runs below were made on the development
+machine (``nproc`` reports 8), with ``taskset -c 0,1`` to stand in for CI's
+two cores. Both runs wrote tables byte-identical to the committed ones.
 
 =========  ===========  =============
 workers    wall time    CPU time
 =========  ===========  =============
-1          20.7 s       20.7 s
-2          10.3 s       20.0 s
+1          18.4 s       18.4 s
+2          8.7 s        17.0 s
 =========  ===========  =============
 
 The length and width steps added four instances to every bias point of a
-MOS run and took the time from 13.6 s to 20.7 s with one worker. The other
+MOS run and took the time from 13.6 s to 20.7 s with one worker, in the
+runs of the offset repair earlier the same day. The other
 columns kept their values, apart from a last digit or two in 21 rows with
 currents below 1 fA, where the larger circuit changes the solver's floor.
 
@@ -122,16 +135,16 @@ The table below gives the tt figures at 1 uA/um, read from the committed
 tables of the run of 2026-12-22. The point is VDS 1.65 V with the body on
 the source. The VGS for 1 uA/um is found by inverting id_w.
 
-======  ========  ============  =======  ==========  ============
-device  L (um)    VGS (V)       vth (V)  gm/ID (/V)  cgg (fF/um)
-======  ========  ============  =======  ==========  ============
-NMOS    0.45      0.640         0.607    18.4        1.72
-NMOS    1         0.699         0.613    13.4        3.25
-NMOS    4         0.885         0.574    6.3         12.27
-PMOS    0.4       0.709         0.595    11.0        1.42
-PMOS    0.7       0.816         0.652    8.7         2.42
-PMOS    4         1.178         0.689    3.8         13.87
-======  ========  ============  =======  ==========  ============
+======  ========  ============  =======  ==========  ============  ============
+device  L (um)    VGS (V)       vth (V)  gm/ID (/V)  cgg (fF/um)   cgd (fF/um)
+======  ========  ============  =======  ==========  ============  ============
+NMOS    0.45      0.640         0.607    18.4        1.61          0.345
+NMOS    1         0.699         0.613    13.4        3.28          0.349
+NMOS    4         0.885         0.574    6.3         13.06         0.358
+PMOS    0.4       0.709         0.595    11.0        1.42          0.166
+PMOS    0.7       0.816         0.652    8.7         2.42          0.171
+PMOS    4         1.178         0.689    3.8         13.87         0.181
+======  ========  ============  =======  ==========  ============  ============
 
 The table below gives the follower's sensitivity to its drawn length at
 tt, VDS 1.65 V and 0.2 uA/um, the current density of the read (8 uA in
@@ -167,7 +180,9 @@ fs_85      +0.264                +0.461
 ss_85      +0.230                +0.448
 =========  ====================  =======================
 
-The NMOS of the same lengths leaks 10 to 30 fA/um at 85 °C, towards VSS.
+The off NMOS of L 0.45 um leaks 0.9 to 16 fA/um at 85 °C towards VSS over
+the five corners and all held and VIN levels, about 0.9 fA/um with a 0.6 V
+sample under VIN at 2.4 V, and the NMOS dummy 5.4 to 29 fA/um.
 The start sizes have a 0.6 um PMOS write gate and a 0.3 um PMOS dummy. For
 them the ff_hot tables give 0.6 x 2.506 + 0.3 x 0.510 = 1.66 pA per cell.
 The plan's review quotes 1.67 pA from a simulation of the cell (design
@@ -197,9 +212,21 @@ tables:
 - Leakage: the ff_hot off PMOS at 0.6 V under 2.4 V, 2.506 pA, against a
   1 ms transient of a 1 pF node. The node rose by 2.465 mV after 10 us,
   which is 2.490 pA, 0.6 % apart and of the same sign. The bound is 20 %.
-- cgg: a 10 mV gate step at VGS 1 V, VDS 1.65 V, L 1 um and tt drew
-  3.797 fF of charge per volt, against 3.771 fF in the table, within 5 %.
-  PSP's intrinsic cgg alone is 2.750 fF.
+- cgg: a 10 mV gate step (tests/cases/gate_charge.sp) at VDS 1.65 V and tt,
+  for the NMOS at L 0.45 and 4 um and the PMOS at L 0.4 and 4 um, each at
+  VGS 0.6 and 1.0 V, within 2 %. On 2026-12-22 the eight points lay within
+  0.01 % of the table, for example 1.4994 against 1.4995 fF at NMOS L 0.45 um,
+  VGS 0.6 V, and 13.357 against 13.358 fF at L 4 um, VGS 1.0 V. A 1 MHz AC
+  run of the gate gave the same values to four digits. The tables before the
+  repair were 7.6 % high at the first of these points.
+- cgd: a 10 mV drain step (tests/cases/drain_charge.sp) at tt, within 2 %,
+  at two saturated points (VGS 0.6 V, VDS 1.65 V, NMOS L 0.45 um and PMOS
+  L 4 um) and two off points with the body at its rail (VGS 0, VDS 0.1 V,
+  NMOS L 0.45 um at vsb 0.6 V and PMOS L 0.4 um at vsb 0.9 V). On 2026-12-22
+  it drew 0.3460, 0.1743, 0.3803 and 0.1700 fF from the gate, equal to the
+  table to four digits. At the two off points half of cgg_w, which the
+  sizer took for a write gate's coupling to ST before the repair, is 0.611
+  and 0.421 fF.
 - ID and gds/ID: op runs at VDS 1.64, 1.65 and 1.66 V, VGS 1 V, L 1 um and
   tt. They gave 10.305 uA and gds/ID = 0.05317 /V, both within 0.01 % of
   the table. The bounds are 1 % and 5 %.
@@ -209,8 +236,13 @@ tables:
   At L 4 um the two methods were 0.1 V apart for the NMOS, and that length
   is not in the test.
 - cap_cmim: area capacitance within 0.5 % and perimeter capacitance within
-  5 % of the constants in the kit's model files, at tt, ss_cold and ff_hot.
-  Both lay within 0.03 %.
+  5 % of the constants in the kit's model files, at tt, ss_cold and ff_hot,
+  each looked up by the cap section that the limits file gives the corner
+  (arasize/capacitor.py, check_table). Both lay within 0.03 %. The sizer
+  makes the same check as it loads each corner. tt's cap.csv in place of
+  ss_cold's (tests/cases/cap_tt_over_ss_cold.csv, 10 % low) fails it; the
+  test before this check looked the constants up by the name written in the
+  table and passed that file.
 - dlnid_dl and dlnid_dw: an op run of four PMOS at L 0.39 and 0.41 um and
   W 0.99 and 1.01 um (tests/cases/length_step.sp, 10 nm steps against the
   tables' 3 nm), VGS 0.6 V, VDS 1.65 V and tt, within 5 %. On 2026-12-22 it

@@ -24,9 +24,9 @@ write gate      0.6 to 4 um, L at the minimum           ST settles to 1 mV withi
                                                         strobe
 select switch   0.6, 1, 2 and 4 um                      on-voltage at the follower current
                                                         under 50 mV
-mirror units    1 to 8 output units of IBIAS            time to 1 mV after a select, current
-mirror unit W   20 to 160 um, L 4 um                    current drop under 2 % at ss_cold
-                                                        and fs_cold; inl, gain
+mirror          1 to 8 output units of IBIAS; units     current drop under 2 % at ss_cold
+                of L 1, 2 or 4 um and W 20 to 160 um,   and fs_cold; time to 1 mV of both
+                fewest units, then least gate area      edges; current, inl, gain
 follower MF     L 0.4, 0.7, 1 and 2 um, 5 um fingers    offset, inl, gain, rising settling;
                                                         least gate area
 storage CS      2 units of 0.05 to 1.0 pF               droop, pedestal, writeread
@@ -40,7 +40,8 @@ limit for a lower bound. The gain is measured from unity, so a gain of 0.99
 has a margin of (1 - 0.95) / (1 - 0.99) = 5. The settling rows are sized by
 the time to 1 mV against the 1 us window, because the residue at 1 us lies
 many decades below the limit and says nothing about margin (design review,
-R5).
+R5). Since the mirror's gate kick entered the forms (section 5), the residue
+of the rise at 1 us is a few uV, still far below the limit.
 
 2 Sizes
 -------
@@ -59,9 +60,10 @@ MDN     0.3/0.45 um          half of MWN
 MDP     0.3/0.40 um          half of MWP
 MF      35/0.7 um, ng 7      set by offset, 1.553 mV against 2 mV at ff_hot
 MS      0.6/0.45 um          25 mV on-voltage at 8 uA at sf_hot
-MBR     60/4 um, 6 fingers   mirror reference at IBIAS = 2 uA
-MBO     4 x 60/4 um          8 uA output, set by rising settling; the unit
-                             width by the current drop at ss_cold
+MBR     50/2 um, 5 fingers   mirror reference at IBIAS = 2 uA
+MBO     4 x 50/2 um          8 uA output, set by rising settling; the unit
+                             by the current drop at ss_cold and by the
+                             gate's return from each edge's kick
 ======  ===================  ==================================================
 
 The first sizing took MF at 40/0.4 um with 8 fingers, on an offset form that
@@ -72,10 +74,17 @@ smallest gate that holds the offset row with a margin of 1.25 is 35/0.7 um.
 
 The longer MF needs about 85 mV more gate-source voltage than 40/0.4 um at
 8 uA, so a 2.4 V sample puts OUT at 3.188 V at ss_cold and leaves 0.11 V
-across the source. Units of 20/4 um and 40/4 um then lose more than 2 % of
-their current there, and 60/4 um units lose 1.93 %. The plan's review asked
-for 40/4 um units at MF 40/0.7 um (design review, R2). The sizes do not change
-the topology of the plan.
+across the source. The first sizing of 2026-12-22 took 60/4 um units, which
+lose 1.93 % of their current there. With the mirror's gate kick in the
+settling forms (section 5) those units settle the rise at ff_hot in 0.889 us,
+a margin of 1.12: their 3.3 pF gate returns from each edge with a time
+constant of 127 ns. A transient of that block gave 0.903 us (section 6). At
+4 um no unit both keeps 2 % of headroom and settles with a margin of 1.25, and
+at 1 um no unit keeps the headroom, so the search over the unit's length
+takes 50/2 um: 1.99 % at ss_cold, a gate time constant of 34 to 44 ns, and
+0.786 us to 1 mV at ff_hot, a margin of 1.27. Both margins are thin. The
+plan's review asked for 40/4 um units at MF 40/0.7 um (design review, R2).
+The sizes do not change the topology of the plan.
 
 3 Predicted figures
 -------------------
@@ -89,24 +98,24 @@ is evaluated at tt, ss_cold and ff_hot only, as the limits file says.
 =============  ============  ================  ========  ======
 row            limit         prediction        worst     margin
 =============  ============  ================  ========  ======
-inl            <= 4 mV       0.703 mV          ss_cold   5.69
-gain           0.95 to 1.01  0.9975            ff_hot    20.4
+inl            <= 4 mV       0.608 mV          ss_cold   6.58
+gain           0.95 to 1.01  0.9973            fs_cold   18.3
 pedestal       <= 3 mV       0.758 mV          ff_hot    3.96
 droop          <= 5 mV       3.674 mV          ff_hot    1.36
 offset         <= 2 mV       1.553 mV          ff_hot    1.29
-settle_rise    <= 1 mV       0.727 us to 1 mV  ff_hot    1.38
-settle_fall    <= 1 mV       0.161 us to 1 mV  sf_hot    6.21
-current        <= 20 uA      10.04 uA          ff_hot    1.99
-writeread      <= 4 mV       2.045 mV          ff_hot    1.96
-area           <= 10000 um2  9079 um2          all       1.10
+settle_rise    <= 1 mV       0.786 us to 1 mV  ff_hot    1.27
+settle_fall    <= 1 mV       0.255 us to 1 mV  sf_hot    3.92
+current        <= 20 uA      10.08 uA          ff_hot    1.98
+writeread      <= 4 mV       2.085 mV          ff_hot    1.92
+area           <= 10000 um2  8043 um2          all       1.24
 noise          <= 300 uV     109.1 uV          sf_hot    2.75
 crosstalk      >= 60 dB      not predicted
 =============  ============  ================  ========  ======
 
 design/aram8.json holds every row at every corner, the time to 1 mV of both
 settling rows and the quantities behind them. At tt the load on OUT is
-2.83 pF: the 2 pF pin load, 0.68 pF of seven unselected cells, 115 fF of
-follower well and 34 fF of mirror drains. The offset at ff_hot is made of
+2.81 pF: the 2 pF pin load, 0.68 pF of seven unselected cells, 115 fF of
+follower well and 22 fF of mirror drains. The offset at ff_hot is made of
 0.91 mV of threshold, 0.06 mV of mobility, 0.61 mV of length and 0.005 mV of
 width mismatch for each device, and 0.02 mV of pedestal mismatch.
 
@@ -115,7 +124,7 @@ width mismatch for each device, and 0.02 mV of pedestal mismatch.
 
 Both followers that the statement of work allows are evaluated with the
 chosen sizes, each with a current source of its own kind. The PMOS follower
-in its own well loses 1.93 % of its source current at ss_cold for a 2.4 V
+in its own well loses 1.99 % of its source current at ss_cold for a 2.4 V
 sample, with OUT at 3.188 V, and is kept. The isolated NMOS follower puts OUT
 at 0.005 V for a 0.6 V sample at ss_cold, where its current sink has lost
 92 % of its current, and is rejected. ``arasize size`` prints both lines.
@@ -134,11 +143,16 @@ them on the tables. The points below are not obvious from the architecture.
 - The pedestal uses the channel charge of each switch, the gate charge above
   its off value integrated from the cgg tables with the body at its rail.
   The share of that charge that enters ST is taken between 0.35 and 0.5,
-  and the variation is the greater of the two ends. With half-size dummies
-  only the difference from one half is left. The same form without dummies
-  gives 2.06 to 2.95 mV of variation, which is the no_dummies fault's case.
-  The larger gate of MF adds to C_ST, so the closed form no longer puts the
-  fault above 3 mV at any corner, and its catch rests on the pedestal bench.
+  and the variation is the greater of the two ends. The gate's coupling to
+  ST when off is the table's cgd_w at VGS 0, the drain overlap with its
+  fringe. Until 2026-12-22 it was taken as half of cgg_w at VGS 0, which
+  also counted half of the intrinsic gate-bulk capacitance and, for the
+  NMOS, the fringe twice (characterisation report, section 1): 0.37 fF
+  against 0.23 fF for the 0.6 um NMOS at tt. With half-size dummies the
+  overlaps cancel and only the channel charge's difference from one half is
+  left, so the row did not move. The same form without dummies gives 1.75 to
+  2.53 mV of variation, which is the no_dummies fault's case. It lies under
+  3 mV at every corner, so the fault's catch rests on the pedestal bench.
 - The droop takes the leakage tables at the held cell's own level, with VIN
   at the other end of the range, scaled by width. It divides by CS alone,
   because MF's gate capacitance follows ST when the cell is selected.
@@ -148,8 +162,26 @@ them on the tables. The points below are not obvious from the architecture.
   the NWell to substrate junction of the kit's isolation-box diode. The
   mirror drains use the kit's PSP junction parameters. Both junctions are
   averaged over the swing of OUT.
-- The falling read is integrated step by step through MF and the select
-  switch in series, then follows the exponential of C_OUT / gm.
+- Settling includes the mirror's gate kick. The output units' gate-drain
+  capacitance (4 x 50 um x cgd_w, 34 to 50 fF) couples each edge at OUT into
+  the mirror's gate node (1.29 pF at 50/2 um), which the 2 uA diode brings back
+  with tau_g = C_gate / gm_ref, 34 to 44 ns. While the gate is off its rest
+  the units give gm_out times its offset more or less current. The rise
+  slews C_OUT at the mirror's current less that share, with the gate
+  following C_gate dx/dt = C_gd dV/dt - gm_ref x, and the fall kicks the
+  gate by C_gd dV over its slewed time (equations.edge_kick and
+  kicked_slew). After either edge the follower settles its last inverse
+  gm/ID with tau = C_OUT / gm' while the gate's excess current decays with
+  tau_g, and OUT follows it through the follower (equations.follower_tail);
+  the time to 1 mV is the last time that distance exceeds 1 mV. gm' is MF's
+  gm less the share that its own gate gives back: ST floats on CS, so it
+  follows OUT through MF's gate-source and gate-body capacitance, 11 to 13 %
+  of the charge on ST. The falling read's slew is integrated step by step
+  through MF and the select switch in series, as before.
+- Without the kick, the forms predicted 0.106 us for the fall at tt with
+  20/4 um units where a transient gave 0.185 us (the repair's issue), and
+  with 60/4 um units 0.140 us where tests/test_settle.py's deck gives
+  0.392 us. The gate's tail, not C_OUT / gm, set both.
 - The writeread figure is the INL plus the pedestal variation plus the droop
   over the 330 us from the first write to the last read, at the corner's own
   temperature.
@@ -188,13 +220,14 @@ fixes. The figures below come from the runs of 2026-12-21.
   the tables at both levels. The tables are for 1 um wide devices and MF has
   5 um fingers.
 - Follower at the committed sizes: the same circuit generated from
-  design/aram8.json (MF 35/0.7 um, four 60/4 um units) at ss_cold, run on
+  design/aram8.json (MF 35/0.7 um, four 50/2 um units) at ss_cold, run on
   2026-12-22 by the test of the committed sizes with the same bounds. OUT
-  was 3.1921 V and 1.3965 V against 3.1885 V and 1.3928 V from the tables,
-  and the currents 7.867 uA and 8.025 uA against 7.846 uA and 8.027 uA. The
-  current drop at 2.4 V was 1.67 % simulated against 1.93 % from the tables,
-  so the 2 % headroom condition holds in the simulation with more room than
-  the sizer counts.
+  was 3.1920 V and 1.3967 V against 3.1885 V and 1.3930 V from the tables,
+  and the currents 7.852 uA and 8.052 uA against 7.841 uA and 8.061 uA. The
+  current drop at 2.4 V was 1.85 % simulated against 1.99 % from the tables,
+  so the 2 % headroom condition holds in the simulation with a little more
+  room than the sizer counts. With the 60/4 um units of the first sizing of
+  the day the drop was 1.67 % against 1.93 %.
 - Unselected cell: tests/cases/unselected_ramp.sp ramps OUT by 1.8 V past one
   unselected cell at tt and integrates the current. It drew 67.2 fF of
   charge per volt, against 70.3 fF from the tables. The bound is 10 %.
@@ -235,15 +268,54 @@ alone give 1.593 mV at tt, 0.60 of the sampled 2.66 mV. The design review
 (S4) found 2.61 mV at the same size from a cell-pair run with one seed a
 run, which agrees with the follower pairs.
 
-The pedestal, droop and settling predictions are not yet compared with a
-simulation of the cell. That comparison is the row arasize:agreement of
-signoff/pending.
+The settling forms are compared with a transient of the sized block by
+tests/test_settle.py, at tt and ff_hot within 30 %. Its deck holds eight
+cells with MF, MS, both write gates, their dummies and two cap_cmim units
+each, the mirror from an ideal 2 uA IBIAS, and 2 pF plus the computed well
+capacitance on OUT. Cell 0 is written with 0.6 V and cell 1 with 2.4 V, each
+while selected with WR released 0.3 us before SEL, then cell 0 is read after
+cell 1 and cell 1 after cell 0. The test also holds both output levels within
+20 mV and the mirror gate's excursion at each edge within 30 %. It steps
+the transient at a 2 ns print step, which gave the same times and
+excursions to four digits as 0.5 ns at tt in 3.0 s instead of 11.4 s. The
+table below comes from its deck on 2026-12-22 at the committed sizes.
+
+=======  ========================  =========  =========  =====
+corner   figure                    predicted  simulated  ratio
+=======  ========================  =========  =========  =====
+tt       rise, time to 1 mV        0.768 us   0.774 us   0.99
+tt       fall, time to 1 mV        0.222 us   0.206 us   1.08
+tt       gate up during the rise   2.85 mV    3.00 mV    0.95
+tt       gate down at the fall     29.6 mV    30.1 mV    0.98
+ff_hot   rise, time to 1 mV        0.786 us   0.801 us   0.98
+ff_hot   fall, time to 1 mV        0.253 us   0.239 us   1.06
+ff_hot   gate up during the rise   3.34 mV    3.53 mV    0.94
+ff_hot   gate down at the fall     31.9 mV    31.4 mV    1.02
+=======  ========================  =========  =========  =====
+
+The same deck at the first sizes of the day, with four 60/4 um units, gave
+0.854 us and 0.392 us at tt and 0.903 us and 0.451 us at ff_hot for the rise
+and the fall, against 0.848, 0.399, 0.889 and 0.461 us from the forms with
+the kick (a probe outside the tests). The simulated rise at ff_hot is 0.801
+us, a margin of 1.25 on the window, so the thin predicted margin holds in
+the simulation too.
+
+tests/test_size.py also holds the droop of the cell with its capacitor
+halved against a 1 ms transient of the held node at ff_hot, within 20 %:
+7.34 mV predicted against 7.27 mV simulated on 2026-12-22, past the 5 mV row.
+The node starts from an operating point with .ic; with uic the cap_cmim
+subcircuit's own nodes start at 0 V and pull ST to 23 mV at once.
+
+The pedestal prediction is not yet compared with a simulation of the cell.
+That comparison stays in the row arasize:agreement of signoff/pending.
 
 7 Run time
 ----------
 
-``arasize size`` took 11 s on the development machine on 2026-12-22, most of
-it in the search over MF's lengths and widths. ``make study-offset``, sixteen
+``arasize size`` took 16 s on the development machine on 2026-12-22 under
+``taskset -c 0,1``, most of it in the search over the mirror's units,
+lengths and widths and over MF's lengths and widths. It was 11 s before the
+mirror's length joined the search. ``make study-offset``, sixteen
 runs of ``arasize offset`` with 40 or 400 pairs, took 68 s.
 
 8 Open points

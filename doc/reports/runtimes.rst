@@ -67,6 +67,13 @@ same change with one test fewer took 56.6 s, so the machine's load moves
 these times by about 20 %. The lock check had nothing to judge in the
 clone, which has no shared folder beside it.
 
+After the gate capacitance and settling repair, the same run under
+``taskset -c 0,1`` took 66.1 s on 2026-12-22. It ran 282 pytest tests
+(24.9 s), of which tests/test_settle.py makes two transients of the whole
+sized block of about 3 s each and tests/test_size.py one of a held cell's
+node over 1 ms. ``make size`` now searches the mirror's length as well and
+takes about 16 s on two cores.
+
 4 Other runs
 ------------
 

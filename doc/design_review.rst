@@ -41,8 +41,10 @@ cover marked *not built yet* comes with a later part and is listed in
        INL.
      - Output of four 40/4 um units on a 40/4 um reference. Headroom is a
        current drop of at most 2 % read from the ss_cold and fs_cold tables.
-       ``arasize size`` now sizes the units, and with MF at 35/0.7 um it takes
-       four 60/4 um units, which lose 1.93 % at ss_cold.
+       ``arasize size`` now sizes the units, their length and width, and with
+       MF at 35/0.7 um and the mirror's gate kick in the settling forms it
+       takes four 50/2 um units, which lose 1.99 % at ss_cold (1.85 % in
+       ngspice); at 4 um no unit keeps both the headroom and the rise's margin.
      - unit test of the headroom check just past 2 % in
        tests/test_equations.py; the follower and mirror against an ngspice op
        at ss_cold in tests/test_size.py; inl row at every corner (not built

@@ -346,3 +346,29 @@ def test_mirror_without_room_is_an_error(sizer):
     point = dict(corner.follower(sizes, 2.4), across=0.01)
     with pytest.raises(SizingError, match="no room to work"):
         corner.mirror_gate(sizes, point)
+
+
+def _nine_level_deck(sizes):
+    # one follower, its select switch and its own mirror at each of the nine levels of the INL
+    fingers = max(1, round(sizes.mirror_w / 10))
+    mirror = f"sg13_hv_pmos w={sizes.mirror_w:g}u l={sizes.mirror_l:g}u ng={fingers}"
+    lines = ["* follower at the nine levels of the INL", "vdd vdd 0 3.3", "vsel sel 0 3.3",
+             f"ibias ref 0 {size.IBIAS_A:g}", f"xr ref ref vdd vdd {mirror}"]
+    for k, level in enumerate(size.LEVELS):
+        lines += [f"vst{k} st{k} 0 {level:g}"]
+        lines += [f"xu{k}_{unit} out{k} ref vdd vdd {mirror}" for unit in range(sizes.mirror_units)]
+        lines += [f"xf{k} df{k} st{k} out{k} out{k} sg13_hv_pmos w={sizes.mf_w:g}u l={sizes.mf_l:g}u "
+                  f"ng={sizes.mf_ng}",
+                  f"xs{k} df{k} sel 0 0 sg13_hv_nmos w={sizes.ms_w:g}u l={size.SWITCH_L['nmos']:g}u"]
+    lines += [".control", "op"] + [f'echo "out{k} = $&v(out{k})"' for k in range(len(size.LEVELS))]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def test_inl_at_the_committed_sizes_matches_ngspice(tmp_path, sizer):
+    # ss_cold, the INL row's worst corner: the endpoint fit of nine simulated outputs within 30 %
+    sizes = size.from_json(json.loads(SIZES.read_text()))
+    head = spice.header(spice.corners(LIMITS)["ss_cold"], spice.options(LIMITS))
+    simulated = spice.run(spice.render(_nine_level_deck(sizes), head), tmp_path / "run")
+    outs = [simulated[f"out{k}"] for k in range(len(size.LEVELS))]
+    figures, _ = sizer.corners["ss_cold"].evaluate(sizes, sizer.measured(sizes))
+    assert figures["inl"] == pytest.approx(size.equations.inl(size.LEVELS, outs) * 1e3, rel=0.3)

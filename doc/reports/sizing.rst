@@ -228,6 +228,12 @@ fixes. The figures below come from the runs of 2026-12-21.
   so the 2 % headroom condition holds in the simulation with a little more
   room than the sizer counts. With the 60/4 um units of the first sizing of
   the day the drop was 1.67 % against 1.93 %.
+- INL at the committed sizes: the same circuit at all nine levels, each
+  follower with its own mirror, at ss_cold, the row's worst corner, by
+  tests/test_size.py within 30 %. On 2026-12-22 the endpoint fit of the
+  simulated outputs was 0.673 mV against 0.608 mV from the tables. A probe
+  of the same deck outside the test gave 0.188 mV against 0.150 mV at tt and
+  0.118 mV against 0.114 mV at ff_hot.
 - Unselected cell: tests/cases/unselected_ramp.sp ramps OUT by 1.8 V past one
   unselected cell at tt and integrates the current. It drew 67.2 fF of
   charge per volt, against 70.3 fF from the tables. The bound is 10 %.

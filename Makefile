@@ -7,7 +7,7 @@ PYTHON  ?= python3
 ARASIZE := $(PYTHON) -m arasize.cli
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install tables characterise design size netlist layout signoff pytest test clean study-body study-gmin study-offset
+.PHONY: all install tables characterise design size netlist layout signoff pytest test clean study-body study-gmin study-offset study-edges
 
 # ------------------------------------------------------------------------------
 # main job
@@ -115,3 +115,18 @@ study-offset:
 	    done; \
 	  done; \
 	done | tee $(STUDIES)/offset/summary.txt
+
+# the pedestal bench at 1 ns and 10 ns WR edges, at the five corners
+study-edges: netlist
+	rm -rf $(STUDIES)/edges && mkdir -p $(STUDIES)/edges
+	set -o pipefail; for edge in 1n 10n; do \
+	  sed 's/^\.param edge=1n /.param edge='$$edge' /' benches/pedestal.sp > $(STUDIES)/edges/pedestal-$$edge.sp; \
+	  grep -q "^\.param edge=$$edge " $(STUDIES)/edges/pedestal-$$edge.sp || exit 1; \
+	  for corner in $(CORNERS); do \
+	    run=$(STUDIES)/edges/$$edge-$$corner; \
+	    $(ARASIZE) sim $(STUDIES)/edges/pedestal-$$edge.sp --corner $$corner --include build/netlist/aram8.spice \
+	      --folder $$run > $$run.txt || exit 1; \
+	    $(PYTHON) -m arasize.measure pedestal --log $$run/run.out >> $$run.txt || exit 1; \
+	    printf '%-4s %-8s %s\n' $$edge $$corner "$$(grep -E '^(variation_mv|pedestal_06_mv|pedestal_24_mv) ' $$run.txt | tr '\n' ' ')"; \
+	  done; \
+	done | tee $(STUDIES)/edges/summary.txt

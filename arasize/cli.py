@@ -13,7 +13,7 @@ from arasize.kit import KitError
 def _netlist(args):
     from arasize import schematic
     for path in schematic.netlist(args.design, args.out):
-        print(f"netlist {path}")
+        print(f"{'bench' if path.suffix == '.sp' else 'netlist'} {path}")
 
 
 def _layout(args):

@@ -13,14 +13,20 @@ from arasize.design import DesignError
 from arasize.kit import KIT, KitError, pdk_root, tool, xschemrc
 
 SCHEMATICS = Path("xschem")
+BENCHES    = Path("benches")
 TIMEOUT_S  = 120
+CELLS      = 8
 
 PORTS = {
     "aram_cell":    "VIN WR SEL ST OUT VDD VSS",
     "aram_capunit": "TOP BOT",
+    "aram8":        "VIN OUT " + " ".join(f"WR[{k}]" for k in reversed(range(CELLS))) + " "
+                    + " ".join(f"SEL[{k}]" for k in reversed(range(CELLS))) + " IBIAS VDD VSS",
 }
 CELL_DEVICES = ("MWN", "MWP", "MDN", "MDP", "MIN1", "MIP1", "MIN2", "MIP2", "MF", "MS")
 UNIT_CAP     = "C1"
+MIRROR       = {"MBR": "IBIAS IBIAS VDD VDD", "MBO": "OUT IBIAS VDD VDD"}
+BENCH_VALUES = ("IBIAS", "CL", "CWELL")
 
 INSTANCE = re.compile(r"^C \{(?P<symbol>[^{}]+)\} (?P<place>[^{}\n]+) \{(?P<attributes>[^{}]*)\}", re.M)
 
@@ -39,6 +45,14 @@ def _number(value: float) -> str:
     return f"{value:.4f}".rstrip("0").rstrip(".")
 
 
+def _mos(entry: dict) -> tuple:
+    return (entry["model"], {
+        "w":  _number(entry["w_um"]) + "u",
+        "l":  _number(entry["l_um"]) + "u",
+        "ng": str(entry["ng"]),
+    })
+
+
 def _cell_values(devices: dict) -> dict:
     values = {}
     for name in CELL_DEVICES:
@@ -47,12 +61,34 @@ def _cell_values(devices: dict) -> dict:
         entry = devices[name]
         if entry.get("units", 1) != 1:
             raise DesignError(f"{name}.units must be 1, aram_cell holds one {name}")
-        values[name] = (entry["model"], {
-            "w":  _number(entry["w_um"]) + "u",
-            "l":  _number(entry["l_um"]) + "u",
-            "ng": str(entry["ng"]),
-        })
+        values[name] = _mos(entry)
     return values
+
+
+def _block_values(devices: dict) -> dict:
+    """The mirror, its reference and each output unit as its own instance."""
+    for name in MIRROR:
+        if name not in devices:
+            raise DesignError(f"sizes file has no device {name}, which aram8 needs")
+    if devices["MBR"].get("units", 1) != 1:
+        raise DesignError("MBR.units must be 1, aram8 holds one mirror reference")
+    values = {"MBR": _mos(devices["MBR"])}
+    for unit in range(devices["MBO"].get("units", 1)):
+        values[f"MBO{unit + 1}"] = _mos(devices["MBO"])
+    return values
+
+
+def _bench_values(sizes: dict) -> dict:
+    """Bias, load and the follower wells on OUT; the wells at the corner where they are largest."""
+    block = sizes["block"]
+    wells = [corner.get("c_well_ff") for corner in sizes.get("corners", {}).values()]
+    if not wells or not all(isinstance(well, (int, float)) and well > 0 for well in wells):
+        raise DesignError("sizes file has no c_well_ff at every corner, which the benches load OUT with")
+    return {
+        "IBIAS": _number(block["ibias_ua"]) + "u",
+        "CL":    _number(block["load_pf"]) + "p",
+        "CWELL": _number(max(wells)) + "f",
+    }
 
 
 def _unit_values(storage: dict) -> dict:
@@ -101,6 +137,24 @@ def _write_values(path: Path, values: dict):
         path.write_text(updated)
 
 
+def _write_bench(path: Path, values: dict):
+    lines = path.read_text().splitlines(keepends=True)
+    found = dict.fromkeys(values, 0)
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if tokens and tokens[0] in values:
+            if len(tokens) != 4:
+                raise SchematicError(f"{path}: {tokens[0]} must read 'NAME NODE NODE VALUE'")
+            found[tokens[0]] += 1
+            lines[index] = re.sub(r"\S+(\s*)$", lambda match: values[tokens[0]] + match[1], line, count=1)
+    wrong = [name for name, count in found.items() if count != 1]
+    if wrong:
+        raise SchematicError(f"{path} must hold {wrong[0]} once, found {found[wrong[0]]}")
+    text = "".join(lines)
+    if text != path.read_text():
+        path.write_text(text)
+
+
 # ------------------------------------------------------------------------------
 # netlist check
 # ------------------------------------------------------------------------------
@@ -133,6 +187,84 @@ def _check_netlist(path: Path, cell: str, values: dict):
             raise SchematicError(f"{path}: X{name} lacks {' '.join(absent)}")
 
 
+def _subckts(path: Path) -> dict[str, list[list[str]]]:
+    """Each .subckt of a netlist as its header tokens then its cards, continuations joined."""
+    cards = []
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and cards:
+            cards[-1] += line[1:].split()
+        else:
+            cards.append(line.split())
+
+    blocks, current = {}, None
+    for card in cards:
+        keyword = card[0].lower()
+        if keyword == ".subckt":
+            if current is not None or len(card) < 2 or card[1] in blocks:
+                raise SchematicError(f"{path}: .subckt {card[1:2]} is nested, nameless or repeated")
+            current = card[1]
+            blocks[current] = [card[2:]]
+        elif keyword == ".ends":
+            if current is None:
+                raise SchematicError(f"{path}: .ends without .subckt")
+            current = None
+        elif current is None:
+            raise SchematicError(f"{path}: '{' '.join(card)}' lies outside every .subckt")
+        else:
+            blocks[current].append(card)
+    if current is not None:
+        raise SchematicError(f"{path}: .subckt {current} has no .ends")
+    return blocks
+
+
+def _check_block(path: Path, values: dict):
+    """aram8: the mirror as sized, eight cells on their own WR, SEL and ST, storage units on each ST."""
+    blocks = _subckts(path)
+    if set(blocks) != {"aram8", "aram_cell", "aram_capunit"}:
+        raise SchematicError(f"{path} defines {sorted(blocks)}, expected aram8, aram_cell and aram_capunit")
+    ports, *cards = blocks["aram8"]
+    if " ".join(ports) != PORTS["aram8"]:
+        raise SchematicError(f"{path}: aram8 has ports '{' '.join(ports)}', expected '{PORTS['aram8']}'")
+
+    mirror, cells, units = {}, {}, {}
+    for card in cards:
+        name = card[0]
+        if name.startswith("XMB"):
+            mirror[name[1:]] = card
+        elif card[-1] == "aram_cell" and len(card) == 9:
+            cells[name] = card[1:8]
+        elif card[-1] == "aram_capunit" and len(card) == 4:
+            units[name] = card[1:3]
+        else:
+            raise SchematicError(f"{path}: unexpected card '{' '.join(card)}' in aram8")
+
+    if set(mirror) != set(values):
+        raise SchematicError(f"{path} holds mirror devices {sorted(mirror)}, expected {sorted(values)}")
+    for name, (model, settings) in values.items():
+        card = mirror[name]
+        unit = "MBR" if name == "MBR" else "MBO"
+        if " ".join(card[1:5]) != MIRROR[unit]:
+            raise SchematicError(f"{path}: X{name} is on {' '.join(card[1:5])}, expected {MIRROR[unit]}")
+        absent = [token for token in [model] + [f"{key}={value}" for key, value in settings.items()]
+                  if token not in card]
+        if absent:
+            raise SchematicError(f"{path}: X{name} lacks {' '.join(absent)}")
+
+    wanted = {f"X{k}": ["VIN", f"WR[{k}]", f"SEL[{k}]", f"ST[{k}]", "OUT", "VDD", "VSS"] for k in range(CELLS)}
+    if cells != wanted:
+        wrong = sorted(set(cells) ^ set(wanted)) or [name for name in wanted if cells[name] != wanted[name]]
+        raise SchematicError(f"{path}: aram_cell instances differ from eight cells X0 to X7 at {wrong[0]}")
+    for name, nets in units.items():
+        if nets[1] != "VSS" or nets[0] not in {f"ST[{k}]" for k in range(CELLS)}:
+            raise SchematicError(f"{path}: storage unit {name} is on {' '.join(nets)}, expected ST[k] and VSS")
+    bare = [k for k in range(CELLS) if [f"ST[{k}]", "VSS"] not in units.values()]
+    if bare:
+        raise SchematicError(f"{path}: ST[{bare[0]}] has no storage unit")
+
+
 # ------------------------------------------------------------------------------
 # xschem batch run
 # ------------------------------------------------------------------------------
@@ -149,7 +281,8 @@ def _run_xschem(xschem: str, rcfile: Path, schematic: Path, out_dir: Path) -> Pa
         command = [
             xschem, "-n", "-s", "-q", "-x",
             "--rcfile", str(rcfile),
-            "--tcl", "set top_is_subckt 1; set undo_type memory",
+            "--tcl", "set top_is_subckt 1; set undo_type memory; "
+                     f"append XSCHEM_LIBRARY_PATH :{schematic.parent.resolve()}",
             "-o", str(out_dir.resolve()),
             "-N", target.name,
             str(schematic.resolve()),
@@ -173,19 +306,25 @@ def _run_xschem(xschem: str, rcfile: Path, schematic: Path, out_dir: Path) -> Pa
 # entry point
 # ------------------------------------------------------------------------------
 
-def netlist(design_path=design.DEFAULT, out_dir="build/netlist", schematic_dir=SCHEMATICS) -> list[Path]:
+def netlist(design_path=design.DEFAULT, out_dir="build/netlist", schematic_dir=SCHEMATICS,
+            bench_dir=BENCHES) -> list[Path]:
     sizes = design.load(design_path)
-    out_dir, schematic_dir = Path(out_dir), Path(schematic_dir)
+    out_dir, schematic_dir, bench_dir = Path(out_dir), Path(schematic_dir), Path(bench_dir)
     xschem = tool("xschem")
     rcfile = xschemrc()
 
     jobs = {
         "aram_cell":    _cell_values(sizes["devices"]),
         "aram_capunit": _unit_values(sizes["storage"]),
+        "aram8":        _block_values(sizes["devices"]),
     }
     for cell in jobs:
         if not (schematic_dir / f"{cell}.sch").is_file():
             raise SchematicError(f"schematic {schematic_dir / cell}.sch not found")
+    benches = sorted(bench_dir.glob("*.sp"))
+    if not benches:
+        raise SchematicError(f"no bench decks in {bench_dir}")
+    bench_values = _bench_values(sizes)
 
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
@@ -193,6 +332,12 @@ def netlist(design_path=design.DEFAULT, out_dir="build/netlist", schematic_dir=S
         schematic = schematic_dir / f"{cell}.sch"
         _write_values(schematic, values)
         path = _run_xschem(xschem, rcfile, schematic, out_dir)
-        _check_netlist(path, cell, values)
+        if cell == "aram8":
+            _check_block(path, values)
+        else:
+            _check_netlist(path, cell, values)
         written.append(path)
+    for bench in benches:
+        _write_bench(bench, bench_values)
+        written.append(bench)
     return written

@@ -47,8 +47,8 @@ cover marked *not built yet* comes with a later part and is listed in
        ngspice); at 4 um no unit keeps both the headroom and the rise's margin.
      - unit test of the headroom check just past 2 % in
        tests/test_equations.py; the follower and mirror against an ngspice op
-       at ss_cold in tests/test_size.py; inl row at every corner (not built
-       yet)
+       at ss_cold in tests/test_size.py; inl row at every corner, held on
+       the schematic by the readback bench
    * - R3
      - high
      - With no cell selected during the hold, OUT rises to VDD, ST is coupled
@@ -56,7 +56,8 @@ cover marked *not built yet* comes with a later part and is listed in
        CS is missed.
      - The droop bench keeps the held cell selected for the whole 1 ms, and the
        closed form uses that ST level.
-     - droop row at 85 C at every corner; fault cap_halved (not built yet)
+     - droop row at 85 C at every corner, held on the schematic by the droop
+       bench with the cell selected; fault cap_halved
    * - R4
      - medium
      - With WR taken from the pin, no_dummies gives 2.4 to 2.9 mV of pedestal
@@ -65,8 +66,8 @@ cover marked *not built yet* comes with a later part and is listed in
      - Two inverters in each cell give WRB and WRD. The pedestal is read at OUT
        and the benches use 1 ns edges, with one recorded run at 10 ns.
      - the inverters MIN1/MIP1 and MIN2/MIP2 are in xschem/aram_cell.sch and
-       its layout; pedestal row, fault no_dummies and the 10 ns run (not built
-       yet)
+       its layout; pedestal row read at OUT, fault no_dummies, and the 10 ns
+       run of ``make study-edges``
    * - R5
      - medium
      - The settling residue at 1 us and the pedestal variation lie near zero
@@ -90,8 +91,9 @@ cover marked *not built yet* comes with a later part and is listed in
        well's 60 fF on OUT is missing from the signed-off netlist.
      - The settle and write-and-read benches add the well capacitance that
        arasize computes from the drawn well.
-     - settle and writeread rows; comparison with the klayout-pex netlist (not
-       built yet)
+     - CWELL on OUT in every bench deck, written by ``arasize netlist``;
+       settle row; writeread row and the comparison with the klayout-pex
+       netlist (not built yet)
    * - R8
      - medium
      - Crosstalk by .ac reads -160 dB on the schematic, and at 85 C the AC
@@ -109,7 +111,9 @@ cover marked *not built yet* comes with a later part and is listed in
      - medium
      - A 1 ms droop run at the default time step takes about 6 minutes.
      - The droop deck sets a maximum time step.
-     - CI time recorded on a 2-core machine (not built yet)
+     - the droop deck's 0.5 us step limit, checked against 0.1 us; its run
+       time in *ARAM8 benches on the schematic*, section 2, and the CI time
+       in *Run times*
    * - R11
      - high, next release
      - ARAM32 on one follower puts 2.6 pF of unselected cells on OUT and misses
@@ -155,8 +159,9 @@ follower-pair figures that cover S4 come from ``arasize offset`` of
      - The binding row gain, the 2.4 V read minus the 0.6 V read over 1.8 V,
        between 0.95 and 1.01. The study reads 0.998 with the well on OUT and
        0.010 to 0.018 with it on VSS. The INL row stays a pure endpoint fit.
-     - gain row at every corner, printed by the readback bench; a second
-       body_to_ground fault entry that fails the gain row (both not built yet)
+     - gain row at every corner, printed by the readback bench; the second
+       body_to_ground fault entry, body_to_ground_gain, which fails the gain
+       row
    * - S2
      - high
      - At ngspice's default gmin of 1e-12 S a 2.4 V sample written into one
@@ -168,8 +173,7 @@ follower-pair figures that cover S4 come from ``arasize offset`` of
        1e-16 S, against -0.180 mV from the operating-point current and the
        capacitance on ST.
      - the [spice] section of the limits file; ``make study-gmin``; a test
-       that the runner's options equal the limits file's; droop row (not
-       built yet)
+       that the runner's options equal the limits file's; droop row
    * - S3
      - medium
      - Magic's extraction of aram_cell puts as=2.892 um2 and ps=23.56 um on
@@ -204,7 +208,8 @@ follower-pair figures that cover S4 come from ``arasize offset`` of
        1.29).
      - ``arasize offset``: the closed form against 40 fixed-seed follower
        pairs at 40/0.4 um and at the chosen size, within 30 %, in
-       tests/test_offset.py; offset row over 40 samples (not built yet)
+       tests/test_offset.py; offset row over 40 samples, held on the
+       schematic by the mismatch bench
    * - S5
      - medium
      - klayout-pex requires Python 3.12 or later and does not install under
@@ -216,3 +221,28 @@ follower-pair figures that cover S4 come from ``arasize offset`` of
        virtual environment that .ci/run creates.
      - the klayout-pex step, its report and the S3 area comparison (not built
        yet)
+
+3 Benches and faults
+--------------------
+
+The block benches and faults of *ARAM8 benches on the schematic* cover the
+findings below. Until ARAM8 is drawn they hold the schematic through each
+row's schematic item of ``signoff run``.
+
+=====================  ==================================================
+bench or fault         findings covered
+=====================  ==================================================
+readback               R2 (inl row at ss_cold), S1 (gain row)
+pedestal               R4 (read at OUT, 1 ns edges, 10 ns study run)
+droop                  R3 (cell selected for the whole hold), R10 (step
+                       limit), S2 (gmin of the limits file)
+settle                 R1 (C_OUT with the unselected cells), R7 (CWELL)
+supply                 current row, bias branch included
+mismatch               S4 (offset over 40 fixed-seed samples)
+cap_halved             R3, and S3 on the schematic only, because the
+                       layout part waits for the drawn block
+no_dummies             R4
+body_to_ground         S1 (inl row)
+body_to_ground_gain    S1 (gain row)
+body_to_vdd            the ordinary body effect of a follower well on VDD
+=====================  ==================================================

@@ -15,6 +15,7 @@ ROOT       = Path(__file__).parents[1]
 CASES      = Path(__file__).parent / "cases"
 SIZES      = ROOT / "design" / "aram8.json"
 SCHEMATICS = ROOT / "xschem"
+BENCHES    = ROOT / "benches"
 
 # drain gate source bulk of every aram_cell device
 TERMINALS = {
@@ -48,6 +49,28 @@ def schematics(tmp_path):
     return folder
 
 
+@pytest.fixture
+def benches(tmp_path):
+    folder = tmp_path / "benches"
+    folder.mkdir()
+    for deck in BENCHES.glob("*.sp"):
+        shutil.copy(deck, folder)
+    return folder
+
+
+def _netlist(sizes, out, schematics, benches) -> dict:
+    return {path.name: path for path in schematic.netlist(sizes, out, schematics, benches)}
+
+
+def _cards(path: Path) -> dict:
+    """Cards of a netlist by instance name, continuations joined."""
+    cards = {}
+    for line in re.sub(r"\n\+\s*", " ", path.read_text()).splitlines():
+        if line[:1] in ("X", "C", "I", "V"):
+            cards[line.split()[0]] = line
+    return cards
+
+
 def _sizes(tmp_path, change):
     data = json.loads(SIZES.read_text())
     change(data)
@@ -68,8 +91,9 @@ def _fake_xschem(tmp_path, monkeypatch, script):
 # netlists from the plan sizes
 # ------------------------------------------------------------------------------
 
-def test_plan_netlist_connectivity(tmp_path, schematics):
-    cell, unit = schematic.netlist(SIZES, tmp_path / "netlist", schematics)
+def test_plan_netlist_connectivity(tmp_path, schematics, benches):
+    written = _netlist(SIZES, tmp_path / "netlist", schematics, benches)
+    cell, unit = written["aram_cell.spice"], written["aram_capunit.spice"]
     lines = cell.read_text().splitlines()
     assert ".subckt aram_cell VIN WR SEL ST OUT VDD VSS" in lines
     devices = {line.split()[0]: line.split() for line in lines if line.startswith("X")}
@@ -82,15 +106,15 @@ def test_plan_netlist_connectivity(tmp_path, schematics):
     assert "XC1 TOP BOT cap_cmim w=12.855e-6 l=12.855e-6 m=1" in lines
 
 
-def test_one_changed_width_changes_one_device(tmp_path, schematics):
+def test_one_changed_width_changes_one_device(tmp_path, schematics, benches):
     committed = {path.name: path.read_bytes() for path in SCHEMATICS.iterdir()}
-    plan = schematic.netlist(SIZES, tmp_path / "plan", schematics)
+    plan = schematic.netlist(SIZES, tmp_path / "plan", schematics, benches)
 
     width = json.loads(SIZES.read_text())["devices"]["MF"]["w_um"]
 
     def widen(data):
         data["devices"]["MF"]["w_um"] = width + 4
-    wider = schematic.netlist(_sizes(tmp_path, widen), tmp_path / "wider", schematics)
+    wider = schematic.netlist(_sizes(tmp_path, widen), tmp_path / "wider", schematics, benches)
 
     before = plan[0].read_text().splitlines()
     after = wider[0].read_text().splitlines()
@@ -100,61 +124,193 @@ def test_one_changed_width_changes_one_device(tmp_path, schematics):
     assert changed[0][0].startswith("XMF ") and f" w={width:g}u " in changed[0][0]
     assert changed[0][1].startswith("XMF ") and f" w={width + 4:g}u " in changed[0][1]
     assert plan[1].read_text() == wider[1].read_text()
+    # the block netlist carries its own copy of aram_cell, and only its MF moves
+    block = [(old, new) for old, new in zip(plan[2].read_text().splitlines(), wider[2].read_text().splitlines())
+             if old != new]
+    assert [old.split()[0] for old, _ in block] == ["XMF"] and block[0][1] == changed[0][1]
 
     assert re.search(rf"name=MF\n(.*\n)*?w={width + 4:g}u\n", (schematics / "aram_cell.sch").read_text())
     assert committed == {path.name: path.read_bytes() for path in SCHEMATICS.iterdir()}
 
 
 # ------------------------------------------------------------------------------
+# block and benches
+# ------------------------------------------------------------------------------
+
+def test_block_netlist_connectivity(tmp_path, schematics, benches):
+    data = json.loads(SIZES.read_text())
+    block = _netlist(SIZES, tmp_path / "netlist", schematics, benches)["aram8.spice"]
+    text = re.sub(r"\n\+\s*", " ", block.read_text())
+    ports = "VIN OUT " + " ".join(f"WR[{k}]" for k in range(7, -1, -1)) + " " \
+            + " ".join(f"SEL[{k}]" for k in range(7, -1, -1)) + " IBIAS VDD VSS"
+    assert f".subckt aram8 {ports}\n" in text
+
+    cards = _cards(block)
+    for k in range(8):
+        assert cards[f"X{k}"] == f"X{k} VIN WR[{k}] SEL[{k}] ST[{k}] OUT VDD VSS aram_cell"
+    units = [card.split()[1:] for name, card in cards.items() if card.endswith(" aram_capunit")]
+    for k in range(8):
+        assert units.count([f"ST[{k}]", "VSS", "aram_capunit"]) == data["storage"]["units_per_cell"]
+    assert len(units) == 8 * data["storage"]["units_per_cell"]
+
+    mirror = data["devices"]["MBO"]
+    size = f"w={mirror['w_um']:g}u l={mirror['l_um']:g}u ng={mirror['ng']} m=1"
+    assert cards["XMBR"] == f"XMBR IBIAS IBIAS VDD VDD sg13_hv_pmos {size}"
+    outputs = sorted(name for name in cards if name.startswith("XMBO"))
+    assert outputs == [f"XMBO{unit + 1}" for unit in range(mirror["units"])]
+    for name in outputs:
+        assert cards[name] == f"{name} OUT IBIAS VDD VDD sg13_hv_pmos {size}"
+
+
+def test_one_changed_mirror_width_changes_one_device(tmp_path, schematics, benches):
+    plan = _netlist(SIZES, tmp_path / "plan", schematics, benches)["aram8.spice"]
+    width = json.loads(SIZES.read_text())["devices"]["MBR"]["w_um"]
+
+    def widen(data):
+        data["devices"]["MBR"]["w_um"] = width + 10
+    wider = _netlist(_sizes(tmp_path, widen), tmp_path / "wider", schematics, benches)["aram8.spice"]
+
+    before, after = _cards(plan), _cards(wider)
+    changed = sorted(name for name in before if before[name] != after.get(name))
+    assert changed == ["XMBR"]
+    assert f" w={width + 10:g}u " in after["XMBR"]
+    assert set(before) == set(after)
+
+
+def test_bench_values_follow_the_sizes_file(tmp_path, schematics, benches):
+    data = json.loads(SIZES.read_text())
+    well = max(corner["c_well_ff"] for corner in data["corners"].values())
+    _netlist(SIZES, tmp_path / "plan", schematics, benches)
+    plan = {deck.name: _cards(deck) for deck in benches.glob("*.sp")}
+    assert len(plan) == 6
+    for cards in plan.values():
+        assert cards["CWELL"].split()[1:] == ["out", "0", f"{well:g}f"]
+        assert cards["CL"].split()[3] == f"{data['block']['load_pf']:g}p"
+        assert cards["IBIAS"].split()[3] == f"{data['block']['ibias_ua']:g}u"
+
+    def heavier(data):
+        data["block"]["load_pf"] = 3.0
+    _netlist(_sizes(tmp_path, heavier), tmp_path / "heavier", schematics, benches)
+    for deck in benches.glob("*.sp"):
+        after = _cards(deck)
+        changed = sorted(name for name in plan[deck.name] if plan[deck.name][name] != after[name])
+        assert changed == ["CL"] and after["CL"].split()[3] == "3p", deck.name
+
+
+def test_committed_benches_hold_the_committed_values(tmp_path, schematics, benches):
+    _netlist(SIZES, tmp_path / "netlist", schematics, benches)
+    for deck in BENCHES.glob("*.sp"):
+        assert (benches / deck.name).read_text() == deck.read_text(), deck.name
+
+
+# ------------------------------------------------------------------------------
 # inputs that must fail
 # ------------------------------------------------------------------------------
 
-def test_missing_sizes_file_fails(tmp_path, schematics):
+def test_missing_sizes_file_fails(tmp_path, schematics, benches):
     with pytest.raises(design.DesignError, match="not found"):
-        schematic.netlist(tmp_path / "none.json", tmp_path / "netlist", schematics)
+        schematic.netlist(tmp_path / "none.json", tmp_path / "netlist", schematics, benches)
 
 
-def test_garbled_sizes_file_fails(tmp_path, schematics):
+def test_garbled_sizes_file_fails(tmp_path, schematics, benches):
     with pytest.raises(design.DesignError, match="not valid JSON"):
-        schematic.netlist(CASES / "sizes_garbled.json", tmp_path / "netlist", schematics)
+        schematic.netlist(CASES / "sizes_garbled.json", tmp_path / "netlist", schematics, benches)
 
 
-def test_nokit_fails(tmp_path, schematics):
+def test_nokit_fails(tmp_path, schematics, benches):
     with pytest.raises(kit.KitError, match="nokit"):
-        schematic.netlist(CASES / "sizes_nokit.json", tmp_path / "netlist", schematics)
+        schematic.netlist(CASES / "sizes_nokit.json", tmp_path / "netlist", schematics, benches)
 
 
-def test_repeated_cell_device_fails(tmp_path, schematics):
+def test_repeated_cell_device_fails(tmp_path, schematics, benches):
     def repeat(data):
         data["devices"]["MS"]["units"] = 2
     with pytest.raises(design.DesignError, match="MS.units"):
-        schematic.netlist(_sizes(tmp_path, repeat), tmp_path / "netlist", schematics)
+        schematic.netlist(_sizes(tmp_path, repeat), tmp_path / "netlist", schematics, benches)
 
 
-def test_missing_instance_fails(tmp_path, schematics):
+def test_missing_instance_fails(tmp_path, schematics, benches):
     path = schematics / "aram_cell.sch"
     path.write_text(path.read_text().replace("name=MS\n", "name=MS2\n"))
     with pytest.raises(schematic.SchematicError, match="no instance MS"):
-        schematic.netlist(SIZES, tmp_path / "netlist", schematics)
+        schematic.netlist(SIZES, tmp_path / "netlist", schematics, benches)
 
 
 # ------------------------------------------------------------------------------
 # xschem missing or failing
 # ------------------------------------------------------------------------------
 
-def test_xschem_missing_fails(tmp_path, schematics, monkeypatch):
+def test_xschem_missing_fails(tmp_path, schematics, benches, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(kit.KitError, match="xschem is not on PATH"):
-        schematic.netlist(SIZES, tmp_path / "netlist", schematics)
+        schematic.netlist(SIZES, tmp_path / "netlist", schematics, benches)
 
 
-def test_failing_xschem_fails(tmp_path, schematics, monkeypatch):
+def test_failing_xschem_fails(tmp_path, schematics, benches, monkeypatch):
     _fake_xschem(tmp_path, monkeypatch, FAILING_XSCHEM)
     with pytest.raises(schematic.SchematicError, match="exit code 3.*no such symbol"):
-        schematic.netlist(SIZES, tmp_path / "netlist", schematics)
+        schematic.netlist(SIZES, tmp_path / "netlist", schematics, benches)
 
 
-def test_netlist_without_subckt_fails(tmp_path, schematics, monkeypatch):
+def test_netlist_without_subckt_fails(tmp_path, schematics, benches, monkeypatch):
     _fake_xschem(tmp_path, monkeypatch, EMPTY_XSCHEM)
     with pytest.raises(schematic.SchematicError, match="no .subckt"):
-        schematic.netlist(SIZES, tmp_path / "netlist", schematics)
+        schematic.netlist(SIZES, tmp_path / "netlist", schematics, benches)
+
+
+def test_bench_without_load_fails(tmp_path, schematics, benches):
+    deck = benches / "settle.sp"
+    deck.write_text(deck.read_text().replace("CWELL out", "* CWELL out"))
+    with pytest.raises(schematic.SchematicError, match="settle.sp must hold CWELL once, found 0"):
+        schematic.netlist(SIZES, tmp_path / "netlist", schematics, benches)
+
+
+def test_sizes_without_well_fails(tmp_path, schematics, benches):
+    def drop(data):
+        del data["corners"]["ff_hot"]["c_well_ff"]
+    with pytest.raises(design.DesignError, match="c_well_ff"):
+        schematic.netlist(_sizes(tmp_path, drop), tmp_path / "netlist", schematics, benches)
+
+
+def test_block_cell_on_wrong_select_fails(tmp_path, schematics, benches):
+    path = schematics / "aram8.sch"
+    path.write_text(path.read_text().replace("lab=SEL[3]}", "lab=SEL[4]}", 1))
+    with pytest.raises(schematic.SchematicError, match="eight cells X0 to X7 at X3"):
+        schematic.netlist(SIZES, tmp_path / "netlist", schematics, benches)
+
+
+def test_block_cell_without_storage_fails(tmp_path, schematics, benches):
+    path = schematics / "aram8.sch"
+    lines = path.read_text().splitlines(keepends=True)
+    for index, line in enumerate(lines):
+        if line.rstrip().endswith(("{name=XC5A}", "{name=XC5B}")):
+            assert "lab=ST[5]}" in lines[index + 1]
+            lines[index + 1] = lines[index + 1].replace("lab=ST[5]}", "lab=ST[6]}")
+    path.write_text("".join(lines))
+    with pytest.raises(schematic.SchematicError, match=r"ST\[5\] has no storage unit"):
+        schematic.netlist(SIZES, tmp_path / "netlist", schematics, benches)
+
+
+def test_block_missing_output_unit_fails(tmp_path, schematics, benches):
+    def more(data):
+        data["devices"]["MBO"]["units"] = 5
+    with pytest.raises(schematic.SchematicError, match="no instance MBO5"):
+        schematic.netlist(_sizes(tmp_path, more), tmp_path / "netlist", schematics, benches)
+
+
+# ------------------------------------------------------------------------------
+# symbols
+# ------------------------------------------------------------------------------
+
+def _expanded(pin: str) -> list[str]:
+    bus = re.fullmatch(r"(\w+)\[(\d+):(\d+)\]", pin)
+    if not bus:
+        return [pin]
+    high, low = int(bus[2]), int(bus[3])
+    return [f"{bus[1]}[{k}]" for k in range(high, low - 1, -1)]
+
+
+@pytest.mark.parametrize("cell", ["aram8", "aram_cell", "aram_capunit"])
+def test_symbol_pins_are_the_ports(cell):
+    pins = re.findall(r"^B 5 .*\{name=(\S+) dir=\w+\}$", (SCHEMATICS / f"{cell}.sym").read_text(), re.M)
+    assert [net for pin in pins for net in _expanded(pin)] == schematic.PORTS[cell].split()

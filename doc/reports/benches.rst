@@ -1,0 +1,154 @@
+.. ==============================================================================
+.. benches.rst   ARAM8 schematic, its benches and faults
+.. ==============================================================================
+
+ARAM8 benches on the schematic
+==============================
+
+1 Block
+-------
+
+xschem/aram8.sch holds the eight sample cells X0 to X7, each with its storage
+capacitor as two aram_capunit instances from ST[k] to VSS, and the follower's
+bias mirror as the reference MBR and four output units MBO1 to MBO4. Every
+device is its own instance, and no instance of a project cell carries m=.
+The pins below are those of xschem/aram8.sym, in the order of the netlist's
+.subckt line.
+
+======  =========  ===============================================
+pin     direction  function
+======  =========  ===============================================
+VIN     in         write line of the eight cells
+OUT     out        follower output, 2 pF outside the block
+WR[7:0] in         write strobe of each cell
+SEL[7:0] in        read select of each cell
+IBIAS   in         2 uA sunk from the pin, mirrored 1:4 onto OUT
+VDD     supply     3.3 V
+VSS     supply     ground and substrate
+======  =========  ===============================================
+
+``arasize netlist`` writes the sizes of design/aram8.json into aram_cell.sch,
+aram_capunit.sch and aram8.sch, and the bias current, the 2 pF load and the
+follower wells into every deck in benches/. It netlists the three schematics
+with xschem in batch into build/netlist/ and checks each netlist: the devices
+and their sizes, the eight cells on their own WR, SEL and ST nets, a storage
+unit on every ST and the mirror on IBIAS and OUT.
+
+2 Benches
+---------
+
+Every bench instantiates aram8, drives every control pin with 1 ns edges and
+the timing of the architecture's section 1.4, and reads OUT only. OUT carries
+CL (2 pF) and CWELL (116.7 fF), the n-well of the eight followers from
+arasize's estimate of the drawn well at the corner where it is largest
+(ff_hot). While the operating point is found every WR is high, so every cell
+starts written with VIN's first level and no storage node floats. The
+decks sample OUT and print the samples, and ``python3 -m arasize.measure``
+turns them into the figures for signoff, where a deck needs it.
+
+The table below gives each bench, its figures and the time of one run at tt
+(droop at 85 C) with ``arasize sim`` on one core of the development machine
+on 2026-12-22.
+
+=========  =================================================  =====================  ========
+bench      what it does                                       figures                run (s)
+=========  =================================================  =====================  ========
+readback   writes cell 0 and cell 7 with nine levels from     inl_mv, gain           19.8
+           0.6 V to 2.4 V, a 5 us cycle per level, and reads
+           each 1 us after its select
+pedestal   reads cell 0 while it tracks VIN, just before WR   variation_mv,          9.9
+           falls, and 1 us after its next select, at nine     pedestal_06_mv,
+           levels                                             pedestal_24_mv
+droop      cell 0 written with 0.6 V and held 1 ms under      droop_mv               4.6
+           2.4 V on VIN, then cell 7 with 2.4 V under 0.6 V,
+           each selected throughout, 0.5 us step limit
+settle     reads a 0.6 V cell, a 2.4 V cell and the 0.6 V     rise_mv, fall_mv,      6.9
+           cell again, 3 us each, and takes OUT 2.95 us       rise_us, fall_us
+           after the select as settled
+supply     mean VDD current over two read slots               follower_ua            2.9
+mismatch   cell 0 and cell 7 written at 1.5 V and read,       offset_mv (signed)     3.9
+           one run a sample
+=========  =================================================  =====================  ========
+
+The offset is printed with its sign, because the row's figure is the sigma
+over the 40 samples and the sigma of a magnitude would read about 40 % low.
+The droop step limit of 0.5 us gives the same figures to 0.01 mV as 0.1 us at
+ff_hot (3.62 and 0.27 mV), and the run takes 4.6 s against 20.7 s.
+
+3 Results
+---------
+
+``signoff run signoff/aram8.toml --only spec,faults`` of 2026-12-22 on two cores
+(``taskset -c 0,1``) held the schematic to every row at every corner of the
+limits file. Its spec check took 167 s. The table below gives each row's
+worst figure beside the prediction of ``arasize size`` from design/aram8.json.
+
+============  ========  ================  =========  ==============================
+row           limit     schematic         corner     arasize size
+============  ========  ================  =========  ==============================
+inl           4 mV      0.686 mV          ss_cold    0.608 mV at ss_cold
+gain          0.95-1.01 0.99775           tt         0.9976 at tt
+pedestal      3 mV      0.50 mV           ff_hot     0.758 mV at ff_hot
+droop         5 mV      3.62 mV           ff_hot     3.674 mV at ff_hot
+offset        2 mV      1.555 mV (sigma)  tt         1.483 mV at tt
+settle_rise   1 mV      0.028 mV          ff_hot     0.786 us to 1 mV at ff_hot
+settle_fall   1 mV      0.0054 mV         ff_hot     0.253 us to 1 mV at ff_hot
+current       20 uA     10.08 uA          ff_hot     10.08 uA at ff_hot
+============  ========  ================  =========  ==============================
+
+The settling residue at 1 us lies too close to zero to compare with a closed
+form, so the time to 1 mV is compared instead. The rise takes 0.840 us at
+ff_hot and 0.838 us at sf_hot on the schematic, 7 % longer than predicted and
+a margin of 1.19 on the 1 us read. The fall takes 0.245 us at ff_hot and
+0.247 us at sf_hot. The signed pedestal is -0.47 to -0.77 mV at 0.6 V and
+-0.11 to -0.41 mV at 2.4 V.
+
+4 Faults
+--------
+
+Each fault below is a patch in tests/faults against the schematic sources,
+netlisted again with ``make netlist`` and judged on the schematic item of
+its row. The figures are those of the whole ``signoff run`` of 2026-12-22
+on two cores, whose faults check took 194 s.
+
+===================  ===========  ==============================  ======================
+fault                row          figure with the fault           result
+===================  ===========  ==============================  ======================
+cap_halved           droop        7.07 mV at ff_hot (0.99 to      caught at ff_hot
+                                  7.07 mV)
+no_dummies           pedestal     3.04 to 4.22 mV                 caught at all corners
+body_to_ground       inl          3.29 to 6.54 mV                 caught at 4 of 5
+                                                                  corners
+body_to_ground_gain  gain         0.0023 to 0.0043                caught at all corners
+body_to_vdd          inl          14.7 to 15.6 mV                 caught at all corners
+===================  ===========  ==============================  ======================
+
+With the follower well on VSS the nine reads lie almost flat on the clamp,
+so the endpoint fit leaves little INL: 3.29 mV at sf_hot and 4.14 mV at
+ff_hot, under or just over the limit. The gain row catches the same fault at
+every corner. Without dummies the pedestal at 0.6 V is -2.60 to -3.56 mV and
+at 2.4 V +0.44 to +0.72 mV (``arasize sim`` of the pedestal bench on the
+patched netlist). The closed form of the sizer gives 1.75 to 2.53 mV of
+variation without dummies, 40 % under the bench, which is listed under
+arasize:agreement in signoff/pending.
+
+5 Edge rate of the pedestal
+---------------------------
+
+``make study-edges`` runs the pedestal bench with 1 ns and 10 ns edges on every
+control pin at the five corners (2026-12-22, 95 s). The in-cell inverters
+sharpen the switch gates, yet the slower pin edge still lowers the variation,
+because more of the channel charge returns to VIN.
+
+========  ===================  ===================
+corner    1 ns edges (mV)      10 ns edges (mV)
+========  ===================  ===================
+tt        0.46                 0.14
+ss_cold   0.44                 0.15
+ff_hot    0.50                 0.18
+fs_cold   0.44                 0.17
+sf_hot    0.42                 0.12
+========  ===================  ===================
+
+The signed pedestal at 0.6 V moves from -0.47 to -0.77 mV with 1 ns edges to
+-0.31 to -0.39 mV with 10 ns edges.

@@ -74,8 +74,21 @@ sized block of about 3 s each and tests/test_size.py one of a held cell's
 node over 1 ms. ``make size`` now searches the mirror's length as well and
 takes about 16 s on two cores.
 
+After the block schematic and its benches landed, the same run under
+``taskset -c 0,1`` took 7 min 29 s on 2026-12-22. It ran 343 pytest tests
+(38.5 s). ``signoff run`` now simulates the six benches on the aram8
+schematic at the five corners and the mismatch bench over 40 samples, which
+took 169 s in its spec check, and plants six faults, which took 199 s, most
+of it the three readback faults at five corners each. Its DRC check took
+32 s against 9 s before, because the checks now share the two cores with
+the bench runs. One run of each bench takes 2.9 to 19.8 s on one core, as
+*ARAM8 benches on the schematic*, section 2, gives.
+
 4 Other runs
 ------------
+
+``make study-edges``, ten runs of the pedestal bench, took 95 s on one
+core pair on 2026-12-22.
 
 ``make study-offset``, sixteen runs of ``arasize offset`` with 40 or 400
 follower pairs, took 68 s on 2026-12-22.

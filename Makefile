@@ -7,7 +7,7 @@ PYTHON  ?= python3
 ARASIZE := $(PYTHON) -m arasize.cli
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install tables characterise design size netlist layout signoff pytest test clean study-body study-gmin study-offset study-edges
+.PHONY: all install tables characterise design size netlist layout signoff lvs-klayout check-coupling pytest test clean study-body study-gmin study-offset study-edges
 
 # ------------------------------------------------------------------------------
 # main job
@@ -46,6 +46,15 @@ signoff: characterise size netlist layout
 	signoff run signoff/aram8.toml 2>&1 | tee build/signoff.txt
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
+# the kit's KLayout LVS deck on every drawn cell, which signoff does not run
+lvs-klayout: netlist layout
+	$(ARASIZE) lvs
+
+# couplings onto ST in signoff's extraction of the cell, against their budgets
+check-coupling: netlist layout
+	signoff extract signoff/aram8.toml aram_cell
+	$(ARASIZE) coupling build/extracted/aram_cell.spice
+
 # ------------------------------------------------------------------------------
 # tests
 # ------------------------------------------------------------------------------
@@ -53,7 +62,7 @@ signoff: characterise size netlist layout
 pytest:
 	$(PYTHON) -m pytest -q
 
-test: install pytest signoff
+test: install pytest signoff lvs-klayout check-coupling
 
 clean:
 	rm -rf build

@@ -22,6 +22,22 @@ def _layout(args):
         print(f"layout {path}")
 
 
+def _lvs(args):
+    from arasize import lvs
+    results = lvs.run(args.design, args.gds, args.netlists, args.out)
+    for result in results:
+        print(result.line(), flush=True)
+    lvs.require_pass(results, args.out)
+
+
+def _coupling(args):
+    from arasize import coupling
+    result = coupling.evaluate(args.netlist, args.design)
+    for line in coupling.report(result):
+        print(line)
+    return 0 if result.holds else 1
+
+
 def _sim(args):
     from arasize import spice
     corner = spice.corners(args.limits).get(args.corner)
@@ -92,6 +108,16 @@ def main(argv=None):
     layout.add_argument("--out", default="build/gds")
     layout.set_defaults(run=_layout)
 
+    compare = commands.add_parser("lvs", help="the kit's KLayout LVS deck on every drawn cell")
+    compare.add_argument("--gds", default="build/gds")
+    compare.add_argument("--netlists", default="build/netlist/lvs")
+    compare.add_argument("--out", default="build/lvs-klayout")
+    compare.set_defaults(run=_lvs)
+
+    check = commands.add_parser("coupling", help="coupling onto ST in the extracted cell against its budgets")
+    check.add_argument("netlist", nargs="?", default="build/extracted/aram_cell.spice")
+    check.set_defaults(run=_coupling)
+
     sim = commands.add_parser("sim", help="run one deck at one corner with the sign-off options")
     sim.add_argument("deck")
     sim.add_argument("--corner", default="tt")
@@ -129,11 +155,11 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     try:
-        args.run(args)
+        status = args.run(args)
     except (KitError, ValueError) as error:
         print(f"arasize: error: {error}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import tempfile
 from pathlib import Path
 
 from arasize import capacitor, design
-from arasize.design import DesignError
+from arasize.design import MODELS, DesignError
 from arasize.kit import KIT, KitError, pdk_root, tool, xschemrc
 
 SCHEMATICS = Path("xschem")
@@ -27,6 +27,9 @@ CELL_DEVICES = ("MWN", "MWP", "MDN", "MDP", "MIN1", "MIP1", "MIN2", "MIP2", "MF"
 UNIT_CAP     = "C1"
 MIRROR       = {"MBR": "IBIAS IBIAS VDD VDD", "MBO": "OUT IBIAS VDD VDD"}
 BENCH_VALUES = ("IBIAS", "CL", "CWELL")
+
+DEVICE_MODELS = MODELS + ("cap_cmim",)
+LVS_FOLDER    = "lvs"
 
 INSTANCE = re.compile(r"^C \{(?P<symbol>[^{}]+)\} (?P<place>[^{}\n]+) \{(?P<attributes>[^{}]*)\}", re.M)
 
@@ -159,7 +162,15 @@ def _write_bench(path: Path, values: dict):
 # netlist check
 # ------------------------------------------------------------------------------
 
-def _check_netlist(path: Path, cell: str, values: dict):
+# The kit's KLayout LVS deck reads MOSFETs only as M cards and the MIM cap as a
+# C card, so the LVS netlist uses the symbols' lvs_format instead of X calls.
+def _prefix(model: str, lvs: bool) -> str:
+    if not lvs:
+        return "X"
+    return "C" if model == "cap_cmim" else "M"
+
+
+def _check_netlist(path: Path, cell: str, values: dict, lvs: bool = False):
     header = f".subckt {cell} {PORTS[cell]}"
     lines = [line.strip() for line in path.read_text().splitlines()]
 
@@ -169,22 +180,24 @@ def _check_netlist(path: Path, cell: str, values: dict):
     if lines.count(".ends") != 1:
         raise SchematicError(f"{path} must close {cell} with one .ends")
 
+    cards = {_prefix(model, lvs) + name: name for name, (model, _) in values.items()}
     devices = {}
     for line in lines:
         if not line or line.startswith("*") or line in (header, ".ends"):
             continue
-        if not line.startswith("X"):
+        if line[0] not in {card[0] for card in cards}:
             raise SchematicError(f"{path}: unexpected line '{line}'")
-        devices[line.split()[0][1:]] = line.split()
+        devices[line.split()[0]] = line.split()
 
-    if set(devices) != set(values):
-        raise SchematicError(f"{path} holds devices {sorted(devices)}, expected {sorted(values)}")
-    for name, (model, settings) in values.items():
-        tokens = devices[name]
+    if set(devices) != set(cards):
+        raise SchematicError(f"{path} holds devices {sorted(devices)}, expected {sorted(cards)}")
+    for card, name in cards.items():
+        model, settings = values[name]
+        tokens = devices[card]
         wanted = [model] + [f"{key}={value}" for key, value in settings.items()]
         absent = [token for token in wanted if token not in tokens]
         if absent:
-            raise SchematicError(f"{path}: X{name} lacks {' '.join(absent)}")
+            raise SchematicError(f"{path}: {card} lacks {' '.join(absent)}")
 
 
 def _subckts(path: Path) -> dict[str, list[list[str]]]:
@@ -220,7 +233,7 @@ def _subckts(path: Path) -> dict[str, list[list[str]]]:
     return blocks
 
 
-def _check_block(path: Path, values: dict):
+def _check_block(path: Path, values: dict, lvs: bool = False):
     """aram8: the mirror as sized, eight cells on their own WR, SEL and ST, storage units on each ST."""
     blocks = _subckts(path)
     if set(blocks) != {"aram8", "aram_cell", "aram_capunit"}:
@@ -229,10 +242,19 @@ def _check_block(path: Path, values: dict):
     if " ".join(ports) != PORTS["aram8"]:
         raise SchematicError(f"{path}: aram8 has ports '{' '.join(ports)}', expected '{PORTS['aram8']}'")
 
+    # cells carried inside the block file
+    for cell, (_, *inner) in blocks.items():
+        for card in inner:
+            model = next((token for token in card if token in DEVICE_MODELS), None)
+            prefix = _prefix(model, lvs) if model else card[0][0]
+            if card[0][0] != prefix:
+                raise SchematicError(f"{path}: '{' '.join(card)}' in {cell} must start with {prefix}")
+
+    mirror_prefix = _prefix("sg13_hv_pmos", lvs) + "MB"
     mirror, cells, units = {}, {}, {}
     for card in cards:
         name = card[0]
-        if name.startswith("XMB"):
+        if name.startswith(mirror_prefix):
             mirror[name[1:]] = card
         elif card[-1] == "aram_cell" and len(card) == 9:
             cells[name] = card[1:8]
@@ -247,11 +269,11 @@ def _check_block(path: Path, values: dict):
         card = mirror[name]
         unit = "MBR" if name == "MBR" else "MBO"
         if " ".join(card[1:5]) != MIRROR[unit]:
-            raise SchematicError(f"{path}: X{name} is on {' '.join(card[1:5])}, expected {MIRROR[unit]}")
+            raise SchematicError(f"{path}: {card[0]} is on {' '.join(card[1:5])}, expected {MIRROR[unit]}")
         absent = [token for token in [model] + [f"{key}={value}" for key, value in settings.items()]
                   if token not in card]
         if absent:
-            raise SchematicError(f"{path}: X{name} lacks {' '.join(absent)}")
+            raise SchematicError(f"{path}: {card[0]} lacks {' '.join(absent)}")
 
     wanted = {f"X{k}": ["VIN", f"WR[{k}]", f"SEL[{k}]", f"ST[{k}]", "OUT", "VDD", "VSS"] for k in range(CELLS)}
     if cells != wanted:
@@ -269,9 +291,10 @@ def _check_block(path: Path, values: dict):
 # xschem batch run
 # ------------------------------------------------------------------------------
 
-def _run_xschem(xschem: str, rcfile: Path, schematic: Path, out_dir: Path) -> Path:
+def _run_xschem(xschem: str, rcfile: Path, schematic: Path, out_dir: Path, lvs: bool = False) -> Path:
     target = out_dir / f"{schematic.stem}.spice"
     target.unlink(missing_ok=True)
+    mode = "set lvs_netlist 1; " if lvs else ""
 
     # xschem reads ~/.xschem and its rc file builds paths from PWD, so both
     # point at a scratch folder to keep the run independent of the caller
@@ -281,7 +304,7 @@ def _run_xschem(xschem: str, rcfile: Path, schematic: Path, out_dir: Path) -> Pa
         command = [
             xschem, "-n", "-s", "-q", "-x",
             "--rcfile", str(rcfile),
-            "--tcl", "set top_is_subckt 1; set undo_type memory; "
+            "--tcl", f"set top_is_subckt 1; set undo_type memory; {mode}"
                      f"append XSCHEM_LIBRARY_PATH :{schematic.parent.resolve()}",
             "-o", str(out_dir.resolve()),
             "-N", target.name,
@@ -326,17 +349,20 @@ def netlist(design_path=design.DEFAULT, out_dir="build/netlist", schematic_dir=S
         raise SchematicError(f"no bench decks in {bench_dir}")
     bench_values = _bench_values(sizes)
 
-    out_dir.mkdir(parents=True, exist_ok=True)
-    written = []
+    lvs_dir = out_dir / LVS_FOLDER
+    lvs_dir.mkdir(parents=True, exist_ok=True)
+    written, lvs_written = [], []
     for cell, values in jobs.items():
         schematic = schematic_dir / f"{cell}.sch"
         _write_values(schematic, values)
-        path = _run_xschem(xschem, rcfile, schematic, out_dir)
-        if cell == "aram8":
-            _check_block(path, values)
-        else:
-            _check_netlist(path, cell, values)
-        written.append(path)
+        for lvs, folder, paths in ((False, out_dir, written), (True, lvs_dir, lvs_written)):
+            path = _run_xschem(xschem, rcfile, schematic, folder, lvs)
+            if cell == "aram8":
+                _check_block(path, values, lvs)
+            else:
+                _check_netlist(path, cell, values, lvs)
+            paths.append(path)
+    written += lvs_written
     for bench in benches:
         _write_bench(bench, bench_values)
         written.append(bench)

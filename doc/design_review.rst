@@ -221,8 +221,113 @@ follower-pair figures that cover S4 come from ``arasize offset`` of
        virtual environment that .ci/run creates.
      - the klayout-pex step, its report and the S3 area comparison (not built
        yet)
+   * - S6
+     - high
+     - The kit's KLayout LVS deck excludes every gate under drawn nSD, and the
+       hv NMOS primitive and the ntap ring drew nSD, so the deck found only
+       the five PMOS of aram_cell. xschem's ngspice netlist also writes every
+       MOSFET as an X call, which the deck's reader skips.
+     - The NMOS and the ntap ring are drawn without nSD, as the kit's own
+       nmosHV and ntap1 are. ``arasize netlist`` writes an LVS netlist of
+       every cell with xschem's LVS netlist mode (M cards), and
+       ``make lvs-klayout`` runs the deck in deep mode on every drawn cell in
+       CI.
+     - ``make lvs-klayout`` on aram_cell and aram_capunit; the fault
+       width_drawn; tests/test_lvs.py; the nSD tests of tests/test_layout.py;
+       ARAM8 once drawn (not built yet)
 
-3 Benches and faults
+3 Layout review
+---------------
+
+The findings below come from the layout review of the ARAM8 design review
+(section 1, L1 to L4). The coupling figures of L2 come from
+``make check-coupling`` of 2026-12-22, which reads signoff's Magic extraction
+of aram_cell and holds each coupling to its budget scaled to the least C_ST
+of design/aram8.json (0.525 pF at sf_hot). The figures before the fix are the
+review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - L1
+     - high
+     - Two storage units at the closest legal pitch couple their top plates
+       by 0.8 to 1.0 fF, and in a common-centroid array a held sample moves
+       by about 6 mV when a neighbouring cell is rewritten by 1.8 V.
+     - A VSS shield on TopMetal1 between units of different cells and a
+       budget of 0.17 fF between the storage nodes of any two cells.
+     - the array's extracted ST-to-ST check and the writeread row on the
+       extracted netlist (not built yet)
+   * - L2
+     - medium
+     - The landed cell put ST 0.912 fF from VIN and 1.778 fF from WRD against
+       1.090 fF from WRB, because ST ran on a Metal3 track between the WRD
+       and VIN tracks. That caps the crosstalk row near -56 dB and leaves
+       about 4 mV of pedestal that the dummies do not cancel.
+     - ST has no Metal3 track. It runs on one Metal2 trunk from the
+       follower's gate to the top pin, the write gates are placed with their
+       ST columns on it, the ST columns of each write gate and its dummy are
+       joined on Metal1 at the devices' feet, and supply shields run beside
+       the trunk across both rings. The cell now gives 0.239 fF to VIN
+       (budget 0.286 fF), 0.030 fF to WR (0.048 fF) and 0.363 fF to WRB
+       against 0.327 fF to WRD, a difference of 0.036 fF (0.095 fF).
+     - ``make check-coupling`` in CI, with its tests in
+       tests/test_coupling.py; the whole block's VIN budget and the crosstalk
+       row (not built yet)
+   * - L3
+     - high
+     - A two-cell block of labelled cells fails the kit's KLayout LVS in flat
+       mode, because the cells' pin labels merge into the block's net names.
+     - The deck runs in deep mode. ``make lvs-klayout`` already uses deep
+       mode on every cell.
+     - ``make lvs-klayout`` on ARAM8 and the two-cell case as a test (not
+       built yet)
+   * - L4
+     - medium
+     - The unit pitch, the ST drop gap and the shields put the block near
+       the 0.01 mm2 stretch row.
+     - The area is computed from the rules and measured as drawn.
+     - area stretch row (not built yet)
+
+A review of the layout code found the three faults below, each shown on the
+landed code and covered by a test of tests/test_layout.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - failing case
+     - fix
+     - covered by
+   * - A gate length on an odd 5 nm step was drawn at another length. A
+       5.0/0.405 um PMOS of 8 fingers came out as six fingers of 0.40 um and
+       two of 0.41 um, because each finger was snapped at its centre plus
+       and minus half the length.
+     - Each gate is placed by its left edge.
+     - the drawn-gate test at 0.405 um and 0.455 um
+   * - The cell's top and bottom margins were half of NW.b, but the well at
+       the top is on VDD and the one at the bottom on OUT, so two cells
+       stacked the same way up failed NW.b1 across the whole seam.
+     - Both margins are half of NW.b1 (0.9 um), so cells stack either way
+       up. The top pins end half of Mn.b short of the edge, so that two cells
+       stacked top to top keep them apart.
+     - a column of four cells and a row of three, at every seam, clean on the
+       kit's full DRC deck, and the same stack pulled in by 0.01 um, which
+       fails NW.b1
+   * - The test of the follower well compared follower_well() with itself,
+       so a well 3 um too tall passed.
+     - The test finds the drawn NWell around MF and holds it to the ntap ring
+       that encloses MF, grown by NW.e1, and to the area that measure()
+       reports.
+     - test_follower_well_is_its_ring_and_the_measured_one
+
+4 Benches and faults
 --------------------
 
 The block benches and faults of *ARAM8 benches on the schematic* cover the

@@ -2,9 +2,12 @@
 # test_layout.py   layout primitives and the layout stage
 # ==============================================================================
 
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
+import klayout.rdb as rdb
 import pytest
 
 from arasize import design, kit, layout
@@ -15,6 +18,7 @@ from arasize.layout.primitives import box
 CASES = Path(__file__).parent / "cases"
 SIZES = Path(__file__).parents[1] / "design" / "aram8.json"
 NM = 1000
+DRC_TIMEOUT_S = 600
 
 
 def _layout():
@@ -36,6 +40,8 @@ def _region(cell, name):
 @pytest.mark.parametrize("model, width, length, fingers", [
     ("sg13_hv_nmos", 0.6, 0.45, 1),
     ("sg13_hv_pmos", 5.0, 0.7, 8),
+    ("sg13_hv_pmos", 5.0, 0.405, 8),
+    ("sg13_hv_nmos", 1.0, 0.455, 3),
 ])
 def test_drawn_gate_equals_requested(model, width, length, fingers):
     drawn = _layout()
@@ -45,6 +51,13 @@ def test_drawn_gate_equals_requested(model, width, length, fingers):
     for gate in gates.each():
         assert gate.bbox().width() == round(length * NM)
         assert gate.bbox().height() == round(width * NM)
+
+
+@pytest.mark.parametrize("model", ["sg13_hv_nmos", "sg13_hv_pmos"])
+def test_mos_draws_no_nsd(model):
+    drawn = _layout()
+    device = primitives.mos(drawn, model, 1.0, 0.45, 2)
+    assert _region(device.cell, "nSD").is_empty()
 
 
 def test_finger_just_under_a_contact_fails():
@@ -74,6 +87,7 @@ def test_ring_is_closed_and_contacted_on_every_side(kind):
     for side in ("bottom", "top", "left", "right"):
         band = db.Region(ring.side(side).to_itype(primitives.DBU))
         assert not (contacts & band).is_empty(), f"{side} side has no contact"
+    assert _region(ring.cell, "nSD").is_empty()
 
 
 # ------------------------------------------------------------------------------
@@ -142,12 +156,105 @@ def test_build_nokit_fails(tmp_path):
         layout.build(CASES / "sizes_nokit.json", tmp_path)
 
 
-def test_measured_follower_well_is_the_drawn_one():
+def _instances(cell, prefix):
+    """Each child instance whose cell name starts with prefix, as its Activ region in cell coordinates."""
+    found = []
+    for instance in cell.each_inst():
+        if instance.cell.name.startswith(prefix):
+            activ = db.Region(instance.cell.begin_shapes_rec(layers.index(cell.layout(), "Activ")))
+            found.append(activ.transformed(instance.cplx_trans))
+    return found
+
+
+def test_follower_well_is_its_ring_and_the_measured_one():
     sizes = design.load(SIZES)
     drawn = _layout()
     cell = layout.aram_cell.draw_cell(drawn, sizes)
     measured = layout.aram_cell.measure(sizes)
-    wells = [polygon.area() / NM**2 for polygon in _region(cell, "NWell").each()]
-    assert any(area == pytest.approx(measured["well_area_um2"], abs=1e-6) for area in wells)
+
+    mf = sizes["devices"]["MF"]
+    name = f"sg13_hv_pmos_w{mf['w_um'] / mf['ng']:g}_l{mf['l_um']:g}_ng{mf['ng']}".replace(".", "p")
+    [follower] = _instances(cell, name)
+    rings = [ring for ring in _instances(cell, "ring_ntap")
+             if (follower - db.Region(ring.bbox())).is_empty()]
+    assert len(rings) == 1, "MF must sit inside exactly one ntap ring"
+
+    wells = _region(cell, "NWell").interacting(follower)
+    assert wells.count() == 1
+    well = next(wells.each())
+    expected = rings[0].bbox().enlarged(round(primitives.NWELL_NTAP * NM))
+    assert well.bbox() == expected
+    assert well.area() == expected.area()
+    assert measured["well_area_um2"] == pytest.approx(well.area() / NM**2, abs=1e-6)
+    assert measured["well_perimeter_um"] == pytest.approx(well.perimeter() / NM, abs=1e-6)
+
     outline = cell.dbbox()
     assert measured["width_um"] * measured["height_um"] == pytest.approx(outline.width() * outline.height(), rel=1e-6)
+
+
+def test_st_columns_with_another_net_between_fail(tmp_path):
+    sizes = design.load(SIZES)
+    sizes["devices"]["MWN"].update(w_um=1.2, ng=2)
+    with pytest.raises(design.DesignError, match="another net lies between the ST columns"):
+        layout.aram_cell.draw_cell(_layout(), sizes)
+
+
+# ------------------------------------------------------------------------------
+# stacked cells on the kit's DRC deck
+# ------------------------------------------------------------------------------
+
+def _stack(path: Path, overlap: float = 0.0):
+    """aram_cell in a column of four and a row of three, at every seam a block can make.
+
+    Up the column: a cell, one above it the same way up, one mirrored top to
+    top, and one bottom to bottom. Along the row: two cells side by side and a
+    third mirrored right to right. overlap pulls every seam in by that much.
+    """
+    drawn = _layout()
+    cell = layout.aram_cell.draw_cell(drawn, design.load(SIZES))
+    width, height = cell.dbbox().width(), cell.dbbox().height()
+    pitch_y, pitch_x = height - overlap, width - overlap
+    top = drawn.create_cell("stack")
+    placements = [
+        db.DTrans(0, 0), db.DTrans(0, pitch_y),
+        db.DTrans(db.DTrans.M0, db.DVector(0, 3 * pitch_y)), db.DTrans(0, 3 * pitch_y),
+        db.DTrans(pitch_x, 0), db.DTrans(db.DTrans.M90, db.DVector(3 * pitch_x, 0)),
+    ]
+    for trans in placements:
+        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    drawn.write(str(path))
+
+
+def _kit_drc(gds: Path, run: Path, *options) -> dict[str, int]:
+    """Violations of the kit's deck on gds, by rule, from every report that the run wrote."""
+    deck = kit.klayout_tech() / "drc" / "run_drc.py"
+    assert deck.is_file(), f"kit DRC deck {deck} not found"
+    command = [sys.executable, str(deck), f"--path={gds}", "--topcell=stack", f"--run_dir={run}", *options]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=DRC_TIMEOUT_S, cwd=run.parent)
+    reports = sorted(run.glob("*.lyrdb"))
+    assert reports, f"the kit's DRC wrote no report: {(result.stdout + result.stderr)[-500:]}"
+
+    counts = {}
+    for path in reports:
+        report = rdb.ReportDatabase("")
+        report.load(str(path))
+        for item in report.each_item():
+            rule = report.category_by_id(item.category_id()).name()
+            counts[rule] = counts.get(rule, 0) + 1
+    # A run that stops half way leaves clean partial reports, so a clean
+    # report counts only with a clean exit.
+    assert (result.returncode != 0) == bool(counts), f"exit {result.returncode} with {counts}"
+    return counts
+
+
+def test_stacked_cells_are_clean_on_the_kit_deck(tmp_path):
+    gds = tmp_path / "stack.gds"
+    _stack(gds)
+    assert _kit_drc(gds, tmp_path / "run", "--no_density") == {}
+
+
+def test_stacked_cells_pulled_in_fail_nwell_spacing(tmp_path):
+    gds = tmp_path / "stack.gds"
+    _stack(gds, overlap=0.01)
+    counts = _kit_drc(gds, tmp_path / "run", "--table=nwell")
+    assert counts.get("NW.b1", 0) > 0, counts

@@ -59,14 +59,16 @@ def benches(tmp_path):
 
 
 def _netlist(sizes, out, schematics, benches) -> dict:
-    return {path.name: path for path in schematic.netlist(sizes, out, schematics, benches)}
+    """Written files by name, the LVS netlists as lvs/NAME."""
+    written = schematic.netlist(sizes, out, schematics, benches)
+    return {str(path.relative_to(out)) if path.is_relative_to(out) else path.name: path for path in written}
 
 
 def _cards(path: Path) -> dict:
     """Cards of a netlist by instance name, continuations joined."""
     cards = {}
     for line in re.sub(r"\n\+\s*", " ", path.read_text()).splitlines():
-        if line[:1] in ("X", "C", "I", "V"):
+        if line[:1] in ("X", "M", "C", "I", "V"):
             cards[line.split()[0]] = line
     return cards
 
@@ -131,6 +133,68 @@ def test_one_changed_width_changes_one_device(tmp_path, schematics, benches):
 
     assert re.search(rf"name=MF\n(.*\n)*?w={width + 4:g}u\n", (schematics / "aram_cell.sch").read_text())
     assert committed == {path.name: path.read_bytes() for path in SCHEMATICS.iterdir()}
+
+
+# ------------------------------------------------------------------------------
+# LVS netlists
+# ------------------------------------------------------------------------------
+
+def test_lvs_netlists_are_the_ngspice_ones_as_m_cards(tmp_path, schematics, benches):
+    data = json.loads(SIZES.read_text())
+    written = _netlist(SIZES, tmp_path / "netlist", schematics, benches)
+    assert sorted(path.name for path in (tmp_path / "netlist" / "lvs").iterdir()) == \
+        ["aram8.spice", "aram_capunit.spice", "aram_cell.spice"]
+
+    cell = written["lvs/aram_cell.spice"].read_text().splitlines()
+    assert ".subckt aram_cell VIN WR SEL ST OUT VDD VSS" in cell
+    devices = {line.split()[0]: line for line in cell if line[:1] in ("M", "X")}
+    assert sorted(devices) == sorted(f"M{name}" for name in TERMINALS)
+    for name, nets in TERMINALS.items():
+        entry = data["devices"][name]
+        assert devices[f"M{name}"] == (f"M{name} {nets} {entry['model']} w={entry['w_um']:g}u "
+                                       f"l={entry['l_um']:g}u ng={entry['ng']} m=1"), name
+
+    unit = written["lvs/aram_capunit.spice"].read_text().splitlines()
+    assert ".subckt aram_capunit TOP BOT" in unit
+    assert "CC1 TOP BOT cap_cmim w=12.855e-6 l=12.855e-6 m=1" in unit
+
+    # every card as in the ngspice netlist, with M or C in place of the X
+    for name in ("aram_cell.spice", "aram_capunit.spice", "aram8.spice"):
+        ngspice, lvs = _cards(written[name]), _cards(written[f"lvs/{name}"])
+        for card in lvs.values():
+            if card[0] in ("M", "C"):
+                assert ngspice["X" + card.split()[0][1:]][1:] == card[1:], card
+            else:
+                assert ngspice[card.split()[0]] == card
+        assert len(lvs) == len(ngspice)
+
+    block = _cards(written["lvs/aram8.spice"])
+    for k in range(8):
+        assert block[f"X{k}"] == f"X{k} VIN WR[{k}] SEL[{k}] ST[{k}] OUT VDD VSS aram_cell"
+    assert not [card for card in block.values() if card[0] == "X" and " sg13_hv_" in card]
+
+
+def test_lvs_netlist_of_x_calls_fails(tmp_path, schematics, benches, monkeypatch):
+    xschem = schematic._run_xschem
+    monkeypatch.setattr(schematic, "_run_xschem", lambda *args: xschem(*args[:4]))
+    with pytest.raises(schematic.SchematicError, match=r"lvs/aram_cell.spice: unexpected line 'XMIP1 "):
+        schematic.netlist(SIZES, tmp_path / "netlist", schematics, benches)
+
+
+def test_block_lvs_netlist_of_x_calls_fails(tmp_path, schematics, benches):
+    written = _netlist(SIZES, tmp_path / "netlist", schematics, benches)
+    values = schematic._block_values(json.loads(SIZES.read_text())["devices"])
+    with pytest.raises(schematic.SchematicError, match=r"'XMBR IBIAS .*' in aram8 must start with M"):
+        schematic._check_block(written["aram8.spice"], values, lvs=True)
+    with pytest.raises(schematic.SchematicError, match=r"'MMBR IBIAS .*' in aram8 must start with X"):
+        schematic._check_block(written["lvs/aram8.spice"], values)
+
+
+def test_ngspice_netlist_of_m_cards_fails(tmp_path, schematics, benches):
+    written = _netlist(SIZES, tmp_path / "netlist", schematics, benches)
+    values = schematic._unit_values(json.loads(SIZES.read_text())["storage"])
+    with pytest.raises(schematic.SchematicError, match="unexpected line 'CC1 TOP BOT cap_cmim"):
+        schematic._check_netlist(written["lvs/aram_capunit.spice"], "aram_capunit", values)
 
 
 # ------------------------------------------------------------------------------

@@ -37,12 +37,16 @@ PARTNER  = {"MIP1": "MIN1", "MIP2": "MIN2", "MWP": "MWN", "MDP": "MDN"}
 # Metal3 tracks between the switch rows, bottom first. Where a column meets one
 # track from the NMOS row and another from the PMOS row, the NMOS track must be
 # the lower one, which is why WRD (gate of MWN) sits under WRB (gate of MWP).
-TRACKS = ["WRD", "ST", "VIN", "WR", "WRB"]
+# ST has no track: every coupling onto a held ST stays, so ST runs as one
+# Metal2 trunk crossing the tracks, and each row's ST columns are joined on
+# Metal1 at the devices' feet, away from the gate lines.
+TRACKS = ["WRD", "VIN", "WR", "WRB"]
 TOP_PINS = ["SEL", "WR", "ST"]
+STORAGE = {"n": ["MWN", "MDN"], "p": ["MWP", "MDP"]}
 
 # ThickGateOx ends at the cell edge, so TGO.a, not Act.b, sets the ptap ring margin.
 EDGE_MARGIN = 0.30     # ptap ring to the left and right cell edges
-WELL_MARGIN = 0.31     # NWell to the top and bottom cell edges, half of NW.b
+WELL_MARGIN = 0.90     # NWell to the top and bottom cell edges, half of NW.b1, so cells stack either way up
 TRACK_PITCH = METAL_WIDTH + METAL_SPACE
 LANDING     = VIA / 2 + METAL_END
 METAL_AREA  = 0.144    # Mn.d
@@ -152,6 +156,9 @@ class Floorplan:
         rows["p_edge"] = rows["ntap"] + HEAD_CLEAR
         rows["ntap_top"] = rows["p_edge"] + widest_p + FOOT_CLEAR
         rows["top"] = rows["ntap_top"] + RING + NWELL_NTAP + WELL_MARGIN
+        # Top pins stop half of Mn.b short of the edge, so that two cells
+        # stacked top to top keep their pins apart.
+        rows["pin_end"] = rows["top"] - METAL_SPACE / 2
         self.rows = {key: snap(value) for key, value in rows.items()}
 
         middle = (self.rows["n_edge"] + self.rows["p_edge"]) / 2
@@ -190,7 +197,7 @@ class Floorplan:
 
         for index in range(len(device.columns)):
             net, column = column_net(name, index), first + 2 * index
-            if net == device.body:
+            if net in (device.body, "ST"):
                 continue
             if net == "DF":
                 y = trial.column_via_y(index, near_head=False)
@@ -204,7 +211,7 @@ class Floorplan:
         for index in range(len(device.gates)):
             column = first + 2 * index + 1
             if gate == "SEL":
-                options.append(Route(column, y - LANDING, self.rows["top"], gate, [("Via1", y)]))
+                options.append(Route(column, y - LANDING, self.rows["pin_end"], gate, [("Via1", y)]))
             else:
                 low, high = (track[gate] - LANDING, y + LANDING) if pmos else (y - LANDING, track[gate] + LANDING)
                 options.append(Route(column, low, high, gate, [("Via1", y), ("Via2", track[gate])]))
@@ -236,19 +243,31 @@ class Floorplan:
             self.take(chosen)
             column += self.span(name) + 2
 
-        # The follower gate comes up from its contact bar in an ST column of MWN.
+        # The ST trunk runs from the follower's gate bar to the top edge in the
+        # first ST column of MWN, and MWP is placed with an ST column on it.
         mwn = self.columns["MWN"]
-        self.trunk = next(mwn + 2 * index for index in range(self.fingers["MWN"] + 1)
-                          if column_net("MWN", index) == "ST")
-        bar = self.mf.head_y
-        self.take([Route(self.trunk, bar - LANDING, self.track["ST"] + LANDING, "ST", [("Via1", bar)])])
+        index = next(index for index in range(self.fingers["MWN"] + 1) if column_net("MWN", index) == "ST")
+        self.trunk = mwn + 2 * index
+        y = self.placed("MWN").column_via_y(index)
+        self.trunk_route = Route(self.trunk, self.mf.head_y - LANDING, self.rows["pin_end"], "ST",
+                                 [("Via1", self.mf.head_y), ("Via1", y)])
+        self.take([self.trunk_route])
+
+        # supply shields right of the trunk across each ring, which the dummies' gate lines lie beyond
+        for low, high, net in ((self.rows["ptap"] - RING / 2, self.rows["ptap_top"] + RING / 2, "VSS"),
+                               (self.rows["ntap"] - RING / 2, self.rows["ntap_top"] + RING / 2, "VDD")):
+            self.take([Route(self.trunk + 1, low - LANDING, high + LANDING, net, [("Via1", low), ("Via1", high)])])
 
         # Each PMOS device starts above its NMOS partner and moves right until its Metal2 is free.
         least = NWELL_NTAP + RING + SIDE_CLEAR + self.devices["MIP1"].columns[0]
         start = max(0, math.ceil((least - self.origin) / self.half - 1e-6))
         for name in PMOS_ROW:
             first = max(start, self.columns[PARTNER[name]])
-            for column in range(first, first + SEARCH):
+            candidates = range(first, first + SEARCH)
+            if name == "MWP":
+                candidates = [self.trunk - 2 * index for index in range(self.fingers[name] + 1)
+                              if column_net(name, index) == "ST" and self.trunk - 2 * index >= start]
+            for column in candidates:
                 chosen = self.choose(self.terminals(name, column))
                 if chosen is not None:
                     break
@@ -257,12 +276,14 @@ class Floorplan:
             self.columns[name] = column
             self.take(chosen)
             start = column + self.span(name) + 2
+        mwp = self.placed("MWP")
+        self.trunk_route.cuts.append(("Via1", mwp.column_via_y((self.trunk - self.columns["MWP"]) // 2)))
 
-        # WR and ST rise from their tracks to the top edge
+        # WR rises from its track to the top edge
         last = max(self.columns[name] + self.span(name) for name in self.columns)
-        for net, column in (("WR", self.columns["MIN1"] + 1), ("ST", self.trunk)):
+        for net, column in (("WR", self.columns["MIN1"] + 1),):
             for other in sorted(range(last + 1), key=lambda other: (abs(other - column), other)):
-                route = Route(other, self.track[net] - LANDING, self.rows["top"], net,
+                route = Route(other, self.track[net] - LANDING, self.rows["pin_end"], net,
                               [("Via2", self.track[net])])
                 if self.lanes.fits(route):
                     self.take([route])
@@ -353,12 +374,36 @@ def draw_cell(layout, sizes: dict) -> db.Cell:
         draw(cell, "Metal1", box(0, side.bottom, width, side.top))
         label(cell, "Metal1", net, box(0, side.bottom, 2 * RING, side.top))
 
+    for row in STORAGE.values():
+        _storage_strap(cell, plan, row)
+
     _wire(cell, plan, width)
     return cell
 
 
+def _storage_strap(cell, plan: Floorplan, names: list[str]):
+    """Metal1 joining the ST columns of a write gate and its dummy beyond their feet."""
+    placed = [plan.placed(name) for name in names]
+    columns = [(device, index) for device, name in zip(placed, names)
+               for index in range(len(device.device.columns)) if column_net(name, index) == "ST"]
+    xs = [device.column_x(index) for device, index in columns]
+    others = [device.column_x(index) for device, name in zip(placed, names)
+              for index in range(len(device.device.columns)) if column_net(name, index) != "ST"]
+    if any(min(xs) < x < max(xs) for x in others):
+        raise LayoutError(f"a column of another net lies between the ST columns of {' and '.join(names)}")
+
+    facing = placed[0].facing
+    feet = [device.foot(index) for device, index in columns]
+    edge = min(feet) if facing > 0 else max(feet)
+    strap = box(min(xs) - COLUMN_METAL / 2, edge - METAL_WIDTH if facing > 0 else edge,
+                max(xs) + COLUMN_METAL / 2, edge if facing > 0 else edge + METAL_WIDTH)
+    draw(cell, "Metal1", strap)
+    for (device, index), x, foot in zip(columns, xs, feet):
+        draw(cell, "Metal1", box(x - COLUMN_METAL / 2, min(foot, edge), x + COLUMN_METAL / 2, max(foot, edge)))
+
+
 def _wire(cell, plan: Floorplan, width: float):
-    height, cuts, reach = plan.rows["top"], set(), defaultdict(set)
+    end, cuts, reach = plan.rows["pin_end"], set(), defaultdict(set)
 
     # A track that all its lines meet in one column is left out, and they run on through.
     for route in plan.routes:
@@ -403,10 +448,10 @@ def _wire(cell, plan: Floorplan, width: float):
     # pins on the top edge
     pinned = set()
     for route in plan.routes:
-        if route.net in TOP_PINS and route.high >= height - 1e-6:
+        if route.net in TOP_PINS and route.high >= end - 1e-6:
             x = plan.x(route.column)
             label(cell, "Metal2", route.net,
-                  box(x - METAL_WIDTH / 2, height - 0.5, x + METAL_WIDTH / 2, height))
+                  box(x - METAL_WIDTH / 2, end - 0.5, x + METAL_WIDTH / 2, end))
             pinned.add(route.net)
     if missing := set(TOP_PINS) - pinned:
         raise LayoutError(f"no pin on the top edge for {', '.join(sorted(missing))}")

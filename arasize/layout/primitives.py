@@ -58,7 +58,6 @@ FOOT_CLEAR      = 0.45    # Activ edge to a ring on the other side, pSD.i1 or pS
 SIDE_CLEAR      = 0.25    # Activ end to a ring, pSD.c with pSD.d1 and M1.b
 RING            = 0.30    # ring Activ and Metal1 width, not over 0.3 um so that M1.e stays out
 RING_PITCH      = 0.52    # ring contact pitch
-NSD_ACTIV       = 0.10    # drawn nSD beyond N+ Activ
 COLUMN_METAL    = CONT + 2 * METAL_END
 STUB_LENGTH     = 0.35    # shortest column metal, for M1.d
 
@@ -218,7 +217,8 @@ def mos(layout, model: str, width: float, length: float, fingers: int = 1, pitch
 
     The Activ spans y 0..width, the gate contacts lie above it on one bar. A PMOS
     gets its own NWell on the net body, which the caller ties with an ntap. An
-    NMOS body is the substrate.
+    NMOS body is the substrate. N+ Activ carries no nSD, because the kit's
+    KLayout LVS drops every gate under drawn nSD.
     """
     if model not in ("sg13_hv_nmos", "sg13_hv_pmos"):
         raise LayoutError(f"no primitive for {model}")
@@ -243,6 +243,9 @@ def mos(layout, model: str, width: float, length: float, fingers: int = 1, pitch
     existing = layout.cell(name)
     columns = [snap(end + n * pitch) for n in range(fingers + 1)]
     gates = [snap(end + (n + 0.5) * pitch) for n in range(fingers)]
+    # Each gate is placed by its left edge, so that a length on an odd 5 nm step
+    # is not snapped to one step more or less at either edge.
+    lefts = [snap_down(x + (pitch - length) / 2) for x in columns[:-1]]
     activ = box(0, 0, columns[-1] + end, width)
 
     contacts = fit(CONT_IN_ACTIV, width - CONT_IN_ACTIV, CONT, CONT_SPACE)
@@ -270,12 +273,11 @@ def mos(layout, model: str, width: float, length: float, fingers: int = 1, pitch
         draw(cell, "Metal1", metal)
 
     # gates and their contact bar
-    for x in gates:
-        draw(cell, "GatPoly", box(x - length / 2, -POLY_END, x + length / 2, head + CONT + CONT_IN_POLY))
+    for x, left in zip(gates, lefts):
+        draw(cell, "GatPoly", box(left, -POLY_END, left + length, head + CONT + CONT_IN_POLY))
         draw(cell, "Cont", box(x - CONT / 2, head, x + CONT / 2, head + CONT))
     if fingers > 1:
-        draw(cell, "GatPoly", box(gates[0] - length / 2, width + POLY_END, gates[-1] + length / 2,
-                                  head + CONT + CONT_IN_POLY))
+        draw(cell, "GatPoly", box(lefts[0], width + POLY_END, lefts[-1] + length, head + CONT + CONT_IN_POLY))
     draw(cell, "Metal1", head_metal)
 
     # implants, oxide and well
@@ -283,8 +285,6 @@ def mos(layout, model: str, width: float, length: float, fingers: int = 1, pitch
     if device.channel == "p":
         draw(cell, "pSD", grow(activ, PSD_PACTIV, PSD_GATE))
         draw(cell, "NWell", grow(activ, NWELL_PACTIV))
-    else:
-        draw(cell, "nSD", grow(activ, NSD_ACTIV))
     return device
 
 
@@ -356,8 +356,9 @@ class Ring:
 def guard_ring(layout, kind: str, inner: db.DBox, thick: bool = True) -> Ring:
     """Closed ptap or ntap ring around inner, drawn in the coordinates of its parent.
 
-    A ptap ring is P+ Activ in pSD on the substrate, an ntap ring N+ Activ in
-    nSD with its own NWell. Every side is contacted and covered by Metal1.
+    A ptap ring is P+ Activ in pSD on the substrate, an ntap ring N+ Activ
+    with its own NWell and no nSD, as the kit's ntap1 draws it. Every side is
+    contacted and covered by Metal1.
     """
     if kind not in ("ptap", "ntap"):
         raise LayoutError(f"ring kind must be ptap or ntap, not {kind}")
@@ -384,7 +385,6 @@ def guard_ring(layout, kind: str, inner: db.DBox, thick: bool = True) -> Ring:
     if kind == "ptap":
         draw(cell, "pSD", ring_polygon(grow(outer, PSD_PTAP), grow(inner, -PSD_PTAP)))
     else:
-        draw(cell, "nSD", band)
         draw(cell, "NWell", grow(outer, NWELL_NTAP))
     if thick:
         draw(cell, "ThickGateOx", grow(outer, TGO_ACTIV))

@@ -39,7 +39,7 @@ unit on every ST and the mirror on IBIAS and OUT.
 
 Every bench instantiates aram8, drives every control pin with 1 ns edges and
 the timing of the architecture's section 1.4, and reads OUT only. OUT carries
-CL (2 pF) and CWELL (116.7 fF), the n-well of the eight followers from
+CL (2 pF) and CWELL (113.7 fF), the n-well of the eight followers from
 arasize's estimate of the drawn well at the corner where it is largest
 (ff_hot). While the operating point is found every WR is high, so every cell
 starts written with VIN's first level and no storage node floats. The

@@ -107,14 +107,14 @@ settle_rise    <= 1 mV       0.786 us to 1 mV  ff_hot    1.27
 settle_fall    <= 1 mV       0.255 us to 1 mV  sf_hot    3.92
 current        <= 20 uA      10.08 uA          ff_hot    1.98
 writeread      <= 4 mV       2.085 mV          ff_hot    1.92
-area           <= 10000 um2  8043 um2          all       1.24
+area           <= 10000 um2  8096 um2          all       1.24
 noise          <= 300 uV     109.1 uV          sf_hot    2.75
 crosstalk      >= 60 dB      not predicted
 =============  ============  ================  ========  ======
 
 design/aram8.json holds every row at every corner, the time to 1 mV of both
 settling rows and the quantities behind them. At tt the load on OUT is
-2.81 pF: the 2 pF pin load, 0.68 pF of seven unselected cells, 115 fF of
+2.81 pF: the 2 pF pin load, 0.68 pF of seven unselected cells, 112 fF of
 follower well and 22 fF of mirror drains. The offset at ff_hot is made of
 0.91 mV of threshold, 0.06 mV of mobility, 0.61 mV of length and 0.005 mV of
 width mismatch for each device, and 0.02 mV of pedestal mismatch.
@@ -293,9 +293,9 @@ tt       rise, time to 1 mV        0.768 us   0.774 us   0.99
 tt       fall, time to 1 mV        0.222 us   0.206 us   1.08
 tt       gate up during the rise   2.85 mV    3.00 mV    0.95
 tt       gate down at the fall     29.6 mV    30.1 mV    0.98
-ff_hot   rise, time to 1 mV        0.786 us   0.801 us   0.98
+ff_hot   rise, time to 1 mV        0.786 us   0.800 us   0.98
 ff_hot   fall, time to 1 mV        0.253 us   0.239 us   1.06
-ff_hot   gate up during the rise   3.34 mV    3.53 mV    0.94
+ff_hot   gate up during the rise   3.34 mV    3.54 mV    0.94
 ff_hot   gate down at the fall     31.9 mV    31.4 mV    1.02
 =======  ========================  =========  =========  =====
 

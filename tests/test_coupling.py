@@ -1,0 +1,213 @@
+# ==============================================================================
+# test_coupling.py   coupling onto ST from extracted netlists
+# ==============================================================================
+
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from arasize import cli, coupling, design, kit
+
+CASES = Path(__file__).parent / "cases" / "coupling"
+SIZES = Path(__file__).parents[1] / "design" / "aram8.json"
+
+
+def _sizes(tmp_path, **corners):
+    data = json.loads(SIZES.read_text())
+    data["corners"] = {name: {"c_st_pf": value} for name, value in corners.items()}
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def _items(case, tmp_path, c_st_pf=0.55):
+    result = coupling.evaluate(CASES / case, _sizes(tmp_path, tt=c_st_pf))
+    return {item.name: item for item in result.items}
+
+
+# ------------------------------------------------------------------------------
+# limits at 0.55 pF
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, name, figure, holds", [
+    ("vin_inside.spice",         "ST-VIN",          0.299, True),
+    ("vin_outside.spice",        "ST-VIN",          0.301, False),
+    ("wr_inside.spice",          "ST-WR",           0.049, True),
+    ("wr_outside.spice",         "ST-WR",           0.051, False),
+    ("wrb_larger_inside.spice",  "ST-WRB - ST-WRD", 0.099, True),
+    ("wrb_larger_outside.spice", "ST-WRB - ST-WRD", 0.101, False),
+    ("wrd_larger_inside.spice",  "ST-WRB - ST-WRD", 0.099, True),
+    ("wrd_larger_outside.spice", "ST-WRB - ST-WRD", 0.101, False),
+])
+def test_limit_just_inside_and_outside(tmp_path, case, name, figure, holds):
+    items = _items(case, tmp_path)
+    assert items[name].figure_ff == pytest.approx(figure, abs=1e-9)
+    assert items[name].holds is holds
+    assert all(item.holds for other, item in items.items() if other != name)
+
+
+def test_budgets_at_reference(tmp_path):
+    items = _items("clean.spice", tmp_path)
+    budgets = [item.budget_ff for item in items.values()]
+    assert budgets == pytest.approx([0.3, 0.05, 0.1], rel=1e-12)
+
+
+def test_error_in_mv_against_hand_calculation(tmp_path, capsys):
+    assert cli.main(["--design", str(_sizes(tmp_path, tt=0.55)), "coupling", str(CASES / "vin_inside.spice")]) == 0
+    line = capsys.readouterr().out.splitlines()[0]
+    assert line.startswith("ST-VIN")
+
+    # 0.299 fF x 1.8 V / 0.55 pF = 0.97855 mV, budget 0.3 fF x 1.8 V / 0.55 pF = 0.98182 mV
+    error_mv, budget_mv = (float(value) for value in re.findall(r"([\d.]+) mV", line))
+    assert error_mv == pytest.approx(0.979, abs=0.001)
+    assert budget_mv == pytest.approx(0.982, abs=0.001)
+
+
+# ------------------------------------------------------------------------------
+# netlist reading
+# ------------------------------------------------------------------------------
+
+def test_capacitors_between_the_same_nets_add_up(tmp_path):
+    items = _items("vin_summed.spice", tmp_path)
+    assert items["ST-VIN"].figure_ff == pytest.approx(0.31, abs=1e-9)
+    assert not items["ST-VIN"].holds
+
+
+def test_names_in_either_order_and_case(tmp_path):
+    items = _items("names_order_case.spice", tmp_path)
+    assert items["ST-VIN"].figure_ff == pytest.approx(0.25, abs=1e-9)
+    assert items["ST-WR"].figure_ff == pytest.approx(0.03, abs=1e-9)
+    assert items["ST-WRB - ST-WRD"].figure_ff == pytest.approx(0.05, abs=1e-9)
+
+
+def test_missing_pair_of_present_nets_is_zero(tmp_path):
+    items = _items("no_st_wr.spice", tmp_path)
+    assert items["ST-WR"].figure_ff == 0.0
+    assert items["ST-WR"].holds
+
+
+def test_continuation_lines_are_joined(tmp_path):
+    extraction = coupling.read(CASES / "continued.spice")
+    assert extraction.between("ST", "VIN") == pytest.approx(2.5e-16)
+    assert "wrb" in extraction.nets
+    assert _items("continued.spice", tmp_path)["ST-VIN"].holds
+
+
+def test_other_net_names(tmp_path):
+    result = coupling.evaluate(CASES / "clean.spice", _sizes(tmp_path, tt=0.55), storage="wrb", vin="wrd",
+                               wr="WR", wrb="ST", wrd="VDD")
+    assert [item.name for item in result.items] == ["wrb-wrd", "wrb-WR", "wrb-ST - wrb-VDD"]
+    assert [item.figure_ff for item in result.items] == pytest.approx([0.74798, 0.95416, 1.0])
+
+
+def test_scale_suffix():
+    assert coupling._value("0.915f") == pytest.approx(0.915e-15)
+    assert coupling._value("0.915fF") == pytest.approx(0.915e-15)
+    assert coupling._value("9.1502e-16") == pytest.approx(0.91502e-15)
+
+
+# ------------------------------------------------------------------------------
+# failures
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled.spice",       r"line 11: capacitor Cw15 must hold two nets and a value"),
+    ("bad_number.spice",    r"line 11: capacitor Cw15 has value '2.0.1e-16', not a number"),
+    ("no_wrb.spice",        r"net WRB is not in aram_cell"),
+    ("other_cell.spice",    r"holds no \.subckt aram_cell"),
+    ("no_capacitors.spice", r"holds no capacitor"),
+])
+def test_unreadable_netlist_fails(tmp_path, case, message):
+    with pytest.raises(coupling.CouplingError, match=message):
+        coupling.evaluate(CASES / case, _sizes(tmp_path, tt=0.55))
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(coupling.CouplingError, match="not found"):
+        coupling.evaluate(tmp_path / "aram_cell.spice", _sizes(tmp_path, tt=0.55))
+
+
+def test_missing_storage_net_fails(tmp_path):
+    with pytest.raises(coupling.CouplingError, match="net SN is not in aram_cell"):
+        coupling.evaluate(CASES / "clean.spice", _sizes(tmp_path, tt=0.55), storage="SN")
+
+
+def test_continuation_without_card_fails(tmp_path):
+    path = tmp_path / "aram_cell.spice"
+    path.write_text("+ ST VIN 1e-16\n")
+    with pytest.raises(coupling.CouplingError, match="line 1: continuation"):
+        coupling.read(path)
+
+
+def test_unclosed_cell_fails(tmp_path):
+    path = tmp_path / "aram_cell.spice"
+    path.write_text("".join((CASES / "clean.spice").read_text().splitlines(keepends=True)[:-1]))
+    with pytest.raises(coupling.CouplingError, match="has no .ends"):
+        coupling.read(path)
+
+
+def test_sizes_file_without_storage_fails(tmp_path):
+    path = _sizes(tmp_path, tt=0.55)
+    data = json.loads(path.read_text())
+    data["corners"]["ss_cold"] = {"cs_pf": 0.55}
+    path.write_text(json.dumps(data))
+    with pytest.raises(coupling.CouplingError, match="corner ss_cold has no positive c_st_pf"):
+        coupling.evaluate(CASES / "clean.spice", path)
+
+
+def test_sizes_file_of_another_kit_fails():
+    with pytest.raises(kit.KitError, match="nokit"):
+        coupling.evaluate(CASES / "clean.spice", Path(__file__).parent / "cases" / "sizes_nokit.json")
+
+
+def test_missing_sizes_file_fails(tmp_path):
+    with pytest.raises(design.DesignError, match="not found"):
+        coupling.evaluate(CASES / "clean.spice", tmp_path / "none.json")
+
+
+# ------------------------------------------------------------------------------
+# scaling with C_ST
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corners", [
+    {"ff_hot": 1.1, "ss_cold": 2.2},
+    {"ss_cold": 2.2, "ff_hot": 1.1},
+])
+def test_budgets_scale_with_smallest_storage(tmp_path, corners):
+    result = coupling.evaluate(CASES / "vin_outside.spice", _sizes(tmp_path, **corners))
+    assert (result.corner, result.c_st_pf) == ("ff_hot", 1.1)
+    assert [item.budget_ff for item in result.items] == pytest.approx([0.6, 0.1, 0.2], rel=1e-12)
+    assert result.holds
+    assert result.items[0].error_mv == pytest.approx(0.301 * 1.8 / 1.1, rel=1e-9)
+
+
+def test_smaller_storage_tightens_budget(tmp_path):
+    result = coupling.evaluate(CASES / "vin_inside.spice", _sizes(tmp_path, tt=0.5744, sf_hot=0.5247))
+    assert result.c_st_pf == 0.5247
+    assert result.items[0].budget_ff == pytest.approx(0.3 * 0.5247 / 0.55)
+    assert not result.items[0].holds
+
+
+# ------------------------------------------------------------------------------
+# command line
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, status, summary", [
+    ("clean.spice",       0, "COUPLING PASS"),
+    ("vin_outside.spice", 1, "COUPLING FAIL  1 of 3"),
+])
+def test_main_status_and_summary(tmp_path, capsys, case, status, summary):
+    assert cli.main(["--design", str(_sizes(tmp_path, tt=0.55)), "coupling", str(CASES / case)]) == status
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 4
+    assert lines[-1].startswith(summary)
+    assert "C_ST 0.55 pF at tt" in lines[-1]
+
+
+def test_main_error_fails(tmp_path, capsys):
+    assert cli.main(["--design", str(_sizes(tmp_path, tt=0.55)), "coupling", str(CASES / "garbled.spice")]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "arasize: error:" in captured.err

@@ -38,9 +38,11 @@ The table below lists the stages that exist today.
 |---|---|---|
 | arasize characterise | kit models, signoff/aram8.limits.toml | tables/CORNER/{nmos,pmos,leakage,cap}.csv |
 | arasize size | tables/, signoff/aram8.limits.toml | design/aram8.json with the sizes and the predicted figures |
-| arasize netlist | design/aram8.json, xschem/*.sch, benches/*.sp | sizes in the schematics, bias, load and well in the benches, build/netlist/{aram_cell,aram_capunit,aram8}.spice |
+| arasize netlist | design/aram8.json, xschem/*.sch, benches/*.sp | sizes in the schematics, bias, load and well in the benches, build/netlist/{aram_cell,aram_capunit,aram8}.spice, and the LVS netlists build/netlist/lvs/{aram_cell,aram_capunit,aram8}.spice |
 | arasize layout | design/aram8.json | build/gds/aram_cell.gds, build/gds/aram_capunit.gds |
 | make signoff | build/ | build/signoff/aram8/report.json |
+| arasize lvs | build/gds/, build/netlist/lvs/ | build/lvs-klayout/{cell}/, one outcome line per drawn cell |
+| arasize coupling | build/extracted/aram_cell.spice, design/aram8.json | the couplings onto ST against their budgets |
 | arasize sim DECK | a deck, signoff/aram8.limits.toml | build/sim/run/, figures on standard output |
 | arasize offset | design/aram8.json, tables/, signoff/aram8.limits.toml | build/offset/, predicted and sampled offset sigma |
 
@@ -51,6 +53,12 @@ The table below lists the stages that exist today.
 The offset closed form holds the threshold, mobility, length and width terms of the kit's mismatch section. `arasize offset` compares it with one fixed-seed mismatch run of 40 follower pairs at the read point (`--mf-l` and `--mf-ng` try another follower, `--pairs` and `--seed` another sample).
 
 The block schematic xschem/aram8.sch holds the eight cells, their storage units and the bias mirror, and xschem/aram8.sym is its symbol. The benches readback, pedestal, droop, settle, supply and mismatch in benches/ instantiate aram8 and read OUT only. signoff runs each at every corner of the limits file and, until ARAM8 is drawn, holds the schematic to every row. For readback, pedestal, droop and settle it then runs `python3 -m arasize.measure BENCH`, which reads the samples that the deck printed (and the settle waveform) from the run folder and prints the figures. doc/reports/benches.rst gives the benches, their run times, the figures on the schematic and the faults.
+
+`arasize layout` draws aram_cell and aram_capunit from the project's own primitives in klayout.db. The hv NMOS and the ntap ring carry no nSD, because the kit's KLayout LVS deck drops every gate under it. In aram_cell the follower sits in its own ntap ring on OUT, the NMOS switches in a ptap ring and the PMOS switches in an ntap ring on VDD. The well margins at the top and bottom edges are half of NW.b1, so cells can be stacked either way up, and the top pins (SEL, WR, ST) end half of Mn.b below the edge. ST runs on one Metal2 trunk from the follower's gate to its top pin, with no Metal3 track, and the ST columns of each write gate and its dummy are joined on Metal1 at the devices' feet. doc/reports/layout.rst gives the cells' checks and couplings.
+
+`make lvs-klayout`, which `make test` runs after signoff, compares every cell that the layout stage draws with its LVS netlist (xschem's LVS mode, with the MOSFETs as M cards) on the kit's KLayout LVS deck in deep mode, and fails unless each run ends with "Comparison mode: PASS (netlists match)."
+
+`make check-coupling`, which `make test` runs last, extracts aram_cell with `signoff extract` and holds the couplings of ST to their budgets: at most 0.3 fF to VIN, 0.05 fF to WR, and 0.1 fF between the WRB and WRD terms, each for 0.55 pF on ST and scaled to the least C_ST of design/aram8.json. It fails when a coupling is over budget or the netlist cannot be read.
 
 `arasize sim` runs one ngspice deck at one corner of the limits file. It adds the corner's model sections, the temperature and the options of the limits file's [spice] section to the deck, copies the kit's .spiceinit into the run folder and runs ngspice with one thread. A deck that sets its own models, temperature or options is refused, so that every simulation of the project uses the sign-off options. `--option gmin=1e-12` replaces one option for a study, and `--temp` overrides the corner's temperature.
 

@@ -42,7 +42,7 @@ PARTNER  = {"MIP1": "MIN1", "MIP2": "MIN2", "MWP": "MWN", "MDP": "MDN"}
 # Metal1 at the devices' feet, away from the gate lines.
 TRACKS = ["WRD", "VIN", "WR", "WRB"]
 TOP_PINS = ["SEL", "WR", "ST"]
-STORAGE = {"n": ["MWN", "MDN"], "p": ["MWP", "MDP"]}
+STORAGE_PAIRS = [["MWN", "MDN"], ["MWP", "MDP"]]
 
 # ThickGateOx ends at the cell edge, so TGO.a, not Act.b, sets the ptap ring margin.
 EDGE_MARGIN = 0.30     # ptap ring to the left and right cell edges
@@ -253,7 +253,7 @@ class Floorplan:
                                  [("Via1", self.mf.head_y), ("Via1", y)])
         self.take([self.trunk_route])
 
-        # supply shields right of the trunk across each ring, which the dummies' gate lines lie beyond
+        # VSS and VDD shields right of the trunk, between it and the dummies' gate lines
         for low, high, net in ((self.rows["ptap"] - RING / 2, self.rows["ptap_top"] + RING / 2, "VSS"),
                                (self.rows["ntap"] - RING / 2, self.rows["ntap_top"] + RING / 2, "VDD")):
             self.take([Route(self.trunk + 1, low - LANDING, high + LANDING, net, [("Via1", low), ("Via1", high)])])
@@ -281,15 +281,14 @@ class Floorplan:
 
         # WR rises from its track to the top edge
         last = max(self.columns[name] + self.span(name) for name in self.columns)
-        for net, column in (("WR", self.columns["MIN1"] + 1),):
-            for other in sorted(range(last + 1), key=lambda other: (abs(other - column), other)):
-                route = Route(other, self.track[net] - LANDING, self.rows["pin_end"], net,
-                              [("Via2", self.track[net])])
-                if self.lanes.fits(route):
-                    self.take([route])
-                    break
-            else:
-                raise LayoutError(f"no free column takes the {net} pin to the top edge")
+        column = self.columns["MIN1"] + 1
+        for other in sorted(range(last + 1), key=lambda other: (abs(other - column), other)):
+            route = Route(other, self.track["WR"] - LANDING, self.rows["pin_end"], "WR", [("Via2", self.track["WR"])])
+            if self.lanes.fits(route):
+                self.take([route])
+                break
+        else:
+            raise LayoutError("no free column takes the WR pin to the top edge")
 
     # ---------------------------------------------------------------- outline
     def width(self) -> float:
@@ -374,8 +373,8 @@ def draw_cell(layout, sizes: dict) -> db.Cell:
         draw(cell, "Metal1", box(0, side.bottom, width, side.top))
         label(cell, "Metal1", net, box(0, side.bottom, 2 * RING, side.top))
 
-    for row in STORAGE.values():
-        _storage_strap(cell, plan, row)
+    for pair in STORAGE_PAIRS:
+        _storage_strap(cell, plan, pair)
 
     _wire(cell, plan, width)
     return cell

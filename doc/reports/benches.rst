@@ -15,17 +15,17 @@ device is its own instance, and no instance of a project cell carries m=.
 The pins below are those of xschem/aram8.sym, in the order of the netlist's
 .subckt line.
 
-======  =========  ===============================================
-pin     direction  function
-======  =========  ===============================================
-VIN     in         write line of the eight cells
-OUT     out        follower output, 2 pF outside the block
-WR[7:0] in         write strobe of each cell
-SEL[7:0] in        read select of each cell
-IBIAS   in         2 uA sunk from the pin, mirrored 1:4 onto OUT
-VDD     supply     3.3 V
-VSS     supply     ground and substrate
-======  =========  ===============================================
+========  =========  ===============================================
+pin       direction  function
+========  =========  ===============================================
+VIN       in         write line of the eight cells
+OUT       out        follower output, 2 pF outside the block
+WR[7:0]   in         write strobe of each cell
+SEL[7:0]  in         read select of each cell
+IBIAS     in         2 uA sunk from the pin, mirrored 1:4 onto OUT
+VDD       supply     3.3 V
+VSS       supply     ground and substrate
+========  =========  ===============================================
 
 ``arasize netlist`` writes the sizes of design/aram8.json into aram_cell.sch,
 aram_capunit.sch and aram8.sch, and the bias current, the 2 pF load and the
@@ -78,45 +78,46 @@ ff_hot (3.62 and 0.27 mV), and the run takes 4.6 s against 20.7 s.
 3 Results
 ---------
 
-``signoff run signoff/aram8.toml --only spec,faults`` of 2026-12-22 on two cores
-(``taskset -c 0,1``) held the schematic to every row at every corner of the
-limits file. Its spec check took 167 s. The table below gives each row's
+The whole ``signoff run signoff/aram8.toml`` of ``.ci/run`` on 2026-12-22 on
+two cores (``taskset -c 0,1``), with CWELL at 113.7 fF after the cell's well
+margins changed, held the schematic to every row at every corner of the
+limits file. Its spec check took 276 s. The table below gives each row's
 worst figure beside the prediction of ``arasize size`` from design/aram8.json.
 
-============  ========  ================  =========  ==============================
-row           limit     schematic         corner     arasize size
-============  ========  ================  =========  ==============================
-inl           4 mV      0.686 mV          ss_cold    0.608 mV at ss_cold
-gain          0.95-1.01 0.99775           tt         0.9976 at tt
-pedestal      3 mV      0.50 mV           ff_hot     0.758 mV at ff_hot
-droop         5 mV      3.62 mV           ff_hot     3.674 mV at ff_hot
-offset        2 mV      1.555 mV (sigma)  tt         1.483 mV at tt
-settle_rise   1 mV      0.028 mV          ff_hot     0.786 us to 1 mV at ff_hot
-settle_fall   1 mV      0.0054 mV         ff_hot     0.253 us to 1 mV at ff_hot
-current       20 uA     10.08 uA          ff_hot     10.08 uA at ff_hot
-============  ========  ================  =========  ==============================
+============  =========  ================  =========  ==============================
+row           limit      schematic         corner     arasize size
+============  =========  ================  =========  ==============================
+inl           4 mV       0.686 mV          ss_cold    0.608 mV at ss_cold
+gain          0.95-1.01  0.99775           tt         0.9976 at tt
+pedestal      3 mV       0.54 mV           ff_hot     0.758 mV at ff_hot
+droop         5 mV       3.62 mV           ff_hot     3.674 mV at ff_hot
+offset        2 mV       1.555 mV (sigma)  tt         1.483 mV at tt
+settle_rise   1 mV       0.028 mV          ff_hot     0.786 us to 1 mV at ff_hot
+settle_fall   1 mV       0.0054 mV         ff_hot     0.253 us to 1 mV at ff_hot
+current       20 uA      10.08 uA          ff_hot     10.08 uA at ff_hot
+============  =========  ================  =========  ==============================
 
 The settling residue at 1 us lies too close to zero to compare with a closed
-form, so the time to 1 mV is compared instead. The rise takes 0.840 us at
-ff_hot and 0.838 us at sf_hot on the schematic, 7 % longer than predicted and
+form, so the time to 1 mV is compared instead. The rise takes 0.839 us at
+ff_hot and 0.837 us at sf_hot on the schematic, 7 % longer than predicted and
 a margin of 1.19 on the 1 us read. The fall takes 0.245 us at ff_hot and
-0.247 us at sf_hot. The signed pedestal is -0.47 to -0.77 mV at 0.6 V and
--0.11 to -0.41 mV at 2.4 V.
+0.246 us at sf_hot. The signed pedestal is -0.26 to -0.66 mV at 0.6 V and
+-0.11 to -0.43 mV at 2.4 V.
 
 4 Faults
 --------
 
 Each fault below is a patch in tests/faults against the schematic sources,
 netlisted again with ``make netlist`` and judged on the schematic item of
-its row. The figures are those of the whole ``signoff run`` of 2026-12-22
-on two cores, whose faults check took 194 s.
+its row. The figures are those of the same ``signoff run``, whose faults
+check took 314 s with the layout fault width_drawn of *ARAM8 cell layouts*.
 
 ===================  ===========  ==============================  ======================
 fault                row          figure with the fault           result
 ===================  ===========  ==============================  ======================
-cap_halved           droop        7.07 mV at ff_hot (0.99 to      caught at ff_hot
-                                  7.07 mV)
-no_dummies           pedestal     3.04 to 4.22 mV                 caught at all corners
+cap_halved           droop        7.06 mV at ff_hot (0.99 to      caught at ff_hot
+                                  7.06 mV)
+no_dummies           pedestal     3.04 to 3.99 mV                 caught at all corners
 body_to_ground       inl          3.29 to 6.54 mV                 caught at 4 of 5
                                                                   corners
 body_to_ground_gain  gain         0.0023 to 0.0043                caught at all corners

@@ -48,8 +48,14 @@ signoff DRC (kit's KLayout deck)            clean        clean         ``signoff
 signoff LVS (Magic and netgen)              match        match         same run, 2 s
 kit's full DRC deck, run_drc.py             0 errors,    0 errors,     run_drc.py --no_density
 --no_density                                17.1 s       14.3 s
-kit's KLayout LVS deck, deep mode           PASS, 5.2 s  PASS, 4.8 s   ``make lvs-klayout``
+kit's KLayout LVS deck, deep mode           PASS, 6.0 s  PASS, 6.2 s   ``make lvs-klayout`` in
+                                                                       ``.ci/run``, side by side
 ==========================================  ===========  ============  =========================
+
+The fault width_drawn draws MS 0.1 um wider per finger than its schematic. In
+the faults check of the same ``.ci/run``, ``make lvs-klayout`` failed on
+aram_cell with the deck's line "Comparison mode: FAIL (netlists do not
+match)." (MS extracted at 0.7 um against 0.6 um).
 
 tests/test_layout.py draws a column of four cells (the same way up, top to
 top and bottom to bottom) and a row of three (side by side and mirrored right

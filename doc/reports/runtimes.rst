@@ -84,6 +84,16 @@ of it the three readback faults at five corners each. Its DRC check took
 the bench runs. One run of each bench takes 2.9 to 19.8 s on one core, as
 *ARAM8 benches on the schematic*, section 2, gives.
 
+After the kit's KLayout LVS step and the cell's ST rework, the same run
+under ``taskset -c 0,1`` took 12 min 39 s on 2026-12-22. It ran 404 pytest
+tests (103 s), of which the stacked-cell DRC test runs the kit's DRC deck on
+six cells for about 25 s and tests/test_lvs.py the kit's LVS deck twice on
+aram_capunit. ``signoff run`` took drc 46 s, spec 276 s and faults 314 s,
+the last with the new width_drawn fault, which netlists, draws and runs the
+KLayout LVS step twice. ``make lvs-klayout`` then took 6.0 s on aram_cell
+and 6.2 s on aram_capunit, run side by side, and ``make check-coupling``
+about 2 s.
+
 4 Other runs
 ------------
 

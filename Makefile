@@ -7,7 +7,7 @@ PYTHON  ?= python3
 ARASIZE := $(PYTHON) -m arasize.cli
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install tables characterise design size netlist layout signoff lvs-klayout check-coupling pytest test clean study-body study-gmin study-offset study-edges
+.PHONY: all install tables characterise design size netlist layout signoff lvs-klayout check-coupling writeread-schematic pytest test clean study-body study-gmin study-offset study-tolerance study-edges crossings
 
 # ------------------------------------------------------------------------------
 # main job
@@ -55,6 +55,10 @@ check-coupling: netlist layout
 	signoff extract signoff/aram8.toml aram_cell
 	$(ARASIZE) coupling build/extracted/aram_cell.spice
 
+# the write-and-read bench on the schematic at the row's corners, with its report
+writeread-schematic: netlist
+	$(ARASIZE) writeread --report doc/reports/writeread.rst
+
 # ------------------------------------------------------------------------------
 # tests
 # ------------------------------------------------------------------------------
@@ -62,7 +66,7 @@ check-coupling: netlist layout
 pytest:
 	$(PYTHON) -m pytest -q
 
-test: install pytest signoff lvs-klayout check-coupling
+test: install pytest signoff lvs-klayout check-coupling writeread-schematic
 
 clean:
 	rm -rf build
@@ -125,6 +129,23 @@ study-offset:
 	  done; \
 	done | tee $(STUDIES)/offset/summary.txt
 
+# the alternating pattern held over sixteen read cycles at tt, at the limits
+# file's tolerances, at tighter ones and at ngspice's defaults
+study-tolerance: netlist
+	rm -rf $(STUDIES)/tolerance && mkdir -p $(STUDIES)/tolerance
+	set -o pipefail; for tolerance in limits tight default; do \
+	  case $$tolerance in \
+	    tight)   changes="--option reltol=1e-5 --option chgtol=1e-18";; \
+	    default) changes="--option reltol=1e-3 --option abstol=1e-12 --option chgtol=1e-14";; \
+	    *)       changes="";; \
+	  esac; \
+	  run=$(STUDIES)/tolerance/$$tolerance; \
+	  start=$$SECONDS; \
+	  $(ARASIZE) sim benches/studies/hold_tolerance.sp --corner tt $$changes --include build/netlist/aram8.spice \
+	    --folder $$run > $$run.txt || exit 1; \
+	  printf '%-8s wall_s=%-5s %s\n' $$tolerance $$((SECONDS - start)) "$$(grep -E '^drift_mv_' $$run.txt | tr '\n' ' ')"; \
+	done | tee $(STUDIES)/tolerance/summary.txt
+
 # the pedestal bench at 1 ns and 10 ns WR edges, at the five corners
 study-edges: netlist
 	rm -rf $(STUDIES)/edges && mkdir -p $(STUDIES)/edges
@@ -139,3 +160,21 @@ study-edges: netlist
 	    printf '%-4s %-8s %s\n' $$edge $$corner "$$(grep -E '^(variation_mv|pedestal_06_mv|pedestal_24_mv) ' $$run.txt | tr '\n' ' ')"; \
 	  done; \
 	done | tee $(STUDIES)/edges/summary.txt
+
+# process and cap corner pairs of the crossings, then ss and ff against the other cap
+CROSSINGS      := tt:typ ss:wcs ff:bcs fs:wcs sf:bcs ss:bcs ff:wcs
+CROSSING_TEMPS := -20 85
+
+# the settle bench at both temperature ends of every crossing, 3.3 V
+crossings: netlist
+	rm -rf $(STUDIES)/crossings && mkdir -p $(STUDIES)/crossings
+	set -o pipefail; for pair in $(CROSSINGS); do \
+	  process=$${pair%:*}; cap=$${pair#*:}; \
+	  for temp in $(CROSSING_TEMPS); do \
+	    run=$(STUDIES)/crossings/$$process-$$cap-$$temp; \
+	    $(ARASIZE) sim benches/settle.sp --include build/netlist/aram8.spice --corner tt \
+	      --process $$process --cap $$cap --temp $$temp --folder $$run > $$run.txt || exit 1; \
+	    $(PYTHON) -m arasize.measure settle --folder $$run --log $$run/run.out >> $$run.txt || exit 1; \
+	    printf '%-3s %-4s %4s  %s\n' $$process $$cap $$temp "$$(grep -E '^(rise_mv|fall_mv|rise_us|fall_us) ' $$run.txt | tr '\n' ' ')"; \
+	  done; \
+	done | tee $(STUDIES)/crossings/summary.txt

@@ -38,11 +38,40 @@ def _coupling(args):
     return 0 if result.holds else 1
 
 
+def _writeread(args):
+    from arasize import writeread
+    limit, _ = writeread.row(args.limits)
+    results = writeread.run(args.corner, args.workers, args.deck, args.netlist, args.folder, args.limits)
+    for result in results:
+        verdict = "holds" if result.error_mv <= limit else "MISSES"
+        print(f"{result.corner:<8} error_mv = {result.error_mv:.4f} at {result.where()}, "
+              f"{verdict} {limit:g} mV, {result.seconds:.0f} s", flush=True)
+    if args.report:
+        print(f"report {writeread.write_report(results, limit, args.report, args.workers or len(results))}")
+    missed = writeread.misses(results, limit)
+    if missed:
+        print(f"arasize: error: write and read misses {limit:g} mV at {', '.join(r.corner for r in missed)}",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
 def _sim(args):
+    from dataclasses import replace
+
     from arasize import spice
     corner = spice.corners(args.limits).get(args.corner)
     if corner is None:
         raise spice.SpiceError(f"corner {args.corner} is not in {args.limits}")
+    if args.process is not None:
+        if args.process not in spice.PROCESSES:
+            raise spice.SpiceError(f"process {args.process!r} is not one of {', '.join(spice.PROCESSES)}")
+        corner = replace(corner, process=args.process)
+    if args.cap is not None:
+        if args.cap not in spice.CAPS:
+            raise spice.SpiceError(f"cap {args.cap!r} is not one of {', '.join(spice.CAPS)}")
+        corner = replace(corner, cap=args.cap)
+
     changes = dict(_setting(item) for item in args.option)
     option_text = spice.replace_options(spice.options(args.limits), changes)
     head = spice.header(corner, option_text, args.include, args.temp)
@@ -122,11 +151,23 @@ def main(argv=None):
     sim.add_argument("deck")
     sim.add_argument("--corner", default="tt")
     sim.add_argument("--temp", type=float, help="temperature in C instead of the corner's")
+    sim.add_argument("--process", help="MOS corner instead of the corner's")
+    sim.add_argument("--cap", help="cap corner instead of the corner's")
     sim.add_argument("--include", action="append", default=[], help="netlist to include")
     sim.add_argument("--option", action="append", default=[], help="replace one option, name=value")
     sim.add_argument("--limits", default="signoff/aram8.limits.toml")
     sim.add_argument("--folder", default="build/sim/run")
     sim.set_defaults(run=_sim)
+
+    acceptance = commands.add_parser("writeread", help="write-and-read bench on the schematic at its row's corners")
+    acceptance.add_argument("--corner", action="append", default=[], help="only this corner (default: the row's)")
+    acceptance.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: one a corner)")
+    acceptance.add_argument("--deck", default="benches/writeread.sp")
+    acceptance.add_argument("--netlist", default="build/netlist/aram8.spice")
+    acceptance.add_argument("--folder", default="build/writeread", help="run folders, one a corner")
+    acceptance.add_argument("--report", help="write the report here")
+    acceptance.add_argument("--limits", default="signoff/aram8.limits.toml")
+    acceptance.set_defaults(run=_writeread)
 
     tables = commands.add_parser("characterise", help="device, leakage and capacitor tables per corner")
     tables.add_argument("--out", default="tables")

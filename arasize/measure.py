@@ -22,7 +22,19 @@ MIN_ROWS = 100
 LOG      = "run.log"
 WAVEFORM = "settle.txt"
 HEADER   = ("time", "v(out)")
-BENCHES  = ("readback", "pedestal", "droop", "settle")
+BENCHES  = ("readback", "pedestal", "droop", "settle", "writeread", "crosstalk", "noise")
+
+PATTERNS = ("background", "alternating")
+ROUNDS   = 16
+WORDS    = 8
+GROUP_V  = 0.01
+
+SINE      = "crosstalk.txt"
+SINE_HEAD = ("time", "v(vin)", "out_ac")
+ANALYSED  = 10
+POINTS    = 200
+HARMONICS = 3
+RESOLUTION = 1e-8
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
@@ -160,8 +172,8 @@ def droop(values: dict) -> dict[str, float]:
 # settling
 # ------------------------------------------------------------------------------
 
-def waveform(path) -> tuple[np.ndarray, np.ndarray]:
-    """Time and v(out) columns of an ngspice wrdata file with wr_singlescale and wr_vecnames."""
+def columns(path, header) -> np.ndarray:
+    """Rows of an ngspice wrdata file with wr_singlescale and wr_vecnames, one column per header name."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"waveform {path} not found")
@@ -171,25 +183,30 @@ def waveform(path) -> tuple[np.ndarray, np.ndarray]:
         raise MeasureError(f"{path}: garbled, not text") from None
     if not lines:
         raise MeasureError(f"{path}:1: truncated, the file is empty")
-    if tuple(lines[0].split()) != HEADER:
-        raise MeasureError(f"{path}:1: garbled header '{lines[0].strip()}', expected '{' '.join(HEADER)}'")
+    if tuple(lines[0].split()) != tuple(header):
+        raise MeasureError(f"{path}:1: garbled header '{lines[0].strip()}', expected '{' '.join(header)}'")
 
-    times, values = [], []
+    rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
-        if len(fields) != 2 or not all(NUMBER.fullmatch(field) for field in fields):
-            raise MeasureError(f"{path}:{number}: garbled row '{line.strip()}', expected two numbers")
-        time, value = float(fields[0]), float(fields[1])
-        if not (math.isfinite(time) and math.isfinite(value)):
+        if len(fields) != len(header) or not all(NUMBER.fullmatch(field) for field in fields):
+            raise MeasureError(f"{path}:{number}: garbled row '{line.strip()}', expected {len(header)} numbers")
+        row = [float(field) for field in fields]
+        if not all(math.isfinite(value) for value in row):
             raise MeasureError(f"{path}:{number}: garbled row '{line.strip()}', a number overflows")
-        if times and time <= times[-1]:
-            raise MeasureError(f"{path}:{number}: garbled, time {time:g} s does not follow {times[-1]:g} s")
-        times.append(time)
-        values.append(value)
+        if rows and row[0] <= rows[-1][0]:
+            raise MeasureError(f"{path}:{number}: garbled, time {row[0]:g} s does not follow {rows[-1][0]:g} s")
+        rows.append(row)
 
-    if len(times) < MIN_ROWS:
-        raise MeasureError(f"{path}:{len(lines)}: truncated, {len(times)} rows where at least {MIN_ROWS} are expected")
-    return np.array(times), np.array(values)
+    if len(rows) < MIN_ROWS:
+        raise MeasureError(f"{path}:{len(lines)}: truncated, {len(rows)} rows where at least {MIN_ROWS} are expected")
+    return np.array(rows)
+
+
+def waveform(path) -> tuple[np.ndarray, np.ndarray]:
+    """Time and v(out) columns of the settle bench's waveform."""
+    rows = columns(path, HEADER)
+    return rows[:, 0], rows[:, 1]
 
 
 def settle_edge(times, values, select: float, final: float) -> tuple[float, float]:
@@ -244,6 +261,127 @@ def settle(values: dict, path) -> dict[str, float]:
 
 
 # ------------------------------------------------------------------------------
+# write and read
+# ------------------------------------------------------------------------------
+
+def writeread_set(values: dict) -> tuple[np.ndarray, np.ndarray]:
+    """Written levels [pattern, cell] and reads [pattern, round, cell] of a write-and-read log."""
+    levels = np.empty((len(PATTERNS), WORDS))
+    reads = np.empty((len(PATTERNS), ROUNDS, WORDS))
+    for pattern in range(len(PATTERNS)):
+        levels[pattern] = required(values, (f"level_{pattern}_{cell}" for cell in range(WORDS)))
+        for round_ in range(ROUNDS):
+            reads[pattern, round_] = required(
+                values, (f"read_{pattern}_{round_}_{cell}" for cell in range(WORDS)))
+    return levels, reads
+
+
+def endpoint_line(levels, reads) -> tuple[float, float]:
+    """Offset and slope of the line through the mean low and mean high reads of one round."""
+    levels = np.asarray(levels, dtype=float)
+    reads = np.asarray(reads, dtype=float)
+    low = levels <= levels.min() + GROUP_V
+    high = levels >= levels.max() - GROUP_V
+    if (low & high).any():
+        raise MeasureError(f"the calibration round holds one level only ({levels.min():g} V), so it sets no line")
+    if not (low | high).all():
+        odd = levels[~(low | high)][0]
+        raise MeasureError(f"the calibration round holds {odd:g} V between its low and high levels")
+
+    slope = (reads[high].mean() - reads[low].mean()) / (levels[high].mean() - levels[low].mean())
+    offset = reads[low].mean() - slope * levels[low].mean()
+    return float(offset), float(slope)
+
+
+def writeread_errors(levels, reads) -> np.ndarray:
+    """Every read against the line of the alternating pattern's first round, in volts."""
+    offset, slope = endpoint_line(levels[-1], reads[-1, 0])
+    return reads - (offset + slope * levels[:, None, :])
+
+
+def writeread(values: dict) -> dict[str, float]:
+    levels, reads = writeread_set(values)
+    errors = writeread_errors(levels, reads)
+    _, slope = endpoint_line(levels[-1], reads[-1, 0])
+
+    magnitude = np.abs(errors)
+    pattern, round_, cell = np.unravel_index(int(np.argmax(magnitude)), magnitude.shape)
+    figures = {f"{name}_error_mv": 1000 * float(magnitude[index].max()) for index, name in enumerate(PATTERNS)}
+    figures |= {
+        "error_mv":      1000 * float(magnitude.max()),
+        "worst_pattern": float(pattern),
+        "worst_round":   float(round_),
+        "worst_cell":    float(cell),
+        "gain":          slope,
+    }
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# crosstalk
+# ------------------------------------------------------------------------------
+
+def tone(times, values, freq: float, start: float, stop: float) -> float:
+    """Amplitude of the freq term over whole periods, with the level and a linear drift fitted out."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    periods = (stop - start) * freq
+    if not (freq > 0 and periods >= 1 and abs(periods - round(periods)) < 1e-6):
+        raise MeasureError(f"{start:g} s to {stop:g} s is not a whole number of periods of {freq:g} Hz")
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"the window {start:g} s to {stop:g} s does not lie within the waveform, "
+                           f"{times[0]:g} s to {times[-1]:g} s")
+
+    # The drift term is not orthogonal to the tones, so the harmonics are fitted too.
+    grid = start + (stop - start) * np.arange(POINTS * round(periods)) / (POINTS * round(periods))
+    phase = 2 * math.pi * freq * (grid - start)
+    basis = [np.ones_like(grid), grid - start]
+    for harmonic in range(1, HARMONICS + 1):
+        basis += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(basis), np.interp(grid, times, values), rcond=None)
+    return float(math.hypot(fit[2], fit[3]))
+
+
+def crosstalk(values: dict, path) -> dict[str, float]:
+    start, freq, periods = required(values, ("sine_start_s", "sine_freq_hz", "sine_periods"))
+    if not periods >= ANALYSED + 1 or periods != round(periods):
+        raise MeasureError(f"sine_periods = {periods:g}, expected a whole number of at least {ANALYSED + 1}, "
+                           f"one to settle and {ANALYSED} to analyse")
+    rows = columns(path, SINE_HEAD)
+    stop = start + periods / freq
+    if stop > rows[-1, 0] * (1 + 1e-9):
+        raise MeasureError(f"{path}:{len(rows) + 1}: truncated, the waveform ends at {rows[-1, 0]:g} s, "
+                           f"before the sine's end at {stop:g} s")
+    stop = min(stop, rows[-1, 0])
+    first = stop - ANALYSED / freq
+
+    vin = tone(rows[:, 0], rows[:, 1], freq, first, stop)
+    out = tone(rows[:, 0], rows[:, 2], freq, first, stop)
+    inside = (rows[:, 0] >= first) & (rows[:, 0] <= stop)
+    floor = RESOLUTION * float(np.max(np.abs(rows[inside, 2])))
+    if not out > floor:
+        raise MeasureError(f"OUT's {freq:g} Hz term of {out:.3g} V lies under the waveform's resolution "
+                           f"of {floor:.3g} V, so the isolation is not measured")
+    return {
+        "isolation_db":   20 * math.log10(vin / out),
+        "vin_amplitude_v": vin,
+        "out_amplitude_uv": 1e6 * out,
+    }
+
+
+# ------------------------------------------------------------------------------
+# noise
+# ------------------------------------------------------------------------------
+
+def noise(values: dict) -> dict[str, float]:
+    track, read = required(values, ("track_uv", "read_uv"))
+    for name, value in (("track_uv", track), ("read_uv", read)):
+        if not value > 0:
+            raise MeasureError(f"{name} = {value:g}, a noise figure must be positive")
+    return {"sampled_uv": math.hypot(track, read)}
+
+
+# ------------------------------------------------------------------------------
 # command
 # ------------------------------------------------------------------------------
 
@@ -259,7 +397,7 @@ def measure(bench: str, folder=None, log=None, limits=spice.LIMITS) -> dict[str,
     # run folder
     if folder is None:
         folder = os.environ.get("SIGNOFF_DIR") or None
-    if folder is None and (log is None or bench == "settle"):
+    if folder is None and (log is None or bench in ("settle", "crosstalk")):
         raise MeasureError("SIGNOFF_DIR is not set and no --folder was given")
     if folder is not None and not Path(folder).is_dir():
         raise MeasureError(f"run folder {folder} not found")
@@ -271,6 +409,12 @@ def measure(bench: str, folder=None, log=None, limits=spice.LIMITS) -> dict[str,
         figures = pedestal(values)
     elif bench == "droop":
         figures = droop(values)
+    elif bench == "writeread":
+        figures = writeread(values)
+    elif bench == "crosstalk":
+        figures = crosstalk(values, Path(folder) / SINE)
+    elif bench == "noise":
+        figures = noise(values)
     else:
         figures = settle(values, Path(folder) / WAVEFORM)
 

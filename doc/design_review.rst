@@ -33,7 +33,8 @@ cover marked *not built yet* comes with a later part and is listed in
        settling closed form counts the unselected cells in C_OUT.
      - the unselected cell's term of C_OUT against a ramp of one cell in
        tests/test_size.py; writeread row at tt, ss_cold and ff_hot on the
-       schematic and the extracted netlist (not built yet)
+       schematic by the writeread bench and ``make writeread-schematic``;
+       on the extracted netlist not yet, because ARAM8 is not drawn
    * - R2
      - high
      - At ss_cold a 2.4 V sample leaves 0.12 V across the current source. A
@@ -84,7 +85,8 @@ cover marked *not built yet* comes with a later part and is listed in
      - reltol=1e-4, abstol=1e-14 and chgtol=1e-17 in the sign-off
        configuration and in arasize's runner.
      - the [spice] section of the locked limits; sixteen-cycle hold-only run
-       against tighter tolerances (not built yet)
+       against tighter tolerances (``make study-tolerance``, *Held storage
+       nodes against solver tolerances*)
    * - R7
      - medium
      - The kit's Magic rules extract no n-well capacitance, so the follower
@@ -100,7 +102,8 @@ cover marked *not built yet* comes with a later part and is listed in
        operating point lets held nodes float and cuts the follower off.
      - Crosstalk is a transient with a 1 MHz sine on VIN and a Fourier term at
        OUT, judged on the extracted netlist.
-     - crosstalk stretch row (not built yet)
+     - crosstalk stretch row, a 1 MHz transient with a fitted Fourier term,
+       on the schematic; on the extracted netlist not yet
    * - R9
      - medium
      - 36 full-size MIM units with their spacings take 7200 um2 and the devices
@@ -344,6 +347,11 @@ droop                  R3 (cell selected for the whole hold), R10 (step
 settle                 R1 (C_OUT with the unselected cells), R7 (CWELL)
 supply                 current row, bias branch included
 mismatch               S4 (offset over 40 fixed-seed samples)
+writeread              R1 (1 us strobe), R6 (solver tolerances), R7
+                       (CWELL), L2 (VIN moved 1.8 V between rounds)
+crosstalk              R8 (transient, not .ac)
+noise                  noise stretch row, kT/C of ST in track mode and
+                       the follower at OUT in read mode
 cap_halved             R3, and S3 on the schematic only, because the
                        layout part waits for the drawn block
 no_dummies             R4

@@ -2,6 +2,7 @@
 # test_measure.py   bench figures from logs and waveforms
 # ==============================================================================
 
+import json
 import math
 import shutil
 import subprocess
@@ -295,6 +296,135 @@ def test_edge_that_never_moves_fails():
     times = np.arange(1000) * 1e-8
     with pytest.raises(measure.MeasureError, match="never moves"):
         measure.settle_edge(times, np.full(times.shape, 0.6), 2e-6, 5.9e-6)
+
+
+# ------------------------------------------------------------------------------
+# crosstalk
+# ------------------------------------------------------------------------------
+
+SINE_START, SINE_FREQ, SINE_PERIODS = 2.6e-6, 1e6, 12
+
+
+def _sine_values(periods=SINE_PERIODS):
+    return {"sine_start_s": SINE_START, "sine_freq_hz": SINE_FREQ, "sine_periods": periods}
+
+
+def _write_sine(path, out_amplitude, drift=0.0, phase=0.7, end=None, step=2e-9):
+    end = SINE_START + SINE_PERIODS / SINE_FREQ if end is None else end
+    times = np.arange(round(end / step) + 1) * step
+    running = np.clip(times - SINE_START, 0, None)
+    vin = 1.5 + 0.9 * np.sin(2 * np.pi * SINE_FREQ * running)
+    out = 1e-3 + drift * times + out_amplitude * np.sin(2 * np.pi * SINE_FREQ * running + phase)
+    rows = [" time            v(vin)          out_ac"]
+    rows += [f" {t:.8e}  {v:.8e}  {o:.8e}" for t, v, o in zip(times, vin, out)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("out_amplitude, isolation_db", [(0.9e-3, 60.0), (0.9e-4, 80.0), (2.85e-3, 49.99)])
+def test_isolation_of_a_known_sine(tmp_path, out_amplitude, isolation_db):
+    path = _write_sine(tmp_path / "crosstalk.txt", out_amplitude, drift=3.6)
+    figures = measure.crosstalk(_sine_values(), path)
+    assert figures["isolation_db"] == pytest.approx(isolation_db, abs=0.1)
+    assert figures["vin_amplitude_v"] == pytest.approx(0.9, rel=1e-3)
+
+
+def test_isolation_either_side_of_the_limit(tmp_path):
+    inside = measure.crosstalk(_sine_values(), _write_sine(tmp_path / "a.txt", 0.88e-3))
+    outside = measure.crosstalk(_sine_values(), _write_sine(tmp_path / "b.txt", 0.92e-3))
+    assert inside["isolation_db"] > 60 > outside["isolation_db"]
+
+
+def test_isolation_by_hand(tmp_path):
+    # a 1 MHz term of 45 uV on OUT against 0.9 V on VIN: 20 log10(20000) = 86.02 dB
+    figures = measure.crosstalk(_sine_values(), _write_sine(tmp_path / "crosstalk.txt", 45e-6))
+    assert figures["out_amplitude_uv"] == pytest.approx(45, rel=1e-3)
+    assert figures["isolation_db"] == pytest.approx(86.02, abs=0.01)
+
+
+def test_other_frequency_is_not_counted(tmp_path):
+    path = tmp_path / "crosstalk.txt"
+    _write_sine(path, 0.0)
+    rows = path.read_text().splitlines()
+    edited = [rows[0]]
+    for row in rows[1:]:
+        time, vin, out = (float(field) for field in row.split())
+        out += 1e-3 * np.sin(2 * np.pi * 3e6 * time) + 1e-7 * np.sin(2 * np.pi * 1e6 * (time - SINE_START))
+        edited.append(f" {time:.8e}  {vin:.8e}  {out:.8e}")
+    path.write_text("\n".join(edited) + "\n")
+    figures = measure.crosstalk(_sine_values(), path)
+    assert figures["out_amplitude_uv"] == pytest.approx(0.1, rel=0.05)
+
+
+def test_too_few_periods_fail(tmp_path):
+    with pytest.raises(measure.MeasureError, match="at least 11"):
+        measure.crosstalk(_sine_values(periods=10), _write_sine(tmp_path / "crosstalk.txt", 1e-4))
+
+
+def test_truncated_sine_fails(tmp_path):
+    path = _write_sine(tmp_path / "crosstalk.txt", 1e-4, end=SINE_START + 8e-6)
+    with pytest.raises(measure.MeasureError, match="truncated"):
+        measure.crosstalk(_sine_values(), path)
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda lines: [lines[0].replace("out_ac", "v(out)")] + lines[1:], ":1: garbled header"),
+    (lambda lines: lines[:300] + [" 6.00000000e-07  1.5"] + lines[301:], ":301: garbled"),
+    (lambda lines: lines[:300] + [" 6.00000000e-07  1.5  nan"] + lines[301:], ":301: garbled"),
+])
+def test_garbled_sine_fails(tmp_path, edit, says):
+    path = _write_sine(tmp_path / "crosstalk.txt", 1e-4)
+    path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
+    with pytest.raises(measure.MeasureError, match=says):
+        measure.crosstalk(_sine_values(), path)
+
+
+def test_flat_output_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="under the waveform.s resolution"):
+        measure.crosstalk(_sine_values(), _write_sine(tmp_path / "crosstalk.txt", 0.0))
+
+
+# ------------------------------------------------------------------------------
+# noise
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("track, read", [(94.0, 81.0), (81.0, 94.0)])
+def test_noise_adds_in_power(track, read):
+    assert measure.noise({"track_uv": track, "read_uv": read})["sampled_uv"] == pytest.approx(124.09, abs=0.01)
+
+
+@pytest.mark.parametrize("track, over", [(212.2, True), (211.9, False)])
+def test_noise_either_side_of_the_limit(track, over):
+    # 212.13 uV with 212.13 uV makes 300 uV
+    figures = measure.noise({"track_uv": track, "read_uv": 212.13})
+    assert (figures["sampled_uv"] > 300) == over
+
+
+def test_track_noise_of_a_bench_run_against_kt_over_c():
+    # tt on the schematic: the bench reads 0.5084 pF on ST, whose kT/C at 27 C is
+    # 90.3 uV, and 94.1 uV of track-mode noise on ST. arasize size counts 0.5744 pF
+    # (84.9 uV), because it takes the follower's whole gate capacitance, which the
+    # follower bootstraps in the bench.
+    values = measure.read_log(Path(__file__).parent / "cases" / "noise" / "noise_tt.out")
+    kt = 1.380649e-23 * 300.15
+    kt_c_uv = 1e6 * math.sqrt(kt / (1e-12 * values["c_st_pf"]))
+    assert kt_c_uv == pytest.approx(90.29, abs=0.01)
+    assert values["track_uv"] / kt_c_uv == pytest.approx(1.042, abs=0.001)
+
+    sizes = json.loads((ROOT / "design" / "aram8.json").read_text())
+    sized_uv = 1e6 * math.sqrt(kt / (1e-12 * sizes["corners"]["tt"]["c_st_pf"]))
+    assert values["track_uv"] / sized_uv == pytest.approx(1.107, abs=0.001)
+    assert measure.noise(values)["sampled_uv"] == pytest.approx(math.hypot(94.057, 81.2571), rel=1e-9)
+
+
+@pytest.mark.parametrize("values, says", [
+    ({"track_uv": 94.0}, "holds no read_uv"),
+    ({"track_uv": -94.0, "read_uv": 81.0}, "must be positive"),
+    ({"track_uv": 94.0, "read_uv": float("nan")}, "not a finite number"),
+])
+def test_bad_noise_log_fails(values, says):
+    with pytest.raises(measure.MeasureError, match=says):
+        measure.noise(values)
 
 
 # ------------------------------------------------------------------------------

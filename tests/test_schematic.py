@@ -246,7 +246,7 @@ def test_bench_values_follow_the_sizes_file(tmp_path, schematics, benches):
     well = max(corner["c_well_ff"] for corner in data["corners"].values())
     _netlist(SIZES, tmp_path / "plan", schematics, benches)
     plan = {deck.name: _cards(deck) for deck in benches.glob("*.sp")}
-    assert len(plan) == 6
+    assert len(plan) == 9
     for cards in plan.values():
         assert cards["CWELL"].split()[1:] == ["out", "0", f"{well:g}f"]
         assert cards["CL"].split()[3] == f"{data['block']['load_pf']:g}p"

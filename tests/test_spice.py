@@ -164,6 +164,41 @@ def test_sim_command_replaces_one_option(tmp_path, capsys):
     assert ".temp 85\n" in deck and "mos_ff" in deck and "cap_bcs" in deck
 
 
+def test_sim_command_crosses_process_and_cap(tmp_path, capsys):
+    folder = tmp_path / "run"
+    status = cli.main(["sim", str(CASES / "divider.sp"), "--limits", str(LIMITS), "--corner", "ss_cold",
+                       "--process", "ff", "--cap", "bcs", "--temp", "85", "--folder", str(folder)])
+    assert status == 0
+    assert capsys.readouterr().out == "mid_v = 1.1\n"
+    deck = (folder / "deck.sp").read_text()
+    assert ".lib cornerMOShv.lib mos_ff\n.lib cornerCAP.lib cap_bcs\n.temp 85\n" in deck
+    assert "mos_ss" not in deck and "cap_wcs" not in deck
+
+
+def test_sim_command_replaces_the_cap_alone(tmp_path):
+    folder = tmp_path / "run"
+    status = cli.main(["sim", str(CASES / "divider.sp"), "--limits", str(LIMITS), "--corner", "sf_hot",
+                       "--cap", "wcs", "--folder", str(folder)])
+    assert status == 0
+    deck = (folder / "deck.sp").read_text()
+    assert ".lib cornerMOShv.lib mos_sf\n.lib cornerCAP.lib cap_wcs\n.temp 85\n" in deck
+
+
+def test_sim_command_unknown_process_fails(tmp_path, capsys):
+    status = cli.main(["sim", str(CASES / "divider.sp"), "--limits", str(LIMITS), "--process", "nokit",
+                       "--folder", str(tmp_path / "run")])
+    assert status == 2
+    assert "process 'nokit' is not one of tt, ss, ff, sf, fs" in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()
+
+
+def test_sim_command_unknown_cap_fails(tmp_path, capsys):
+    status = cli.main(["sim", str(CASES / "divider.sp"), "--limits", str(LIMITS), "--cap", "nokit",
+                       "--folder", str(tmp_path / "run")])
+    assert status == 2
+    assert "cap 'nokit' is not one of typ, bcs, wcs" in capsys.readouterr().err
+
+
 def test_sim_command_unknown_corner_fails(tmp_path, capsys):
     status = cli.main(["sim", str(CASES / "divider.sp"), "--limits", str(LIMITS), "--corner", "nokit",
                        "--folder", str(tmp_path / "run")])

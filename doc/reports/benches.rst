@@ -68,12 +68,42 @@ settle     reads a 0.6 V cell, a 2.4 V cell and the 0.6 V     rise_mv, fall_mv, 
 supply     mean VDD current over two read slots               follower_ua            2.9
 mismatch   cell 0 and cell 7 written at 1.5 V and read,       offset_mv (signed)     3.9
            one run a sample
+writeread  the background pattern, then the alternating       error_mv               142.8
+           pattern, each written once and read in sixteen
+           rounds of all eight cells, 20 ns print step
+crosstalk  cell 0 read while VIN carries a 1 MHz sine from    isolation_db           14.9
+           0.6 V to 2.4 V for twelve periods
+noise      .noise of ST in track mode and of OUT in read      sampled_uv             1.1
+           mode from 1 kHz to 100 GHz, and ST's capacitance
+           from a 100 kHz current
 =========  =================================================  =====================  ========
 
 The offset is printed with its sign, because the row's figure is the sigma
 over the 40 samples and the sigma of a magnitude would read about 40 % low.
 The droop step limit of 0.5 us gives the same figures to 0.01 mV as 0.1 us at
 ff_hot (3.62 and 0.27 mV), and the run takes 4.6 s against 20.7 s.
+
+The writeread bench holds every read against the line through the mean of
+the four 0.6 V reads and the mean of the four 2.4 V reads in the first round
+of the alternating pattern, and prints the worst magnitude and where it lies.
+During the reads VIN steps between 0.6 V and 2.4 V from one round to the
+next, as a new pixel value would, so every held sample sees VIN 1.8 V away
+from where it stood in the calibration round. The print step of 20 ns moves
+no read at ff_hot by more than 0.019 mV against 5 ns, and the run takes 162 s
+against 267 s (50 ns: 0.023 mV and 139 s).
+
+The crosstalk bench writes OUT less its level at the start of the sine, so that
+the printed digits resolve the coupled term. ``arasize.measure`` resamples the
+last ten whole periods at 200 points a period and fits a level, a linear drift
+and the first three harmonics. The fit of the drift is needed because the
+held sample droops during the run, and the harmonics are fitted with it
+because a drift term is not orthogonal to them.
+
+The noise bench holds every storage node at 1.5 V through a noiseless 1 GH
+choke, so that the held nodes have an operating point, and the choke is an
+open circuit above a few hertz. The track-mode noise is taken on ST with WR
+and SEL high, the read-mode noise at OUT with WR low, both from 1 kHz (the
+rate of a 1 ms hold), and the two add in power.
 
 3 Results
 ---------

@@ -1,0 +1,1 @@
+* empty.spice   stands in for the block netlist

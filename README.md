@@ -45,6 +45,7 @@ The table below lists the stages that exist today.
 | arasize coupling | build/extracted/aram_cell.spice, design/aram8.json | the couplings onto ST against their budgets |
 | arasize sim DECK | a deck, signoff/aram8.limits.toml | build/sim/run/, figures on standard output |
 | arasize offset | design/aram8.json, tables/, signoff/aram8.limits.toml | build/offset/, predicted and sampled offset sigma |
+| arasize writeread | benches/writeread.sp, build/netlist/aram8.spice, signoff/aram8.limits.toml | build/writeread/CORNER/, the worst error of each corner, and with `--report` doc/reports/writeread.rst |
 
 `arasize characterise` sweeps the sg13_hv devices at every corner of the limits file, and their leakage also at 85 °C. It writes gm/ID, ID/W, gds/ID, vth and gate capacitance tables, the current's sensitivity to the drawn length and width, leakage into a held node, and the cap_cmim density. `--workers N` sets the number of parallel ngspice runs, one thread each. `make tables` rewrites the committed tables. CI runs `make characterise` into build/tables, and signoff's rebuilt check compares the two. arasize/tables.py reads and interpolates them. doc/reports/characterisation.rst gives the grid, the run time and the cross-checks.
 
@@ -52,15 +53,17 @@ The table below lists the stages that exist today.
 
 The offset closed form holds the threshold, mobility, length and width terms of the kit's mismatch section. `arasize offset` compares it with one fixed-seed mismatch run of 40 follower pairs at the read point (`--mf-l` and `--mf-ng` try another follower, `--pairs` and `--seed` another sample).
 
-The block schematic xschem/aram8.sch holds the eight cells, their storage units and the bias mirror, and xschem/aram8.sym is its symbol. The benches readback, pedestal, droop, settle, supply and mismatch in benches/ instantiate aram8 and read OUT only. signoff runs each at every corner of the limits file and, until ARAM8 is drawn, holds the schematic to every row. For readback, pedestal, droop and settle it then runs `python3 -m arasize.measure BENCH`, which reads the samples that the deck printed (and the settle waveform) from the run folder and prints the figures. doc/reports/benches.rst gives the benches, their run times, the figures on the schematic and the faults.
+The block schematic xschem/aram8.sch holds the eight cells, their storage units and the bias mirror, and xschem/aram8.sym is its symbol. The benches readback, pedestal, droop, settle, supply, mismatch, writeread, crosstalk and noise in benches/ instantiate aram8. Every binding figure is read at OUT, and the noise bench also probes the storage node of cell 0. signoff runs each at every corner of its row and, until ARAM8 is drawn, holds the schematic to every row. For readback, pedestal, droop, settle, writeread, crosstalk and noise it then runs `python3 -m arasize.measure BENCH`, which reads the samples that the deck printed (and the settle or crosstalk waveform) from the run folder and prints the figures. doc/reports/benches.rst gives the benches, their run times, the figures on the schematic and the faults.
+
+`make writeread-schematic`, which `make test` runs last, runs the write-and-read bench on the schematic netlist at tt, ss_cold and ff_hot through arasize's own runner (`arasize writeread`, one ngspice run a corner in parallel), writes doc/reports/writeread.rst and fails when a corner misses the 4 mV row. It holds the schematic to the acceptance test once signoff judges the row on the extracted netlist only.
 
 `arasize layout` draws aram_cell and aram_capunit from the project's own primitives in klayout.db. The hv NMOS and the ntap ring carry no nSD, because the kit's KLayout LVS deck drops every gate under it. In aram_cell the follower sits in its own ntap ring on OUT, the NMOS switches in a ptap ring and the PMOS switches in an ntap ring on VDD. The well margins at the top and bottom edges are half of NW.b1, so cells can be stacked either way up, and the top pins (SEL, WR, ST) end half of Mn.b below the edge. ST runs on one Metal2 trunk from the follower's gate to its top pin, with no Metal3 track, and the ST columns of each write gate and its dummy are joined on Metal1 at the devices' feet. doc/reports/layout.rst gives the cells' checks and couplings.
 
 `make lvs-klayout`, which `make test` runs after signoff, compares every cell that the layout stage draws with its LVS netlist (xschem's LVS mode, with the MOSFETs as M cards) on the kit's KLayout LVS deck in deep mode, and fails unless each run ends with "Comparison mode: PASS (netlists match)."
 
-`make check-coupling`, which `make test` runs last, extracts aram_cell with `signoff extract` and holds the couplings of ST to their budgets: at most 0.3 fF to VIN, 0.05 fF to WR, and 0.1 fF between the WRB and WRD terms, each for 0.55 pF on ST and scaled to the least C_ST of design/aram8.json. It fails when a coupling is over budget or the netlist cannot be read.
+`make check-coupling`, which `make test` runs after it, extracts aram_cell with `signoff extract` and holds the couplings of ST to their budgets: at most 0.3 fF to VIN, 0.05 fF to WR, and 0.1 fF between the WRB and WRD terms, each for 0.55 pF on ST and scaled to the least C_ST of design/aram8.json. It fails when a coupling is over budget or the netlist cannot be read.
 
-`arasize sim` runs one ngspice deck at one corner of the limits file. It adds the corner's model sections, the temperature and the options of the limits file's [spice] section to the deck, copies the kit's .spiceinit into the run folder and runs ngspice with one thread. A deck that sets its own models, temperature or options is refused, so that every simulation of the project uses the sign-off options. `--option gmin=1e-12` replaces one option for a study, and `--temp` overrides the corner's temperature.
+`arasize sim` runs one ngspice deck at one corner of the limits file. It adds the corner's model sections, the temperature and the options of the limits file's [spice] section to the deck, copies the kit's .spiceinit into the run folder and runs ngspice with one thread. A deck that sets its own models, temperature or options is refused, so that every simulation of the project uses the sign-off options. `--option gmin=1e-12` replaces one option for a study, and `--temp`, `--process` and `--cap` override the corner's temperature, MOS section and cap section.
 
 The studies below run outside CI and are reported in doc/reports/.
 
@@ -70,6 +73,8 @@ The studies below run outside CI and are reported in doc/reports/.
 | make study-gmin | one cell holding 2.4 V for 1 ms at three values of gmin and three temperatures |
 | make study-edges | the pedestal bench with 1 ns and 10 ns edges on every control pin, at the five corners |
 | make study-offset | the offset closed form against 40 and 400 follower pairs at two seeds, at the sized follower and at 40/0.4 um, at tt and ff_hot |
+| make study-tolerance | the alternating pattern held over sixteen read cycles at tt, at the limits file's tolerances, at reltol=1e-5 with chgtol=1e-18, and at ngspice's defaults |
+| make crossings | the settle bench at every MOS corner with its cap corner at -20 °C and 85 °C, and ss and ff against the other cap corner, all at 3.3 V |
 
 ## 4 Repository
 

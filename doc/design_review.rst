@@ -86,7 +86,7 @@ cover marked *not built yet* comes with a later part and is listed in
        configuration and in arasize's runner.
      - the [spice] section of the locked limits; sixteen-cycle hold-only run
        against tighter tolerances (``make study-tolerance``, *Held storage
-       nodes against solver tolerances*)
+       nodes against solver tolerances, ARAM8 study*)
    * - R7
      - medium
      - The kit's Magic rules extract no n-well capacitance, so the follower

@@ -111,8 +111,11 @@ rate of a 1 ms hold), and the two add in power.
 The whole ``signoff run signoff/aram8.toml`` of ``.ci/run`` on 2026-12-22 on
 two cores (``taskset -c 0,1``), with CWELL at 113.7 fF after the cell's well
 margins changed, held the schematic to every row at every corner of the
-limits file. Its spec check took 276 s. The table below gives each row's
-worst figure beside the prediction of ``arasize size`` from design/aram8.json.
+limits file. Its spec check took 276 s. The writeread, crosstalk and noise
+rows come from the ``.ci/run`` of commit af19cd4 on two cores, whose spec
+check took 697 s and gave the other rows the same figures. The table below
+gives each row's worst figure beside the prediction of ``arasize size`` from
+design/aram8.json (crosstalk and noise are stretch rows).
 
 ============  =========  ================  =========  ==============================
 row           limit      schematic         corner     arasize size
@@ -125,7 +128,20 @@ offset        2 mV       1.555 mV (sigma)  tt         1.483 mV at tt
 settle_rise   1 mV       0.028 mV          ff_hot     0.786 us to 1 mV at ff_hot
 settle_fall   1 mV       0.0054 mV         ff_hot     0.253 us to 1 mV at ff_hot
 current       20 uA      10.08 uA          ff_hot     10.08 uA at ff_hot
+writeread     4 mV       0.478 mV          ff_hot     2.085 mV at ff_hot
+crosstalk     60 dB      156.5 dB          sf_hot     no closed form
+noise         300 uV     140.2 uV          sf_hot     109.1 uV at sf_hot
 ============  =========  ================  =========  ==============================
+
+The write-and-read error is 0.082 mV at tt, 0.222 mV at ss_cold and
+0.478 mV at ff_hot. At tt and ss_cold the worst read is a 1.0 V background
+read, off the line by the follower's INL at 1.0 V. At ff_hot it is the last
+0.6 V background read, which has drooped upwards for 150 us after its first
+read. The closed form of ``arasize size`` adds the INL, pedestal and droop
+budgets and so lies four times above the bench. The crosstalk row reads 153
+to 159 dB on the schematic because the models carry no source-drain
+capacitance from VIN to ST, and its figure that counts comes from the
+extracted block.
 
 The settling residue at 1 us lies too close to zero to compare with a closed
 form, so the time to 1 mV is compared instead. The rise takes 0.839 us at
@@ -183,3 +199,30 @@ sf_hot    0.42                 0.12
 
 The signed pedestal at 0.6 V moves from -0.47 to -0.77 mV with 1 ns edges to
 -0.31 to -0.39 mV with 10 ns edges.
+
+6 Noise against kT/C
+--------------------
+
+The noise bench of commit af19cd4 at tt gives 94.1 uV of track-mode noise on
+ST, 81.3 uV of read-mode noise at OUT and 124.3 uV sampled. The table below
+compares them with kT/C at 27 C. The capacitance on ST that the bench reads
+with a 100 kHz current is 0.508 pF, 12 % under the 0.5744 pF of ``arasize
+size``, because the follower bootstraps most of its own gate capacitance.
+
+========================  ==========  ===========  =========  =====
+noise                     bench (uV)  capacitance  kT/C (uV)  ratio
+========================  ==========  ===========  =========  =====
+ST, track mode            94.1        0.508 pF     90.3       1.04
+ST, against arasize size  94.1        0.5744 pF    84.9       1.11
+OUT, read mode            81.3        2 pF         45.5       1.79
+sampled                   124.3       both         96.4       1.29
+========================  ==========  ===========  =========  =====
+
+The storage node's noise lies within 4 % of kT/C of the capacitance that the
+bench reads. For the follower the closed form takes kT/C of the 2 pF load
+alone, while the noise analysis at OUT sums the channel noise of the
+follower, the select switch and the mirror. The closed form therefore lies
+22 to 23 % under the bench at every corner (85.7 to 109.1 uV against 111.2
+to 140.2 uV), and both lie under the 300 uV row. tests/test_measure.py holds
+the two ST ratios of the committed tt run.
+

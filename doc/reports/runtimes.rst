@@ -94,8 +94,23 @@ KLayout LVS step twice. ``make lvs-klayout`` then took 6.0 s on aram_cell
 and 6.2 s on aram_capunit, run side by side, and ``make check-coupling``
 about 2 s.
 
+After the write-and-read, crosstalk and noise benches landed, ``.ci/run`` of
+commit af19cd4 on a fresh clone under ``taskset -c 0,1`` took 25 min 51 s on
+2026-12-22. It ran 448 pytest tests (131 s). ``signoff run`` took drc 58 s,
+spec 697 s and faults 423 s, and ended SIGNOFF OPEN. Of the spec check's
+runs, the three writeread runs took 142 to 163 s each, the crosstalk runs 14
+to 20 s and the noise runs up to 2 s, two at a time. ``make lvs-klayout``
+then took 5.7 s and 5.3 s, and ``make writeread-schematic`` ran its three
+corners side by side on the two cores in 140 to 220 s each.
+
 4 Other runs
 ------------
+
+``make writeread-schematic`` on three free cores took 150 s on 2026-12-22, and
+one writeread run at tt takes 143 s on one core. ``make crossings``, fourteen
+settle runs one after another, took 241 s. ``make study-tolerance`` took
+7 min 18 s, its runs 146 s (limits file's tolerances), 215 s (reltol 1e-5,
+chgtol 1e-18) and 76 s (ngspice's defaults).
 
 ``make study-edges``, ten runs of the pedestal bench, took 95 s on one
 core pair on 2026-12-22.

@@ -88,9 +88,10 @@ the four 0.6 V reads and the mean of the four 2.4 V reads in the first round
 of the alternating pattern, and prints the worst magnitude and where it lies.
 During the reads VIN steps between 0.6 V and 2.4 V from one round to the
 next, as a new pixel value would, so every held sample sees VIN 1.8 V away
-from where it stood in the calibration round. The print step of 20 ns moves
-no read at ff_hot by more than 0.019 mV against 5 ns, and the run takes 162 s
-against 267 s (50 ns: 0.023 mV and 139 s).
+from where it stood in the calibration round. In three ``arasize sim`` runs
+at ff_hot on 2026-12-22, side by side on separate cores, the print step of
+20 ns moved no read by more than 0.019 mV against 5 ns, and the run took
+162 s against 267 s (50 ns: 0.023 mV and 139 s).
 
 The crosstalk bench writes OUT less its level at the start of the sine, so that
 the printed digits resolve the coupled term. ``arasize.measure`` resamples the

@@ -5,9 +5,10 @@
 SHELL   := bash
 PYTHON  ?= python3
 ARASIZE := $(PYTHON) -m arasize.cli
+WORKERS ?= 2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install tables characterise design size netlist layout signoff lvs-klayout check-coupling writeread-schematic pytest test clean study-body study-gmin study-offset study-tolerance study-edges crossings
+.PHONY: all install tables characterise design size refined refine netlist layout signoff lvs-klayout check-coupling writeread-schematic pytest test clean study-body study-gmin study-offset study-tolerance study-edges crossings
 
 # ------------------------------------------------------------------------------
 # main job
@@ -34,6 +35,16 @@ design:
 size:
 	$(ARASIZE) size --out build/design/aram8.json
 
+# the committed refined sizes and agreement table, from the committed closed-form sizes
+refined:
+	$(ARASIZE) refine --start design/aram8.json --out design/aram8.refined.json \
+	  --report doc/reports/agreement.rst --workers $(WORKERS)
+
+# the same refinement from the rebuilt closed-form sizes, for signoff's rebuilt check
+refine: size
+	$(ARASIZE) refine --start build/design/aram8.json --out build/design/aram8.refined.json \
+	  --report build/reports/agreement.rst --folder build/refine --workers $(WORKERS)
+
 netlist:
 	$(ARASIZE) netlist
 
@@ -41,7 +52,7 @@ layout:
 	$(ARASIZE) layout
 
 # signoff run exits 0 on SIGNOFF OPEN, so its last line is kept for the log
-signoff: characterise size netlist layout
+signoff: characterise size refine netlist layout
 	mkdir -p build
 	signoff run signoff/aram8.toml 2>&1 | tee build/signoff.txt
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'

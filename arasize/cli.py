@@ -95,6 +95,11 @@ def _size(args):
     print(f"sizes {path}")
 
 
+def _refine(args):
+    from arasize import refine
+    refine.run(args.start, args.out, args.report, args.folder, args.workers, args.limits, args.tables)
+
+
 def _offset(args):
     from dataclasses import replace
 
@@ -178,17 +183,27 @@ def main(argv=None):
     tables.set_defaults(run=_characterise)
 
     sizing = commands.add_parser("size", help="closed-form sizes and predicted figures from the tables")
-    sizing.add_argument("--out", default=str(DEFAULT))
+    sizing.add_argument("--out", default="design/aram8.json")
     sizing.add_argument("--tables", default="tables")
     sizing.add_argument("--limits", default="signoff/aram8.limits.toml")
     sizing.set_defaults(run=_size)
+
+    refined = commands.add_parser("refine", help="closed forms corrected by the schematic benches, then optimised")
+    refined.add_argument("--start", default="design/aram8.json", help="closed-form sizes")
+    refined.add_argument("--out", default=str(DEFAULT))
+    refined.add_argument("--report", default="doc/reports/agreement.rst", help="agreement table")
+    refined.add_argument("--folder", default="build/refine", help="run folders, one a round")
+    refined.add_argument("--workers", type=int, default=1, help="parallel ngspice runs and optimisations")
+    refined.add_argument("--tables", default="tables")
+    refined.add_argument("--limits", default="signoff/aram8.limits.toml")
+    refined.set_defaults(run=_refine)
 
     pairs = commands.add_parser("offset", help="offset closed form against a mismatch run of follower pairs")
     pairs.add_argument("--corner", default="tt")
     pairs.add_argument("--pairs", type=int, default=40)
     pairs.add_argument("--seed", type=int, default=101)
     pairs.add_argument("--mf-l", type=float, help="follower length instead of the sizes file's, um")
-    pairs.add_argument("--mf-ng", type=int, help="follower fingers of 5 um instead of the sizes file's")
+    pairs.add_argument("--mf-ng", type=int, help="follower fingers, of the sizes file's finger width, instead of its count")
     pairs.add_argument("--tables", default="tables")
     pairs.add_argument("--limits", default="signoff/aram8.limits.toml")
     pairs.add_argument("--folder", default="build/offset")

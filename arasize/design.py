@@ -1,5 +1,5 @@
 # ==============================================================================
-# design.py   reader of the sizes file design/aram8.json
+# design.py   reader of the sizes files
 # ==============================================================================
 
 import json
@@ -8,7 +8,7 @@ from pathlib import Path
 
 from arasize.kit import KIT, KitError
 
-DEFAULT = Path("design/aram8.json")
+DEFAULT = Path("design/aram8.refined.json")
 MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 # minimum drawn sizes of the thick-oxide devices, um

@@ -140,6 +140,81 @@ def _write_values(path: Path, values: dict):
         path.write_text(updated)
 
 
+def _pins_of(x: int, y: int) -> set:
+    """Places of the four pins drawn at a mirror unit: source, gate, drain and body."""
+    return {(x + 20, y - 30), (x - 20, y), (x + 20, y + 30), (x + 20, y)}
+
+
+def _mirror_units(path: Path, count: int):
+    """Output units MBO1 to MBOcount of the bias mirror, each with its pins.
+
+    Units beyond the count are removed with their pins; new ones are copies of the
+    last drawn unit at the pitch of the first two, with pins of their own names.
+    """
+    text = path.read_text()
+    entries = list(INSTANCE.finditer(text))
+    units = {}
+    for match in entries:
+        name = _instance_name(match["attributes"] or "")
+        if name and re.fullmatch(r"MBO\d+", name):
+            x, y = (int(float(value)) for value in match["place"].split()[:2])
+            units[int(name[3:])] = (x, y, match)
+    if sorted(units) != list(range(1, len(units) + 1)) or len(units) < 2:
+        raise SchematicError(f"{path}: the mirror's output units must be MBO1 to MBOn, n at least 2, "
+                             f"found {', '.join(f'MBO{k}' for k in sorted(units)) or 'none'}")
+    if count == len(units):
+        return
+
+    # pins of each unit, found by place
+    pins = {}
+    for match in entries:
+        if Path(match["symbol"]).name != "lab_pin.sym":
+            continue
+        x, y = (int(float(value)) for value in match["place"].split()[:2])
+        for number, (ux, uy, _) in units.items():
+            if (x, y) in _pins_of(ux, uy):
+                pins.setdefault(number, []).append(match)
+    for number in units:
+        if len(pins.get(number, [])) != 4:
+            raise SchematicError(f"{path}: MBO{number} has {len(pins.get(number, []))} pins, expected 4")
+
+    # removed units
+    cut = []
+    for number in range(count + 1, len(units) + 1):
+        cut += [units[number][2]] + pins[number]
+    kept = []
+    last = 0
+    for match in sorted(cut, key=lambda match: match.start()):
+        end = match.end() + 1 if text[match.end():match.end() + 1] == "\n" else match.end()
+        kept.append(text[last:match.start()])
+        last = end
+    kept.append(text[last:])
+    updated = "".join(kept)
+
+    # added units, after the last drawn one
+    drawn = len(units)
+    if count > drawn:
+        x, y, template = units[drawn]
+        pitch = units[2][0] - units[1][0]
+        unit_text = template[0]
+        pin_texts = [match[0] for match in sorted(pins[drawn], key=lambda match: match.start())]
+        block = []
+        for number in range(drawn + 1, count + 1):
+            shift = pitch * (number - drawn)
+            block.append(_moved(unit_text, shift).replace(f"name=MBO{drawn}", f"name=MBO{number}"))
+            for index, pin in enumerate(pin_texts):
+                pin = re.sub(r"\{name=\S+", f"{{name=lmbo{number}_{index}", _moved(pin, shift), count=1)
+                block.append(pin)
+        anchor = max([units[drawn][2]] + pins[drawn], key=lambda match: match.end()).end()
+        updated = text[:anchor] + "\n" + "\n".join(block) + text[anchor:]
+    path.write_text(updated)
+
+
+def _moved(entry: str, shift: int) -> str:
+    """An xschem C line moved right by shift."""
+    return re.sub(r"^(C \{[^{}]+\} )(-?\d+)", lambda match: f"{match[1]}{int(match[2]) + shift}", entry)
+
+
 def _write_bench(path: Path, values: dict):
     lines = path.read_text().splitlines(keepends=True)
     found = dict.fromkeys(values, 0)
@@ -354,6 +429,8 @@ def netlist(design_path=design.DEFAULT, out_dir="build/netlist", schematic_dir=S
     written, lvs_written = [], []
     for cell, values in jobs.items():
         schematic = schematic_dir / f"{cell}.sch"
+        if cell == "aram8":
+            _mirror_units(schematic, sizes["devices"]["MBO"].get("units", 1))
         _write_values(schematic, values)
         for lvs, folder, paths in ((False, out_dir, written), (True, lvs_dir, lvs_written)):
             path = _run_xschem(xschem, rcfile, schematic, folder, lvs)

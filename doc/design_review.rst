@@ -75,9 +75,21 @@ cover marked *not built yet* comes with a later part and is listed in
        and move with edges and tolerances, so a 30 % band on them fails a
        correct design and ratio correction makes SLSQP diverge.
      - Only signed quantities well away from zero are compared and corrected.
-       A failed or infeasible optimisation is an error.
-     - agreement test of arasize; refine test from a start that cannot be met
-       (not built yet)
+       A failed or infeasible optimisation is an error. The schematic benches
+       run the kit's pre-layout model mode, whose hv PMOS leakage is about
+       twice what the extracted netlist shows (S7), so refine sizes the droop
+       against the schematic and never against a post-layout-mode run.
+     - ``arasize refine`` and doc/reports/agreement.rst, rebuilt in CI;
+       tests/test_refine.py: test_band_edges, test_swapped_sign_fails_the_band,
+       test_ratio_above_and_below_the_prediction,
+       test_ratio_applies_only_above_a_tenth_of_the_limit,
+       test_ratio_that_moves_past_the_band_is_a_missing_term,
+       test_start_that_no_size_meets_names_the_row,
+       test_optimiser_at_its_evaluation_limit_is_an_error,
+       test_trial_steps_off_the_grid_are_evaluated_on_it,
+       test_two_rounds_on_one_row, test_fifth_round_is_an_error,
+       test_bench_result_without_its_figure_is_an_error; tests/test_simulate.py
+       for missing and garbled bench logs
    * - R6
      - medium
      - At ngspice's default tolerances a held 2.4 V node gains 1.3 mV in every

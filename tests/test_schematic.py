@@ -9,11 +9,11 @@ from pathlib import Path
 
 import pytest
 
-from arasize import design, kit, schematic
+from arasize import capacitor, design, kit, schematic
 
 ROOT       = Path(__file__).parents[1]
 CASES      = Path(__file__).parent / "cases"
-SIZES      = ROOT / "design" / "aram8.json"
+SIZES      = ROOT / "design" / "aram8.refined.json"
 SCHEMATICS = ROOT / "xschem"
 BENCHES    = ROOT / "benches"
 
@@ -93,6 +93,12 @@ def _fake_xschem(tmp_path, monkeypatch, script):
 # netlists from the plan sizes
 # ------------------------------------------------------------------------------
 
+def _side() -> str:
+    """Side of the storage unit as the netlist writes it, um."""
+    unit = json.loads(SIZES.read_text())["storage"]["unit_pf"]
+    return schematic._number(capacitor.unit_side_um(unit))
+
+
 def test_plan_netlist_connectivity(tmp_path, schematics, benches):
     written = _netlist(SIZES, tmp_path / "netlist", schematics, benches)
     cell, unit = written["aram_cell.spice"], written["aram_capunit.spice"]
@@ -104,8 +110,9 @@ def test_plan_netlist_connectivity(tmp_path, schematics, benches):
         assert " ".join(devices[f"X{name}"][1:5]) == nets, name
 
     lines = unit.read_text().splitlines()
+    side = _side()
     assert ".subckt aram_capunit TOP BOT" in lines
-    assert "XC1 TOP BOT cap_cmim w=12.855e-6 l=12.855e-6 m=1" in lines
+    assert f"XC1 TOP BOT cap_cmim w={side}e-6 l={side}e-6 m=1" in lines
 
 
 def test_one_changed_width_changes_one_device(tmp_path, schematics, benches):
@@ -156,7 +163,7 @@ def test_lvs_netlists_are_the_ngspice_ones_as_m_cards(tmp_path, schematics, benc
 
     unit = written["lvs/aram_capunit.spice"].read_text().splitlines()
     assert ".subckt aram_capunit TOP BOT" in unit
-    assert "CC1 TOP BOT cap_cmim w=12.855e-6 l=12.855e-6 m=1" in unit
+    assert f"CC1 TOP BOT cap_cmim w={_side()}e-6 l={_side()}e-6 m=1" in unit
 
     # every card as in the ngspice netlist, with M or C in place of the X
     for name in ("aram_cell.spice", "aram_capunit.spice", "aram8.spice"):
@@ -355,11 +362,36 @@ def test_block_cell_without_storage_fails(tmp_path, schematics, benches):
         schematic.netlist(SIZES, tmp_path / "netlist", schematics, benches)
 
 
-def test_block_missing_output_unit_fails(tmp_path, schematics, benches):
-    def more(data):
-        data["devices"]["MBO"]["units"] = 5
-    with pytest.raises(schematic.SchematicError, match="no instance MBO5"):
-        schematic.netlist(_sizes(tmp_path, more), tmp_path / "netlist", schematics, benches)
+@pytest.mark.parametrize("units", [3, 5, 6])
+def test_mirror_output_units_follow_the_sizes_file(tmp_path, schematics, benches, units):
+    def count(data):
+        data["devices"]["MBO"]["units"] = units
+    block = _netlist(_sizes(tmp_path, count), tmp_path / "netlist", schematics, benches)["aram8.spice"]
+    cards = _cards(block)
+    outputs = sorted(name for name in cards if name.startswith("XMBO"))
+    assert outputs == sorted(f"XMBO{unit + 1}" for unit in range(units))
+    for name in outputs:
+        assert cards[name].split()[1:5] == ["OUT", "IBIAS", "VDD", "VDD"]
+
+
+def test_mirror_units_back_to_the_drawn_count_restore_the_schematic(tmp_path):
+    path = tmp_path / "aram8.sch"
+    shutil.copy(SCHEMATICS / "aram8.sch", path)
+    drawn = path.read_text().count("name=MBO")
+    schematic._mirror_units(path, drawn + 2)
+    assert path.read_text().count("name=MBO") == drawn + 2
+    schematic._mirror_units(path, drawn)
+    assert path.read_text() == (SCHEMATICS / "aram8.sch").read_text()
+
+
+def test_mirror_unit_without_its_pins_fails(tmp_path):
+    path = tmp_path / "aram8.sch"
+    text = (SCHEMATICS / "aram8.sch").read_text()
+    unit = re.search(r"name=MBO2\n.*?\n\}\n", text, re.S).end()
+    pin = text.index("\n", unit)
+    path.write_text(text[:unit] + text[pin + 1:])
+    with pytest.raises(schematic.SchematicError, match="MBO2 has 3 pins"):
+        schematic._mirror_units(path, 6)
 
 
 # ------------------------------------------------------------------------------

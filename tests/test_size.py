@@ -62,6 +62,43 @@ def test_committed_sizes_keep_the_pmos_follower():
     assert data["follower"]["nmos"]["holds"] is False
 
 
+def test_sizes_file_gives_the_finger_width():
+    data = json.loads(SIZES.read_text())
+    sizes = size.from_json(data)
+    assert sizes.mf_finger_w == data["devices"]["MF"]["w_um"] / data["devices"]["MF"]["ng"]
+    wider = replace(sizes, mf_finger_w=5.5)
+    assert size.from_json(size.to_json(wider, {}, {})) == wider
+
+
+def test_sizes_file_with_a_finger_off_the_grid_fails():
+    # 36 um over 7 fingers is 5.1429 um a finger
+    data = json.loads(SIZES.read_text())
+    data["devices"]["MF"].update(w_um=36.0, ng=7)
+    with pytest.raises(SizingError, match="not those of arasize size: MF finger width 5.14286 um"):
+        size.from_json(data)
+    data["devices"]["MF"].update(w_um=36.0, ng=0)
+    with pytest.raises(SizingError, match="no fingers"):
+        size.from_json(data)
+
+
+def test_layout_is_measured_again_for_another_finger_width(sizer):
+    sizes = size.from_json(json.loads(SIZES.read_text()))
+    narrow = sizer.measured(sizes)
+    wide = sizer.measured(replace(sizes, mf_finger_w=6.0))
+    assert wide["well_area_um2"] > narrow["well_area_um2"]
+    assert sizer.measured(sizes) is narrow
+
+
+def test_undrawable_sizes_are_not_evaluated(sizer):
+    sizes = size.from_json(json.loads(SIZES.read_text()))
+    with pytest.raises(SizingError, match="MF has no length 0.73 um"):
+        sizer.evaluate(replace(sizes, mf_l=0.73))
+    with pytest.raises(SizingError, match="MF finger count 7.38"):
+        sizer.evaluate(replace(sizes, mf_ng=7.38))
+    with pytest.raises(SizingError, match="MWN width 0.6012 um"):
+        sizer.evaluate(replace(sizes, switch_w=0.6012))
+
+
 # ------------------------------------------------------------------------------
 # margins just either side of each limit
 # ------------------------------------------------------------------------------

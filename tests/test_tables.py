@@ -143,3 +143,122 @@ def test_empty_input_of_an_off_switch_fails():
 def test_empty_input_of_a_dummy_is_read():
     leak = tables.load("tt", "leakage", GOOD)
     assert any(row["mode"] == "dummy" and row["v_in"] is None for row in leak.rows)
+
+
+# ------------------------------------------------------------------------------
+# the committed tables, against their own lines
+# ------------------------------------------------------------------------------
+
+COMMITTED = Path(__file__).parents[1] / "tables" / "tt"
+
+
+def _written(kind):
+    """Rows of a committed table as written, split apart from the reader under test."""
+    lines = [line for line in (COMMITTED / f"{kind}.csv").read_text().splitlines() if not line.startswith("#")]
+    header = lines[0].split(",")
+    return [dict(zip(header, line.split(","))) for line in lines[1:]]
+
+
+def _line(rows, **point):
+    found = [row for row in rows
+             if all(row[name] == value if isinstance(value, str) else float(row[name]) == value
+                    for name, value in point.items())]
+    assert len(found) == 1, point
+    return found[0]
+
+
+@pytest.mark.parametrize("kind, point", [
+    ("nmos", dict(l_um=0.7, vsb=0.0, vds=1.0, vgs=1.2)),
+    ("pmos", dict(l_um=0.7, vsb=0.0, vds=1.0, vgs=1.2)),
+    ("nmos", dict(l_um=4.0, vsb=1.5, vds=0.1, vgs=0.3)),
+    ("pmos", dict(l_um=4.0, vsb=1.8, vds=0.1, vgs=0.3)),
+])
+def test_committed_grid_point_is_read_exactly(kind, point):
+    table = tables.load("tt", kind, COMMITTED.parent)
+    row = _line(_written(kind), **point)
+    for column in ("id_w", "gm_id", "gds_id", "vth", "cgg_w", "cgd_w", "dlnid_dl", "dlnid_dw"):
+        assert table.at(column, **point) == float(row[column]), column
+
+
+@pytest.mark.parametrize("axis, low, high, point", [
+    ("vgs", 1.2, 1.3, dict(l_um=0.7, vsb=0.0, vds=1.0)),
+    ("vds", 0.4, 1.0, dict(l_um=1.0, vsb=0.0, vgs=2.0)),
+    ("l_um", 0.7, 1.0, dict(vsb=0.0, vds=1.65, vgs=0.8)),
+    ("vsb", 0.9, 1.8, dict(l_um=2.0, vds=0.1, vgs=1.5)),
+])
+def test_committed_half_way_is_the_mean_of_its_neighbours(axis, low, high, point):
+    # linear between neighbours, and geometric for the current, which is interpolated in log
+    table = tables.load("tt", "pmos", COMMITTED.parent)
+    rows = _written("pmos")
+    below, above = _line(rows, **point, **{axis: low}), _line(rows, **point, **{axis: high})
+    middle = {**point, axis: (low + high) / 2}
+    for column in ("gm_id", "vth", "cgg_w"):
+        expected = (float(below[column]) + float(above[column])) / 2
+        assert table.at(column, **middle) == pytest.approx(expected, rel=1e-12, abs=1e-30), column
+    expected = math.sqrt(float(below["id_w"]) * float(above["id_w"]))
+    assert table.at("id_w", **middle) == pytest.approx(expected, rel=1e-12)
+
+
+def test_committed_leakage_is_read_by_its_text_keys():
+    table = tables.load("tt", "leakage", COMMITTED.parent)
+    rows = _written("leakage")
+    keys = dict(device="nmos", mode="off", l_um=0.45, v_held=2.4)
+    below, above = _line(rows, **keys, v_in=1.0), _line(rows, **keys, v_in=1.5)
+    assert table.at("i_node_a", **keys, v_in=1.0) == float(below["i_node_a"])
+    expected = (float(below["i_node_a"]) + float(above["i_node_a"])) / 2
+    assert table.at("i_node_a", **keys, v_in=1.25) == pytest.approx(expected, rel=1e-12)
+    dummy = _line(rows, device="pmos", mode="dummy", l_um=0.4, v_held=1.5)
+    assert table.at("i_node_a", device="pmos", mode="dummy", l_um=0.4, v_held=1.5) == float(dummy["i_node_a"])
+
+
+def test_committed_point_just_past_the_grid_fails():
+    table = tables.load("tt", "nmos", COMMITTED.parent)
+    point = dict(l_um=1.0, vsb=0.0, vds=1.0)
+    assert table.at("gm_id", **point, vgs=3.3 + 5e-10) == table.at("gm_id", **point, vgs=3.3)
+    with pytest.raises(tables.TableError, match="vgs = 3.3 is outside the grid 0 .. 3.3"):
+        table.at("gm_id", **point, vgs=3.3 + 2e-9)
+
+
+def test_body_point_off_its_low_vds_fails():
+    # the body points are held at one VDS only
+    table = tables.load("tt", "nmos", COMMITTED.parent)
+    with pytest.raises(tables.TableError, match="vds = 0.2 is outside the grid 0.1 .. 0.1"):
+        table.at("vth", l_um=1.0, vsb=0.6, vds=0.2, vgs=1.0)
+
+
+def test_text_column_is_not_interpolated():
+    leak = tables.load("tt", "leakage", GOOD)
+    with pytest.raises(tables.TableError, match="mode is text"):
+        leak.at("mode", device="pmos", l_um=1, v_held=0.6, v_in=2.4)
+
+
+def test_line_far_too_long_fails(tmp_path):
+    text = (GOOD / "tt" / "nmos.csv").read_text().splitlines()
+    text[4] += ",0" * 40
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "nmos.csv").write_text("\n".join(text) + "\n")
+    with pytest.raises(tables.TableError, match="line 5 has 49 fields, expected 9"):
+        tables.load("tt", "nmos", tmp_path)
+
+
+def test_line_one_field_too_long_fails(tmp_path):
+    text = (GOOD / "tt" / "nmos.csv").read_text().splitlines()
+    text[4] += ",0"
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "nmos.csv").write_text("\n".join(text) + "\n")
+    with pytest.raises(tables.TableError, match="line 5 has 10 fields, expected 9"):
+        tables.load("tt", "nmos", tmp_path)
+
+
+def test_header_without_rows_fails(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "nmos.csv").write_text("# header only\nl_um,vsb,vds,vgs,id_w\n")
+    with pytest.raises(tables.TableError, match="has no data rows"):
+        tables.load("tt", "nmos", tmp_path)
+
+
+def test_header_with_a_repeated_name_fails(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "nmos.csv").write_text("l_um,vsb,vsb\n1,0,0\n")
+    with pytest.raises(tables.TableError, match="line 1 is a garbled header"):
+        tables.load("tt", "nmos", tmp_path)

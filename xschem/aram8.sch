@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias mirror, reference and four output units} -760 -560 0 0 0.4 0.4 {}
+T {bias mirror, reference and output units} -760 -560 0 0 0.4 0.4 {}
 T {eight sample cells} -200 -200 0 0 0.4 0.4 {}
 T {storage, two units a cell} -200 220 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -1180 -120 0 0 {name=p1 lab=VIN}
@@ -16,8 +16,8 @@ C {devices/iopin.sym} -1160 30 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -1160 60 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} -700 -440 0 0 {name=MBR
 l=2u
-w=50u
-ng=5
+w=31.53u
+ng=3
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -28,8 +28,8 @@ C {devices/lab_pin.sym} -680 -410 0 1 {name=l3 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} -680 -440 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} -500 -440 0 0 {name=MBO1
 l=2u
-w=50u
-ng=5
+w=31.53u
+ng=3
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -40,8 +40,8 @@ C {devices/lab_pin.sym} -480 -410 0 1 {name=l7 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -480 -440 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} -320 -440 0 0 {name=MBO2
 l=2u
-w=50u
-ng=5
+w=31.53u
+ng=3
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -52,8 +52,8 @@ C {devices/lab_pin.sym} -300 -410 0 1 {name=l11 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -300 -440 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} -140 -440 0 0 {name=MBO3
 l=2u
-w=50u
-ng=5
+w=31.53u
+ng=3
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -64,8 +64,8 @@ C {devices/lab_pin.sym} -120 -410 0 1 {name=l15 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -120 -440 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 -440 0 0 {name=MBO4
 l=2u
-w=50u
-ng=5
+w=31.53u
+ng=3
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -74,6 +74,18 @@ C {devices/lab_pin.sym} 60 -470 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -440 0 0 {name=l18 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 60 -410 0 1 {name=l19 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 60 -440 0 1 {name=l20 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -440 0 0 {name=MBO5
+l=2u
+w=31.53u
+ng=3
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 -470 0 1 {name=lmbo5_0 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 200 -440 0 0 {name=lmbo5_1 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 240 -410 0 1 {name=lmbo5_2 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 240 -440 0 1 {name=lmbo5_3 sig_type=std_logic lab=VDD}
 C {aram_cell.sym} -200 0 0 0 {name=X0}
 C {devices/lab_pin.sym} -330 -40 0 0 {name=l21 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} -330 0 0 0 {name=l22 sig_type=std_logic lab=WR[0]}

@@ -11,8 +11,8 @@ C {devices/iopin.sym} 0 -80 3 0 {name=p1 lab=TOP}
 C {devices/iopin.sym} 0 80 1 0 {name=p2 lab=BOT}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1
 model=cap_cmim
-w=12.855e-6
-l=12.855e-6
+w=12.25e-6
+l=12.25e-6
 m=1
 spiceprefix=X
 }

@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 50 80 0 0 {name=l26 sig_type=std_logic lab=WRB}
 C {devices/lab_pin.sym} 200 80 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 -80 0 0 {name=MF
 l=0.7u
-w=35u
+w=46.935u
 ng=7
 m=1
 model=sg13_hv_pmos

@@ -112,6 +112,13 @@ settle runs one after another, took 241 s. ``make study-tolerance`` took
 7 min 18 s, its runs 146 s (limits file's tolerances), 215 s (reltol 1e-5,
 chgtol 1e-18) and 76 s (ngspice's defaults).
 
+``arasize refine`` from the closed-form sizes took 120 s of wall time with
+two workers on two cores (``taskset -c 6,7``) on 2026-12-22. It made 20
+ngspice runs in two rounds, ten a round, of which each round's benches took 43
+to 47 s. Its nine COBYQA runs a round took 534 and 724 evaluations of the
+closed forms in all, about 0.04 s each. ``make refined`` with two workers on
+four free cores took 110 s.
+
 ``make study-edges``, ten runs of the pedestal bench, took 95 s on one
 core pair on 2026-12-22.
 

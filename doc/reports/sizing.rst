@@ -331,8 +331,52 @@ runs of ``arasize offset`` with 40 or 400 pairs, took 68 s.
   have no source-drain capacitance (design review, R8), so it is left to the
   bench on the extracted netlist.
 - The share of channel charge into ST (0.35 to 0.5) is an assumption for a
-  1 ns edge. The refinement step is planned to correct it against the
-  pedestal bench.
+  1 ns edge. ``arasize refine`` compares the signed pedestal with the bench,
+  and the form misses it with and without dummies (section 9).
 - The leakage of the 0.3 um dummies and 0.6 um switches is scaled from 1 um
   devices. The junction perimeter that does not scale with width is left
   out, which makes the droop somewhat optimistic for narrow devices.
+
+9 Refinement
+------------
+
+``arasize refine`` starts from the sizes of section 2, simulates the
+schematic benches at each row's worst corner, corrects the forms by the
+ratio of simulated to predicted value and minimises the block's area again
+with COBYQA. The run of ``make refined`` on 2026-12-22 stopped after two
+rounds, when no size moved, with 20 ngspice runs. The table below gives both
+sets of sizes; the netlist and layout stages read the refined ones from
+design/aram8.refined.json.
+
+=============  ==================  ==================
+size           closed form         refined
+=============  ==================  ==================
+storage unit   0.25 pF             0.227 pF
+write gate     0.6 um              0.6 um
+select switch  0.6 um              0.6 um
+MF             7 x 5/0.7 um        7 x 6.705/0.7 um
+mirror unit    50/2 um, 5 fingers  31.53/2 um, 3 fingers
+mirror units   4                   5
+=============  ==================  ==================
+
+The simulated rise to 1 mV at ff_hot was 0.839 us at the closed-form sizes,
+7 % above its form, so the rows held a margin of only 1.19 on the bench. The
+fifth mirror unit raises the read current to 10 uA and the rise takes
+0.714 us at the refined sizes, a margin of 1.40. The wider MF brings the
+sigma of 400 follower pairs at ff_hot from 1.595 mV to 1.426 mV, below the
+1.5 mV that the refinement holds. The droop form reads 3 % above the bench,
+so the storage unit shrinks until the bench's droop at ff_hot is 3.94 mV, a
+margin of 1.27. doc/reports/agreement.rst gives every prediction beside its
+simulated value.
+
+The signed pedestal misses the band. With half-size dummies the form cancels
+the channel charge exactly at the fast-edge share, and at the slow-edge share
+it predicts +0.48 mV at 0.6 V and -0.31 mV at 2.4 V at ff_hot, where the bench
+reads -0.33 mV and -0.42 mV. Without dummies the form gives -2.10 mV and
++0.08 mV at tt and the bench -3.59 mV and +0.67 mV. Taking the overlap terms
+as they are, the bench would need a share of 1.06 of the NMOS channel charge
+at 0.6 V and 0.85 of the PMOS charge at 2.4 V, which no split of the charge
+between VIN and ST can give. The charge split alone is therefore not the
+missing term. WRB rises before WRD falls, so the PMOS overlap kick lands while
+the NMOS still holds ST; that moves the 0.6 V step by about -0.6 mV but not
+the 2.4 V step, and the form is left as it is.

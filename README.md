@@ -6,7 +6,7 @@ arasize sizes, draws and signs off analog sample memories on IHP SG13G2. Its fir
 
 Two commands set up a fresh machine and run everything, from the repository's root.
 
-The main job writes the sizes into the schematics, netlists them with xschem, draws the layouts with klayout.db and signs them off:
+The main job rebuilds the tables, the closed-form sizes and the refined sizes, writes the refined sizes into the schematics, netlists them with xschem, draws the layouts with klayout.db and signs them off:
 
     make all
 
@@ -37,19 +37,22 @@ The table below lists the stages that exist today.
 | command | reads | writes |
 |---|---|---|
 | arasize characterise | kit models, signoff/aram8.limits.toml | tables/CORNER/{nmos,pmos,leakage,cap}.csv |
-| arasize size | tables/, signoff/aram8.limits.toml | design/aram8.json with the sizes and the predicted figures |
-| arasize netlist | design/aram8.json, xschem/*.sch, benches/*.sp | sizes in the schematics, bias, load and well in the benches, build/netlist/{aram_cell,aram_capunit,aram8}.spice, and the LVS netlists build/netlist/lvs/{aram_cell,aram_capunit,aram8}.spice |
-| arasize layout | design/aram8.json | build/gds/aram_cell.gds, build/gds/aram_capunit.gds |
+| arasize size | tables/, signoff/aram8.limits.toml | design/aram8.json with the closed-form sizes and the predicted figures |
+| arasize refine | design/aram8.json, tables/, xschem/, benches/, signoff/aram8.limits.toml | build/refine/roundN/, design/aram8.refined.json and doc/reports/agreement.rst |
+| arasize netlist | design/aram8.refined.json, xschem/*.sch, benches/*.sp | sizes in the schematics, bias, load and well in the benches, build/netlist/{aram_cell,aram_capunit,aram8}.spice, and the LVS netlists build/netlist/lvs/{aram_cell,aram_capunit,aram8}.spice |
+| arasize layout | design/aram8.refined.json | build/gds/aram_cell.gds, build/gds/aram_capunit.gds |
 | make signoff | build/ | build/signoff/aram8/report.json |
 | arasize lvs | build/gds/, build/netlist/lvs/ | build/lvs-klayout/{cell}/, one outcome line per drawn cell |
-| arasize coupling | build/extracted/aram_cell.spice, design/aram8.json | the couplings onto ST against their budgets |
+| arasize coupling | build/extracted/aram_cell.spice, design/aram8.refined.json | the couplings onto ST against their budgets |
 | arasize sim DECK | a deck, signoff/aram8.limits.toml | build/sim/run/, figures on standard output |
-| arasize offset | design/aram8.json, tables/, signoff/aram8.limits.toml | build/offset/, predicted and sampled offset sigma |
+| arasize offset | design/aram8.refined.json, tables/, signoff/aram8.limits.toml | build/offset/, predicted and sampled offset sigma |
 | arasize writeread | benches/writeread.sp, build/netlist/aram8.spice, signoff/aram8.limits.toml | build/writeread/CORNER/, the worst error of each corner, and with `--report` doc/reports/writeread.rst |
 
 `arasize characterise` sweeps the sg13_hv devices at every corner of the limits file, and their leakage also at 85 °C. It writes gm/ID, ID/W, gds/ID, vth and gate capacitance tables, the current's sensitivity to the drawn length and width, leakage into a held node, and the cap_cmim density. `--workers N` sets the number of parallel ngspice runs, one thread each. `make tables` rewrites the committed tables. CI runs `make characterise` into build/tables, and signoff's rebuilt check compares the two. arasize/tables.py reads and interpolates them. doc/reports/characterisation.rst gives the grid, the run time and the cross-checks.
 
 `arasize size` evaluates the closed forms of kT/C noise, pedestal, droop, settling, follower gain and INL, headroom, offset, supply current and area on the tables at every corner. It sizes the storage capacitor, the write gate and its half-size dummies, the select switch, the follower and its bias mirror so that every binding row holds with a margin of 1.25 at its worst corner, and prints a table of row, limit, prediction, worst corner and margin. It writes design/aram8.json with the sizes and every row's figure at every corner. An infeasible specification is an error that names the row. `make design` rewrites the committed sizes file, and CI runs `make size` into build/design, which signoff's rebuilt check compares with it. doc/reports/sizing.rst gives the sizes, the predictions and their cross-checks.
+
+`arasize refine` corrects the closed forms with the schematic benches and sizes again. Each round netlists the current sizes into copies of the schematics and benches in build/refine/roundN, and runs readback, pedestal (also with the dummies removed), droop at 85 °C, settle, supply, noise and 400 follower pairs at the corner that the closed form calls worst for each row, one ngspice thread a run and `--workers N` runs at a time. The ratio of simulated to predicted value of each signed quantity (time to 1 mV of each edge, pedestal at 0.6 V and 2.4 V, droop, follower gain, offset sigma and sampled noise) corrects its form when the prediction exceeds a tenth of the row's limit. COBYQA (scipy.optimize.minimize, at most 200 evaluations) then minimises the block's area over the unit capacitance and the widths of the write gate, select switch, follower finger and mirror unit, each rounded up to its grid, for the current lengths and counts and for each of them stepped once either way. The constraints are every binding row at a margin of 1.25, the write and select rules, the headroom rule and an offset sigma of at most 1.5 mV. Refinement stops when a round leaves every size in place, and a fifth round, a failed run or an optimiser at its evaluation limit is an error. It prints the table of prediction against simulation and writes design/aram8.refined.json, which the netlist and layout stages read, and doc/reports/agreement.rst. `make refined` rewrites both, and CI runs `make refine` into build/, which signoff's rebuilt check compares with them.
 
 The offset closed form holds the threshold, mobility, length and width terms of the kit's mismatch section. `arasize offset` compares it with one fixed-seed mismatch run of 40 follower pairs at the read point (`--mf-l` and `--mf-ng` try another follower, `--pairs` and `--seed` another sample).
 

@@ -8,7 +8,7 @@ ARASIZE := $(PYTHON) -m arasize.cli
 WORKERS ?= 2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install tables characterise design size refined refine netlist layout signoff lvs-klayout check-coupling writeread-schematic pytest test clean study-body study-gmin study-offset study-tolerance study-edges crossings
+.PHONY: all install tables characterise design size refined refine netlist layout signoff lvs-klayout check-coupling writeread-schematic pytest test clean study-body study-gmin study-offset study-tolerance study-edges study-pedestal crossings
 
 # ------------------------------------------------------------------------------
 # main job
@@ -171,6 +171,22 @@ study-edges: netlist
 	    printf '%-4s %-8s %s\n' $$edge $$corner "$$(grep -E '^(variation_mv|pedestal_06_mv|pedestal_24_mv) ' $$run.txt | tr '\n' ' ')"; \
 	  done; \
 	done | tee $(STUDIES)/edges/summary.txt
+
+# the pedestal at ST split into the write gate's step and the residue of the
+# select cycle that follows it, with and without the dummies, at tt and ff_hot
+study-pedestal: netlist
+	rm -rf $(STUDIES)/pedestal && mkdir -p $(STUDIES)/pedestal
+	$(PYTHON) -c 'import sys; from arasize import simulate; simulate.write_bare(*sys.argv[1:])' \
+	  build/netlist/aram8.spice $(STUDIES)/pedestal/aram8_bare.spice
+	set -o pipefail; for netlist in build/netlist/aram8.spice $(STUDIES)/pedestal/aram8_bare.spice; do \
+	  for corner in tt ff_hot; do \
+	    run=$(STUDIES)/pedestal/$$(basename $$netlist .spice)-$$corner; \
+	    $(ARASIZE) sim benches/studies/pedestal_split.sp --corner $$corner --include $$netlist \
+	      --folder $$run > $$run.txt || exit 1; \
+	    printf '%-10s %-7s %s\n' $$(basename $$netlist .spice) $$corner \
+	      "$$(grep -E '^(gate_mv|select_mv)_[048] ' $$run.txt | tr '\n' ' ')"; \
+	  done; \
+	done | tee $(STUDIES)/pedestal/summary.txt
 
 # process and cap corner pairs of the crossings, then ss and ff against the other cap
 CROSSINGS      := tt:typ ss:wcs ff:bcs fs:wcs sf:bcs ss:bcs ff:wcs

@@ -88,8 +88,9 @@ cover marked *not built yet* comes with a later part and is listed in
        test_optimiser_at_its_evaluation_limit_is_an_error,
        test_trial_steps_off_the_grid_are_evaluated_on_it,
        test_two_rounds_on_one_row, test_fifth_round_is_an_error,
-       test_bench_result_without_its_figure_is_an_error; tests/test_simulate.py
-       for missing and garbled bench logs
+       test_bench_result_without_its_figure_is_an_error,
+       test_committed_corrected_margins_are_the_benches_margins;
+       tests/test_simulate.py for missing and garbled bench logs
    * - R6
      - medium
      - At ngspice's default tolerances a held 2.4 V node gains 1.3 mV in every

@@ -244,3 +244,67 @@ def test_agreement_table_lists_every_quantity():
     assert lines[0].split()[:3] == ["quantity", "unit", "corner"]
     assert len(lines) == 1 + len(refine.QUANTITIES)
     assert all("1.100" in line for line in lines[1:])
+
+
+# ------------------------------------------------------------------------------
+# constraints at their bounds
+# ------------------------------------------------------------------------------
+
+class _Sizer:
+    """Two corners of fixed figures, for the constraints alone."""
+
+    def __init__(self, first: dict, second: dict):
+        self.rows = {}
+        self.corners_figures = {"tt": first, "ff_hot": second}
+
+    def evaluate(self, sizes):
+        figures, details = {}, {}
+        for corner, changes in self.corners_figures.items():
+            figures[corner] = dict(FIGURES, **{key: value for key, value in changes.items() if key in FIGURES})
+            details[corner] = _detail(**{key: value for key, value in changes.items() if key not in FIGURES})
+        return figures, details
+
+
+def _pair(worse: dict, better: dict, reverse: bool) -> _Sizer:
+    pair = [worse, better]
+    if reverse:
+        pair.reverse()
+    return _Sizer(*pair)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_rise_time_just_past_its_margin_fails_in_either_corner(reverse):
+    # 1 us over 1.25 is 0.8 us
+    slow = Problem(_pair({"rise_us": 0.801}, {"rise_us": 0.5}, reverse), {}, ("settle_rise",))
+    fast = Problem(_pair({"rise_us": 0.799}, {"rise_us": 0.5}, reverse), {}, ("settle_rise",))
+    assert slow.constraints(None)["settle_rise"] < 0 < fast.constraints(None)["settle_rise"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_offset_just_past_its_hold_fails_in_either_corner(reverse):
+    high = Problem(_pair({"offset": 1.51}, {"offset": 1.2}, reverse), {}, ("offset_hold",))
+    low = Problem(_pair({"offset": 1.49}, {"offset": 1.2}, reverse), {}, ("offset_hold",))
+    assert high.constraints(None)["offset_hold"] < 0 < low.constraints(None)["offset_hold"]
+
+
+def test_unknown_constraint_is_an_error():
+    with pytest.raises(RefineError, match="no constraint 'speed'"):
+        Problem(_Sizer({}, {}), {}, ("speed",)).constraints(None)
+
+
+# ------------------------------------------------------------------------------
+# committed refined sizes
+# ------------------------------------------------------------------------------
+
+def test_committed_corrected_margins_are_the_benches_margins():
+    # the last round simulated the refined sizes, so each corrected form must read what
+    # its bench read there
+    import json
+    data = json.loads((ROOT / "design" / "aram8.refined.json").read_text())
+    last = data["refine"]["rounds"][-1]["simulated_margins"]
+    corrected = data["refine"]["corrected_margins"]
+    for row in ("settle_rise", "droop"):
+        assert corrected[row] == pytest.approx(last[row]["margin"], rel=0.02), row
+    assert data["refine"]["rounds"][-1]["sizes"] == data["refine"]["sizes"]
+    for row, entry in last.items():
+        assert entry["margin"] >= size.MARGIN, row

@@ -119,6 +119,9 @@ to 47 s. Its nine COBYQA runs a round took 534 and 724 evaluations of the
 closed forms in all, about 0.04 s each. ``make refined`` with two workers on
 four free cores took 110 s.
 
+``make study-pedestal``, four runs of the split pedestal deck, took 40 s on
+three cores on 2026-12-22.
+
 ``make study-edges``, ten runs of the pedestal bench, took 95 s on one
 core pair on 2026-12-22.
 

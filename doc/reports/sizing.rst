@@ -379,4 +379,27 @@ at 0.6 V and 0.85 of the PMOS charge at 2.4 V, which no split of the charge
 between VIN and ST can give. The charge split alone is therefore not the
 missing term. WRB rises before WRD falls, so the PMOS overlap kick lands while
 the NMOS still holds ST; that moves the 0.6 V step by about -0.6 mV but not
-the 2.4 V step, and the form is left as it is.
+the 2.4 V step.
+
+``make study-pedestal`` reads ST of cell 0 80 ns after WR falls, before the
+write slot's select ends, and again at the read. The table below gives its
+run of 2026-12-22 at the refined sizes: the write gate's own step, and the
+residue that the select cycle between the two leaves on ST. While the cell
+is deselected OUT rises, and ST follows it by 54 to 76 mV through the
+follower's gate before it comes back at the read.
+
+==========  =======  ========================  ========================
+netlist     corner   gate step, 0.6/1.5/2.4 V  select residue, same
+==========  =======  ========================  ========================
+dummies     tt       -0.26 / -0.21 / -0.17 mV  -0.54 / -0.01 / -0.02 mV
+dummies     ff_hot   -0.29 / -0.26 / -0.23 mV  -0.05 / -0.56 / -0.19 mV
+no dummies  tt       -2.84 / -1.46 / +0.70 mV  -0.77 / -0.82 / -0.02 mV
+no dummies  ff_hot   -3.31 / -1.60 / +0.95 mV  -0.08 / -0.03 / -0.19 mV
+==========  =======  ========================  ========================
+
+The select residue is up to 0.8 mV, moves from level to level without a
+trend, and is not in any form. It is part of the pedestal that the bench
+reads at OUT, which is why the with-dummies variation on the bench (0.49 to
+0.68 mV) is set more by it than by the gate. The gate step alone still
+misses the form without dummies, by 1.35 to 1.37 times at 0.6 V and by 5 to
+9 times at 2.4 V, so the form is left as it is and the miss stays listed.

@@ -75,6 +75,7 @@ The studies below run outside CI and are reported in doc/reports/.
 | make study-body | one cell read at nine levels with its follower well on OUT and on VSS, at the five corners |
 | make study-gmin | one cell holding 2.4 V for 1 ms at three values of gmin and three temperatures |
 | make study-edges | the pedestal bench with 1 ns and 10 ns edges on every control pin, at the five corners |
+| make study-pedestal | the pedestal at ST split into the write gate's step and the select cycle's residue, with and without the dummies, at tt and ff_hot |
 | make study-offset | the offset closed form against 40 and 400 follower pairs at two seeds, at the sized follower and at 40/0.4 um, at tt and ff_hot |
 | make study-tolerance | the alternating pattern held over sixteen read cycles at tt, at the limits file's tolerances, at reltol=1e-5 with chgtol=1e-18, and at ngspice's defaults |
 | make crossings | the settle bench at every MOS corner with its cap corner at -20 °C and 85 °C, and ss and ff against the other cap corner, all at 3.3 V |

@@ -103,6 +103,15 @@ to 20 s and the noise runs up to 2 s, two at a time. ``make lvs-klayout``
 then took 5.7 s and 5.3 s, and ``make writeread-schematic`` ran its three
 corners side by side on the two cores in 140 to 220 s each.
 
+After ``arasize refine`` landed, ``.ci/run`` of commit 479d09e on a fresh
+clone under ``taskset -c 0,1`` took 15 min 13 s on 2026-12-22, while another
+clone ran on two other cores of the same machine. It ran 550 pytest tests
+(79 s). ``make refine`` made its 20 ngspice runs in 123 s with two workers,
+and signoff's rebuilt check found the refined sizes and the agreement table
+equal to the committed ones. ``signoff run`` took drc 29 s, spec 344 s and
+faults 222 s, and ended SIGNOFF OPEN. ``make writeread-schematic`` took 68
+to 109 s a corner.
+
 4 Other runs
 ------------
 

@@ -8,7 +8,7 @@ ARASIZE := $(PYTHON) -m arasize.cli
 WORKERS ?= 2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install tables characterise design size refined refine netlist layout signoff lvs-klayout check-coupling writeread-schematic pytest test clean study-body study-gmin study-offset study-tolerance study-edges study-pedestal crossings
+.PHONY: study-shields all install tables characterise design size refined refine netlist layout signoff lvs-klayout check-coupling writeread-schematic pytest test clean study-body study-gmin study-offset study-tolerance study-edges study-pedestal crossings
 
 # ------------------------------------------------------------------------------
 # main job
@@ -61,10 +61,11 @@ signoff: characterise size refine netlist layout
 lvs-klayout: netlist layout
 	$(ARASIZE) lvs
 
-# couplings onto ST in signoff's extraction of the cell, against their budgets
+# couplings onto ST in signoff's extraction of the cell and the array, against their budgets
 check-coupling: netlist layout
-	signoff extract signoff/aram8.toml aram_cell
+	signoff extract signoff/aram8.toml aram_cell aram_array
 	$(ARASIZE) coupling build/extracted/aram_cell.spice
+	$(ARASIZE) coupling build/extracted/aram_array.spice
 
 # the write-and-read bench on the schematic at the row's corners, with its report
 writeread-schematic: netlist
@@ -205,3 +206,47 @@ crossings: netlist
 	    printf '%-3s %-4s %4s  %s\n' $$process $$cap $$temp "$$(grep -E '^(rise_mv|fall_mv|rise_us|fall_us) ' $$run.txt | tr '\n' ' ')"; \
 	  done; \
 	done | tee $(STUDIES)/crossings/summary.txt
+
+# ------------------------------------------------------------------------------
+# klayout-pex, in its own environment
+# ------------------------------------------------------------------------------
+
+KPEX_VERSION := 0.6.12
+KPEX_VENV    := build/kpex/venv
+KPEX         := $(KPEX_VENV)/bin/kpex
+KPEX_RUN      = PDK=ihp-sg13g2 $(KPEX) extract --pdk ihp-sg13g2 --2.5D --threads 2
+KPEX_PYTHONS := python3.13 python3.12 python3
+
+# klayout-pex needs Python 3.12 or later, which arasize's own Python is not
+$(KPEX):
+	@python=""; for candidate in $(KPEX_PYTHONS); do \
+	  if command -v $$candidate > /dev/null && $$candidate -c 'import sys; sys.exit(sys.version_info < (3, 12))'; then \
+	    python=$$candidate; break; \
+	  fi; \
+	done; \
+	if [ -z "$$python" ]; then echo "klayout-pex needs Python 3.12 or later, and none of $(KPEX_PYTHONS) is" >&2; exit 1; fi; \
+	echo "klayout-pex $(KPEX_VERSION) into $(KPEX_VENV) with $$($$python --version)"; \
+	rm -rf $(KPEX_VENV) && $$python -m venv $(KPEX_VENV) && \
+	$(KPEX_VENV)/bin/pip install --quiet klayout-pex==$(KPEX_VERSION)
+
+# the array's ST-to-ST coupling from Magic and klayout-pex, and from klayout-pex on
+# a copy with the shields deleted, which must fail
+SHIELDS := $(STUDIES)/shields
+SHIELDS_NETLIST := aram_array__aram_array/aram_array_k25d_pex_netlist.spice
+
+study-shields: netlist layout $(KPEX)
+	rm -rf $(SHIELDS) && mkdir -p $(SHIELDS)/copy
+	cp -r arasize design xschem $(SHIELDS)/copy/
+	patch -d $(SHIELDS)/copy -p1 --quiet < tests/faults/shields_deleted.patch
+	cd $(SHIELDS)/copy && $(PYTHON) -m arasize.cli layout --out gds
+	signoff extract signoff/aram8.toml aram_array
+	$(KPEX_RUN) --gds build/gds/aram_array.gds --cell aram_array --out-dir $(SHIELDS)/shielded > $(SHIELDS)/shielded.log 2>&1
+	$(KPEX_RUN) --gds $(SHIELDS)/copy/gds/aram_array.gds --cell aram_array --out-dir $(SHIELDS)/unshielded \
+	  > $(SHIELDS)/unshielded.log 2>&1
+	set -o pipefail; for run in magic:build/extracted/aram_array.spice shielded:$(SHIELDS)/shielded/$(SHIELDS_NETLIST) \
+	    deleted:$(SHIELDS)/unshielded/$(SHIELDS_NETLIST); do \
+	  $(ARASIZE) coupling $${run#*:} > $(SHIELDS)/$${run%%:*}.txt; \
+	  [ $$? -le 1 ] || { cat $(SHIELDS)/$${run%%:*}.txt >&2; exit 1; }; \
+	  printf '%-9s %s\n' $${run%%:*} "$$(grep '^largest' $(SHIELDS)/$${run%%:*}.txt)"; \
+	done | tee $(SHIELDS)/summary.txt
+	@grep -q '^deleted .*FAIL$$' $(SHIELDS)/summary.txt || { echo "the copy without shields passes the coupling check" >&2; exit 1; }

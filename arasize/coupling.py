@@ -1,7 +1,8 @@
 # ==============================================================================
-# coupling.py   coupling onto the storage node from an extracted cell
+# coupling.py   ST couplings in an extracted cell or array
 # ==============================================================================
 
+import itertools
 import math
 import re
 from dataclasses import dataclass, field
@@ -11,6 +12,7 @@ from arasize import design
 from arasize.kit import KitError
 
 CELL    = "aram_cell"
+ARRAY   = "aram_array"
 STORAGE = "ST"
 VIN     = "VIN"
 WR      = "WR"
@@ -24,9 +26,14 @@ WR_FF        = 0.05
 SPLIT_FF     = 0.1
 STEP_V       = 1.8
 
+# budget between two ST nets of the array, in ppm of C_ST
+PAIR_PPM     = 310
+
 # the limits are "at most", so a figure that lands on one after rounding still holds
 SLACK = 1e-9
 
+ARRAY_CELLS = 8
+ST_NET = re.compile(r"st\[(\d+)\]", re.IGNORECASE)
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?f?", re.IGNORECASE)
 SCALE  = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3,
           "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -47,6 +54,8 @@ class Extraction:
     ports: list[str]
     nets: set[str] = field(default_factory=set)
     couplings: dict[frozenset, float] = field(default_factory=dict)
+    models: set[str] = field(default_factory=set)
+    subcircuits: set[str] = field(default_factory=set)
 
     def between(self, first: str, second: str) -> float:
         for name in (first, second):
@@ -101,18 +110,47 @@ def _device_nets(words: list[str]) -> list[str]:
     return []
 
 
-def read(path, cell: str = CELL) -> Extraction:
-    path = Path(path)
+def _text(path: Path) -> str:
     if not path.is_file():
         raise CouplingError(f"extracted netlist {path} not found")
     try:
-        text = path.read_text()
+        return path.read_text()
     except UnicodeDecodeError:
         raise CouplingError(f"extracted netlist {path} is not text") from None
+
+
+def detect(path) -> str:
+    path = Path(path)
+    names = set()
+    for _, card in _cards(_text(path), path):
+        words = card.split()
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            names.add(words[1].lower())
+
+    # A hierarchical extraction holds both, and its top level misses the
+    # couplings drawn inside each aram_cell, so only a flat one is read.
+    found = [cell for cell in (CELL, ARRAY) if cell in names]
+    if not found:
+        raise CouplingError(f"{path} holds no .subckt {CELL} nor .subckt {ARRAY}")
+    if len(found) > 1:
+        raise CouplingError(f"{path} holds both .subckt {CELL} and .subckt {ARRAY}; "
+                            f"extract one of them, flat, into a netlist of its own")
+    return found[0]
+
+
+def _model(words: list[str]) -> str:
+    nodes = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
+    return nodes[-1].lower() if nodes else ""
+
+
+def read(path, cell: str = CELL) -> Extraction:
+    path = Path(path)
+    text = _text(path)
 
     extraction = None
     inside = False
     capacitors = 0
+    subcircuits = set()
     for number, card in _cards(text, path):
         words = card.split()
         keyword = words[0].lower()
@@ -121,6 +159,8 @@ def read(path, cell: str = CELL) -> Extraction:
         if keyword == ".subckt":
             if inside:
                 raise CouplingError(f"{path} line {number}: a subcircuit inside {cell} is not supported")
+            if len(words) > 1:
+                subcircuits.add(words[1].lower())
             if len(words) > 1 and words[1].lower() == cell.lower():
                 if extraction is not None:
                     raise CouplingError(f"{path} line {number}: a second .subckt {cell}")
@@ -142,6 +182,8 @@ def read(path, cell: str = CELL) -> Extraction:
                 capacitors += 1
         elif inside:
             extraction.nets.update(net.lower() for net in _device_nets(words))
+            if keyword.startswith("x"):
+                extraction.models.add(_model(words))
 
     if extraction is None:
         raise CouplingError(f"{path} holds no .subckt {cell}")
@@ -149,6 +191,7 @@ def read(path, cell: str = CELL) -> Extraction:
         raise CouplingError(f"{path}: .subckt {cell} has no .ends")
     if capacitors == 0:
         raise CouplingError(f"{cell} in {path} holds no capacitor, so it was extracted without parasitics")
+    extraction.subcircuits = subcircuits
     return extraction
 
 
@@ -234,16 +277,122 @@ def evaluate(netlist, sizes=design.DEFAULT, cell: str = CELL, storage: str = STO
     return Result(Path(netlist), storage, corner, c_st_pf, items)
 
 
-def report(result: Result) -> list[str]:
+# ------------------------------------------------------------------------------
+# pairs of ST nets in the array
+# ------------------------------------------------------------------------------
+
+@dataclass
+class ArrayResult:
+    path: Path
+    corner: str
+    c_st_pf: float
+    nets: list[str]
+    items: list[Item]
+
+    @property
+    def largest(self) -> Item:
+        return max(self.items, key=lambda item: item.figure_ff)
+
+    @property
+    def holds(self) -> bool:
+        return all(item.holds for item in self.items)
+
+
+def storage_nets(extraction: Extraction) -> list[str]:
+    found = {}
+    for net in extraction.nets:
+        match = ST_NET.fullmatch(net)
+        if match:
+            found[net] = int(match.group(1))
+    return sorted(found, key=found.get)
+
+
+def check_pairs(extraction: Extraction, c_st_pf: float) -> list[Item]:
+    if not c_st_pf > 0:
+        raise CouplingError(f"C_ST must be positive, not {c_st_pf}")
+    placed = sorted(extraction.models & extraction.subcircuits)
+    if placed:
+        raise CouplingError(f"{extraction.cell} in {extraction.path} places {', '.join(placed)} of the same "
+                            f"netlist; only a flat extraction holds every coupling between ST nets")
+
+    nets = storage_nets(extraction)
+    if not nets:
+        raise CouplingError(f"{extraction.cell} in {extraction.path} names no ST net (ST[0] to ST[7]), "
+                            f"so it has no pair of ST nets to check")
+    missing = [f"ST[{k}]" for k in range(ARRAY_CELLS) if f"st[{k}]" not in nets]
+    if missing:
+        raise CouplingError(f"{extraction.cell} in {extraction.path} has no net {', '.join(missing)}, "
+                            f"so some pairs of ST nets cannot be checked")
+
+    budget_ff = c_st_pf * 1e3 * PAIR_PPM * 1e-6
+    return [Item(f"{first.upper()}-{second.upper()}", extraction.between(first, second) * 1e15,
+                 budget_ff, c_st_pf)
+            for first, second in itertools.combinations(nets, 2)]
+
+
+def evaluate_array(netlist, sizes=design.DEFAULT) -> ArrayResult:
+    corner, c_st_pf = smallest_storage(sizes)
+    extraction = read(netlist, ARRAY)
+    items = check_pairs(extraction, c_st_pf)
+    nets = [net.upper() for net in storage_nets(extraction)]
+    return ArrayResult(Path(netlist), corner, c_st_pf, nets, items)
+
+
+# ------------------------------------------------------------------------------
+# either cell
+# ------------------------------------------------------------------------------
+
+def run(netlist, sizes=design.DEFAULT):
+    if detect(netlist) == ARRAY:
+        return evaluate_array(netlist, sizes)
+    return evaluate(netlist, sizes)
+
+
+# ------------------------------------------------------------------------------
+# report
+# ------------------------------------------------------------------------------
+
+def _flag(item: Item) -> str:
+    return "pass" if item.holds else "FAIL"
+
+
+def _where(result) -> str:
+    return f"C_ST {result.c_st_pf:.4g} pF at {result.corner}, {STEP_V:g} V step"
+
+
+def _array_report(result: ArrayResult) -> list[str]:
+    lines = [f"{item.name:<16} {item.figure_ff:8.4f} fF  {item.error_mv:7.3f} mV  {_flag(item)}"
+             for item in result.items]
+
+    largest = result.largest
+    name = largest.name if largest.figure_ff > 0 else "none"
+    lines.append(f"largest {name}  {largest.figure_ff:.4f} fF  budget {largest.budget_ff:.4f} fF "
+                 f"({PAIR_PPM} ppm of C_ST)  {largest.error_mv:.3f} mV  budget {largest.budget_mv:.3f} mV  "
+                 f"{_flag(largest)}")
+
+    over = [item for item in result.items if not item.holds]
+    if over:
+        lines.append(f"COUPLING FAIL  {len(over)} of {len(result.items)} pairs of ST nets over "
+                     f"{PAIR_PPM} ppm of C_ST in {result.path}, {_where(result)}")
+    else:
+        lines.append(f"COUPLING PASS  all {len(result.items)} pairs of the {len(result.nets)} ST nets within "
+                     f"{PAIR_PPM} ppm of C_ST in {result.path}, {_where(result)}")
+    return lines
+
+
+def report(result) -> list[str]:
+    if isinstance(result, ArrayResult):
+        return _array_report(result)
+
     lines = []
     for item in result.items:
         line = (f"{item.name:<16} {item.figure_ff:8.4f} fF  budget {item.budget_ff:6.4f} fF  "
-                f"{item.error_mv:7.3f} mV  budget {item.budget_mv:5.3f} mV  {'pass' if item.holds else 'FAIL'}")
+                f"{item.error_mv:7.3f} mV  budget {item.budget_mv:5.3f} mV  {_flag(item)}")
         if item.note:
             line += f"  ({item.note})"
         lines.append(line)
 
-    where = f"C_ST {result.c_st_pf:.4g} pF at {result.corner}, {STEP_V:g} V step"
+    where = _where(result)
     over = [item for item in result.items if not item.holds]
     if over:
         lines.append(f"COUPLING FAIL  {len(over)} of {len(result.items)} couplings of {result.storage} "

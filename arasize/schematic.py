@@ -20,6 +20,7 @@ CELLS      = 8
 PORTS = {
     "aram_cell":    "VIN WR SEL ST OUT VDD VSS",
     "aram_capunit": "TOP BOT",
+    "aram_array":   " ".join(f"ST[{k}]" for k in reversed(range(CELLS))) + " VSS",
     "aram8":        "VIN OUT " + " ".join(f"WR[{k}]" for k in reversed(range(CELLS))) + " "
                     + " ".join(f"SEL[{k}]" for k in reversed(range(CELLS))) + " IBIAS VDD VSS",
 }
@@ -99,6 +100,14 @@ def _unit_values(storage: dict) -> dict:
     # capacitance label from them
     side = _number(capacitor.unit_side_um(storage["unit_pf"])) + "e-6"
     return {UNIT_CAP: ("cap_cmim", {"w": side, "l": side})}
+
+
+def _array_values(sizes: dict) -> dict:
+    """The dummy strips of the array's ring and gaps, at the sizes that the layout draws them."""
+    from arasize.layout import array
+    strips = array.strip_sizes(sizes)
+    return {"CD" + name.upper(): ("cap_cmim", {"w": _number(width) + "e-6", "l": _number(length) + "e-6"})
+            for name, (width, length) in strips.items()}
 
 
 # ------------------------------------------------------------------------------
@@ -362,6 +371,44 @@ def _check_block(path: Path, values: dict, lvs: bool = False):
         raise SchematicError(f"{path}: ST[{bare[0]}] has no storage unit")
 
 
+def _check_array(path: Path, values: dict, lvs: bool = False):
+    """aram_array: two storage units on each ST, the dummy strips with both plates on VSS."""
+    blocks = _subckts(path)
+    if set(blocks) != {"aram_array", "aram_capunit"}:
+        raise SchematicError(f"{path} defines {sorted(blocks)}, expected aram_array and aram_capunit")
+    ports, *cards = blocks["aram_array"]
+    if " ".join(ports) != PORTS["aram_array"]:
+        raise SchematicError(f"{path}: aram_array has ports '{' '.join(ports)}', expected '{PORTS['aram_array']}'")
+
+    strip_prefix = _prefix("cap_cmim", lvs)
+    units, strips = {}, {}
+    for card in cards:
+        if card[-1] == "aram_capunit" and len(card) == 4 and card[0].startswith("X"):
+            units[card[0]] = card[1:3]
+        elif card[0].startswith(strip_prefix) and card[0][1:] in values:
+            strips[card[0][1:]] = card
+        else:
+            raise SchematicError(f"{path}: unexpected card '{' '.join(card)}' in aram_array")
+
+    for k in range(CELLS):
+        held = [name for name, nets in units.items() if nets == [f"ST[{k}]", "VSS"]]
+        if len(held) != 2:
+            raise SchematicError(f"{path}: ST[{k}] holds {len(held)} storage units, expected 2")
+    if len(units) != 2 * CELLS:
+        raise SchematicError(f"{path} holds {len(units)} storage units, expected {2 * CELLS}")
+
+    if set(strips) != set(values):
+        raise SchematicError(f"{path} holds dummy strips {sorted(strips)}, expected {sorted(values)}")
+    for name, (model, settings) in values.items():
+        card = strips[name]
+        if card[1:3] != ["VSS", "VSS"]:
+            raise SchematicError(f"{path}: dummy strip {name} is on {' '.join(card[1:3])}, expected VSS VSS")
+        absent = [token for token in [model] + [f"{key}={value}" for key, value in settings.items()]
+                  if token not in card]
+        if absent:
+            raise SchematicError(f"{path}: {card[0]} lacks {' '.join(absent)}")
+
+
 # ------------------------------------------------------------------------------
 # xschem batch run
 # ------------------------------------------------------------------------------
@@ -414,6 +461,7 @@ def netlist(design_path=design.DEFAULT, out_dir="build/netlist", schematic_dir=S
     jobs = {
         "aram_cell":    _cell_values(sizes["devices"]),
         "aram_capunit": _unit_values(sizes["storage"]),
+        "aram_array":   _array_values(sizes),
         "aram8":        _block_values(sizes["devices"]),
     }
     for cell in jobs:
@@ -436,6 +484,8 @@ def netlist(design_path=design.DEFAULT, out_dir="build/netlist", schematic_dir=S
             path = _run_xschem(xschem, rcfile, schematic, folder, lvs)
             if cell == "aram8":
                 _check_block(path, values, lvs)
+            elif cell == "aram_array":
+                _check_array(path, values, lvs)
             else:
                 _check_netlist(path, cell, values, lvs)
             paths.append(path)

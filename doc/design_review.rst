@@ -122,7 +122,10 @@ cover marked *not built yet* comes with a later part and is listed in
      - 36 full-size MIM units with their spacings take 7200 um2 and the devices
        2600 um2, so the 0.01 mm2 row is missed before routing.
      - A ring of narrow dummy MIM strips around the 4 x 4 array.
-     - area stretch row and the common-centroid layout check (not built yet)
+     - aram_array draws the ring as four 3.43 um strips at the units' own
+       gap, matched as cap_cmim devices on VSS by signoff's LVS and
+       ``make lvs-klayout``; the array is 6842 um2 (*ARAM8 capacitor
+       array*, section 2); the area stretch row waits for the block
    * - R10
      - medium
      - A 1 ms droop run at the default time step takes about 6 minutes.
@@ -277,9 +280,16 @@ review's.
        by 0.8 to 1.0 fF, and in a common-centroid array a held sample moves
        by about 6 mV when a neighbouring cell is rewritten by 1.8 V.
      - A VSS shield on TopMetal1 between units of different cells and a
-       budget of 0.17 fF between the storage nodes of any two cells.
-     - the array's extracted ST-to-ST check and the writeread row on the
-       extracted netlist (not built yet)
+       budget of 0.17 fF between the storage nodes of any two cells. The
+       array also puts a dummy MIM strip on VSS under every shield, because
+       klayout-pex counts a sidewall coupling between the MIM plates of two
+       cells that the TopMetal1 shield does not cut.
+     - ``make check-coupling`` on signoff's extraction of aram_array in CI
+       (largest ST-to-ST pair 0.0000 fF against 0.1575 fF), with its tests in
+       tests/test_coupling.py; ``make study-shields`` with klayout-pex
+       (0.0000 fF, and 0.947 fF on a copy without shields, which fails); the
+       shield test of every gap and the fault shields_deleted; the writeread
+       row on the extracted block (not built yet)
    * - L2
      - medium
      - The landed cell put ST 0.912 fF from VIN and 1.778 fF from WRD against
@@ -309,7 +319,10 @@ review's.
      - The unit pitch, the ST drop gap and the shields put the block near
        the 0.01 mm2 stretch row.
      - The area is computed from the rules and measured as drawn.
-     - area stretch row (not built yet)
+     - aram_array as drawn, 77.11 um by 88.735 um (6842 um2) with drop gaps
+       of 6.335 um and shield gaps of 4.01 um, clean on signoff's DRC and
+       the kit's full deck; the area stretch row on the block (not built
+       yet)
 
 A review of the layout code found the three faults below, each shown on the
 landed code and covered by a test of tests/test_layout.py.

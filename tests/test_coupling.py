@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_coupling.py   coupling onto ST from extracted netlists
+# test_coupling.py   ST couplings from extracted cells and arrays
 # ==============================================================================
 
 import json
@@ -211,3 +211,163 @@ def test_main_error_fails(tmp_path, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "arasize: error:" in captured.err
+
+
+# ------------------------------------------------------------------------------
+# pairs of ST nets in aram_array
+# ------------------------------------------------------------------------------
+
+def _array(case, tmp_path, c_st_pf=0.55):
+    return coupling.evaluate_array(CASES / case, _sizes(tmp_path, tt=c_st_pf))
+
+
+def _main(tmp_path, capsys, netlist, c_st_pf=0.55):
+    status = cli.main(["--design", str(_sizes(tmp_path, tt=c_st_pf)), "coupling", str(netlist)])
+    captured = capsys.readouterr()
+    return status, captured.out.splitlines(), captured.err
+
+
+@pytest.mark.parametrize("case, c_st_pf, figure, holds", [
+    ("array_0p16.spice", 0.55, 0.16, True),
+    ("array_0p18.spice", 0.55, 0.18, False),
+    ("array_0p09.spice", 0.3,  0.09, True),
+    ("array_0p10.spice", 0.3,  0.1,  False),
+])
+def test_largest_pair_just_inside_and_outside(tmp_path, capsys, case, c_st_pf, figure, holds):
+    result = _array(case, tmp_path, c_st_pf)
+    assert result.largest.name == "ST[2]-ST[5]"
+    assert result.largest.figure_ff == pytest.approx(figure, abs=1e-9)
+    assert result.largest.holds is holds
+    assert result.holds is holds
+
+    status, lines, _ = _main(tmp_path, capsys, CASES / case, c_st_pf)
+    assert status == (0 if holds else 1)
+    assert lines[-1].startswith("COUPLING PASS  all 28 pairs" if holds else "COUPLING FAIL  1 of 28 pairs")
+    assert f"C_ST {c_st_pf:g} pF at tt" in lines[-1]
+
+
+def test_every_pair_is_printed_once(tmp_path, capsys):
+    status, lines, _ = _main(tmp_path, capsys, CASES / "array_0p16.spice")
+    assert status == 0
+    assert len(lines) == 30
+
+    names = [line.split()[0] for line in lines[:28]]
+    assert names == [f"ST[{i}]-ST[{j}]" for i in range(8) for j in range(i + 1, 8)]
+    assert lines[28].startswith("largest ST[2]-ST[5]  0.1600 fF  budget 0.1705 fF")
+
+
+def test_budget_follows_storage(tmp_path):
+    assert _array("array_0p16.spice", tmp_path, 0.55).largest.budget_ff == pytest.approx(0.1705, rel=1e-12)
+    assert _array("array_0p16.spice", tmp_path, 0.3).largest.budget_ff == pytest.approx(0.093, rel=1e-12)
+
+    result = coupling.evaluate_array(CASES / "array_0p16.spice", _sizes(tmp_path, tt=0.5744, sf_hot=0.5247))
+    assert (result.corner, result.c_st_pf) == ("sf_hot", 0.5247)
+    assert result.largest.budget_ff == pytest.approx(310e-6 * 524.7)
+
+
+def test_pair_error_in_mv_against_hand_calculation(tmp_path, capsys):
+    status, lines, _ = _main(tmp_path, capsys, CASES / "array_0p10.spice")
+    assert status == 0
+
+    # 0.1 fF x 1.8 V / 0.55 pF = 0.32727 mV, budget 0.1705 fF x 1.8 V / 0.55 pF = 0.558 mV
+    pair = next(line for line in lines if line.startswith("ST[2]-ST[5]"))
+    assert float(re.search(r"([\d.]+) mV", pair).group(1)) == pytest.approx(0.327, abs=0.001)
+
+    largest = lines[-2]
+    assert float(re.search(r"budget ([\d.]+) fF", largest).group(1)) == pytest.approx(0.1705, abs=1e-4)
+    error_mv, budget_mv = (float(value) for value in re.findall(r"([\d.]+) mV", largest))
+    assert error_mv == pytest.approx(0.327, abs=0.001)
+    assert budget_mv == pytest.approx(0.558, abs=0.001)
+
+
+@pytest.mark.parametrize("case", ["array_larger_first.spice", "array_larger_last.spice"])
+def test_largest_pair_whichever_comes_first(tmp_path, case):
+    result = _array(case, tmp_path)
+    figures = {item.name: item.figure_ff for item in result.items}
+    assert result.largest.name == "ST[6]-ST[7]"
+    assert result.largest.figure_ff == pytest.approx(0.12, abs=1e-9)
+    assert figures["ST[0]-ST[1]"] == pytest.approx(0.07, abs=1e-9)
+
+
+def test_pair_over_several_cards_adds_up(tmp_path):
+    figures = {item.name: item.figure_ff for item in _array("array_split.spice", tmp_path).items}
+    assert figures["ST[1]-ST[2]"] == pytest.approx(0.13, abs=1e-9)
+    assert figures["ST[1]-ST[3]"] == pytest.approx(0.04, abs=1e-9)
+
+
+def test_couplings_to_other_nets_are_not_pairs(tmp_path, capsys):
+    result = _array("array_0p16.spice", tmp_path)
+    assert len(result.items) == 28
+    assert result.nets == [f"ST[{i}]" for i in range(8)]
+    assert result.holds
+
+    status, lines, _ = _main(tmp_path, capsys, CASES / "array_0p16.spice")
+    assert status == 0
+    assert not any("VSS" in line for line in lines)
+
+
+def test_ports_without_capacitors_are_zero_pairs(tmp_path):
+    figures = {item.name: item.figure_ff for item in _array("array_larger_first.spice", tmp_path).items}
+    assert figures["ST[2]-ST[3]"] == 0.0
+
+
+# ------------------------------------------------------------------------------
+# choice of cell and array failures
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, cell", [
+    ("clean.spice",      "aram_cell"),
+    ("array_0p16.spice", "aram_array"),
+])
+def test_cell_taken_from_subckt(tmp_path, case, cell):
+    assert coupling.detect(CASES / case) == cell
+    result = coupling.run(CASES / case, _sizes(tmp_path, tt=0.55))
+    assert isinstance(result, coupling.ArrayResult) is (cell == "aram_array")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("array_garbled.spice",      r"line 6: capacitor C2 must hold two nets and a value"),
+    ("array_no_st.spice",        r"aram_array in .* names no ST net"),
+    ("array_one_st.spice",       r"aram_array in .* has no net ST\[0\], ST\[1\], ST\[2\], ST\[4\]"),
+    ("array_seven_st.spice",     r"aram_array in .* has no net ST\[7\], so"),
+    ("array_hierarchical.spice", r"aram_array in .* places aram_capunit of the same netlist"),
+    ("both_cells.spice",         r"holds both \.subckt aram_cell and \.subckt aram_array"),
+    ("other_cell.spice",         r"holds no \.subckt aram_cell nor \.subckt aram_array"),
+])
+def test_unreadable_array_fails(tmp_path, capsys, case, message):
+    with pytest.raises(coupling.CouplingError, match=message):
+        coupling.run(CASES / case, _sizes(tmp_path, tt=0.55))
+
+    status, lines, error = _main(tmp_path, capsys, CASES / case)
+    assert status == 2
+    assert lines == []
+    assert len(error.splitlines()) == 1
+    assert error.startswith("arasize: error:")
+    assert re.search(message, error)
+
+
+def test_missing_array_netlist_fails(tmp_path, capsys):
+    status, lines, error = _main(tmp_path, capsys, tmp_path / "aram_array.spice")
+    assert status == 2
+    assert lines == []
+    assert "aram_array.spice not found" in error
+
+
+def test_default_netlist_is_the_cell(tmp_path, capsys, monkeypatch):
+    sizes = _sizes(tmp_path, tt=0.55)
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["--design", str(sizes), "coupling"]) == 2
+    assert "build/extracted/aram_cell.spice not found" in capsys.readouterr().err
+
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    (tmp_path / "build" / "extracted" / "aram_cell.spice").write_text((CASES / "clean.spice").read_text())
+    assert cli.main(["--design", str(sizes), "coupling"]) == 0
+    assert capsys.readouterr().out.splitlines()[-1].startswith("COUPLING PASS  every coupling of ST")
+
+
+def test_array_without_st_pairs_names_no_largest_pair(tmp_path, capsys):
+    status, lines, error = _main(tmp_path, capsys, CASES / "array_none.spice")
+    assert status == 0 and error == ""
+    assert len([line for line in lines if line.startswith("ST[")]) == 28
+    assert lines[-2].startswith("largest none  0.0000 fF")
+    assert lines[-1].startswith("COUPLING PASS")

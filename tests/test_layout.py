@@ -11,8 +11,8 @@ import klayout.rdb as rdb
 import pytest
 
 from arasize import design, kit, layout
-from arasize.capacitor import unit_side_um
-from arasize.layout import layers, primitives
+from arasize.capacitor import capacitance_pf, unit_side_um
+from arasize.layout import array, layers, primitives
 from arasize.layout.primitives import box
 
 CASES = Path(__file__).parent / "cases"
@@ -113,9 +113,9 @@ def test_via_stack_too_small_fails():
 # layout stage
 # ------------------------------------------------------------------------------
 
-def test_build_writes_both_cells(tmp_path):
+def test_build_writes_every_cell(tmp_path):
     paths = layout.build(SIZES, tmp_path)
-    assert sorted(path.name for path in paths) == ["aram_capunit.gds", "aram_cell.gds"]
+    assert sorted(path.name for path in paths) == ["aram_array.gds", "aram_capunit.gds", "aram_cell.gds"]
     for path in paths:
         drawn = db.Layout()
         drawn.read(str(path))
@@ -258,3 +258,123 @@ def test_stacked_cells_pulled_in_fail_nwell_spacing(tmp_path):
     _stack(gds, overlap=0.01)
     counts = _kit_drc(gds, tmp_path / "run", "--table=nwell")
     assert counts.get("NW.b1", 0) > 0, counts
+
+
+# ------------------------------------------------------------------------------
+# capacitor array
+# ------------------------------------------------------------------------------
+
+REFINED = Path(__file__).parents[1] / "design" / "aram8.refined.json"
+
+
+def _halved(sizes: dict) -> dict:
+    sizes["storage"]["unit_pf"] /= 2
+    sizes["storage"]["cs_pf"] /= 2
+    return sizes
+
+
+def _array(sizes: dict):
+    drawn = _layout()
+    return drawn, array.draw_array(drawn, sizes)
+
+
+def test_units_of_a_cell_are_point_symmetric_about_the_centre():
+    places = array.placement()
+    assert sorted(places) == list(range(8))
+    for cell, ((row, column), (other_row, other_column)) in places.items():
+        assert (row + other_row, column + other_column) == (3, 3), cell
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_unit_count_other_than_two_fails(count):
+    sizes = design.load(REFINED)
+    sizes["storage"]["units_per_cell"] = count
+    sizes["storage"]["cs_pf"] = count * sizes["storage"]["unit_pf"]
+    with pytest.raises(primitives.LayoutError, match=f"units_per_cell is {count}, .* exactly 2 units a cell"):
+        array.draw_array(_layout(), sizes)
+
+
+@pytest.mark.parametrize("pattern, message", [
+    (((0, 1, 2, 3), (4, 5, 6, 7), (7, 6, 5, 4)), "must be square"),
+    (((0, 1, 2, 3), (4, 5, 6, 7), (7, 6, 5, 4), (3, 2, 1, 1)), r"cell 0 has 1 units in the pattern"),
+    (((0, 1, 2, 3), (4, 5, 6, 7), (7, 6, 5, 4), (3, 2, 0, 1)), "cell 0 .* not point-symmetric"),
+    (((0, 1, 2, 3), (4, 5, 6, 7), (7, 6, 5, 4), (3, 2, 1, 8)), "places cells"),
+])
+def test_pattern_that_common_centroid_cannot_place_fails(pattern, message):
+    with pytest.raises(primitives.LayoutError, match=message):
+        array.placement(pattern)
+
+
+def test_halved_unit_reaches_the_array():
+    full = design.load(REFINED)
+    half = _halved(design.load(REFINED))
+    areas = {}
+    for name, sizes in (("full", full), ("half", half)):
+        drawn, cell = _array(sizes)
+        units = [instance for instance in cell.each_inst() if instance.cell.name == "aram_capunit"]
+        assert len(units) == 16
+        mim = _region(units[0].cell, "MIM")
+        side = mim.bbox().width() / NM
+        assert capacitance_pf(side, side) == pytest.approx(sizes["storage"]["unit_pf"], rel=0.01)
+        areas[name] = side * side
+    assert areas["half"] / areas["full"] == pytest.approx(0.5, rel=0.03)
+    assert array.plan(half).area < array.plan(full).area
+
+
+def test_array_pins_and_no_fill_cover():
+    drawn, cell = _array(design.load(REFINED))
+    texts = {shape.text_string for shape in cell.shapes(layers.index(drawn, "Metal2", "text")).each()}
+    assert texts == {f"ST[{k}]" for k in range(8)} | {"VSS"}
+    outline = cell.bbox()
+    for layer in array.NOFILL:
+        cover = db.Region(cell.shapes(layers.index(drawn, layer, "nofill")))
+        assert cover.bbox() == outline, layer
+        assert cover.area() == outline.area(), layer
+
+
+def _gaps(found) -> list[tuple[db.DBox, str]]:
+    """The gap between every two units side by side, with the axis across it."""
+    side = found.side
+    gaps = []
+    for (row, column), (x, y) in found.units.items():
+        if (row, column + 1) in found.units:
+            right = found.units[(row, column + 1)][0]
+            gaps.append((box(x + side, y, right, y + side), "x"))
+        if (row + 1, column) in found.units:
+            low = found.units[(row + 1, column)][1]
+            gaps.append((box(x, low + side, x + side, y), "y"))
+    return gaps
+
+
+def test_every_gap_between_cells_is_shielded():
+    sizes = design.load(REFINED)
+    found = array.plan(sizes)
+    drawn, cell = _array(sizes)
+    top_metal = _region(cell, "TopMetal1")
+    plates = top_metal.interacting(db.Region([db.DBox(x + 1, y + 1, x + found.side - 1, y + found.side - 1)
+                                              .to_itype(primitives.DBU) for x, y in found.units.values()]))
+    shields = top_metal - plates
+    strips = _region(cell, "MIM")
+
+    gaps = _gaps(found)
+    assert len(gaps) == 24
+    for gap, across in gaps:
+        # every line across the gap meets a shield on TopMetal1 and a dummy strip of MIM
+        length = gap.height() if across == "x" else gap.width()
+        for step in range(1, int(length / 0.5)):
+            if across == "x":
+                line = box(gap.left, gap.bottom + step * 0.5, gap.right, gap.bottom + step * 0.5 + 0.01)
+            else:
+                line = box(gap.left + step * 0.5, gap.bottom, gap.left + step * 0.5 + 0.01, gap.top)
+            probe = db.Region(line.to_itype(primitives.DBU))
+            assert not (probe & shields).is_empty(), f"no TopMetal1 shield across {gap}"
+            assert not (probe & strips).is_empty(), f"no MIM strip across {gap}"
+
+
+def test_halved_array_is_clean_on_the_kit_deck(tmp_path):
+    drawn, cell = _array(_halved(design.load(REFINED)))
+    stack = drawn.create_cell("stack")
+    stack.insert(db.DCellInstArray(cell.cell_index(), db.DTrans()))
+    gds = tmp_path / "stack.gds"
+    drawn.write(str(gds))
+    assert _kit_drc(gds, tmp_path / "run", "--no_density") == {}

@@ -132,9 +132,12 @@ def test_one_changed_width_changes_one_device(tmp_path, schematics, benches):
     assert len(changed) == 1
     assert changed[0][0].startswith("XMF ") and f" w={width:g}u " in changed[0][0]
     assert changed[0][1].startswith("XMF ") and f" w={width + 4:g}u " in changed[0][1]
+    assert [path.name for path in plan[:4]] == ["aram_cell.spice", "aram_capunit.spice", "aram_array.spice",
+                                                "aram8.spice"]
     assert plan[1].read_text() == wider[1].read_text()
+    assert plan[2].read_text() == wider[2].read_text()
     # the block netlist carries its own copy of aram_cell, and only its MF moves
-    block = [(old, new) for old, new in zip(plan[2].read_text().splitlines(), wider[2].read_text().splitlines())
+    block = [(old, new) for old, new in zip(plan[3].read_text().splitlines(), wider[3].read_text().splitlines())
              if old != new]
     assert [old.split()[0] for old, _ in block] == ["XMF"] and block[0][1] == changed[0][1]
 
@@ -150,7 +153,7 @@ def test_lvs_netlists_are_the_ngspice_ones_as_m_cards(tmp_path, schematics, benc
     data = json.loads(SIZES.read_text())
     written = _netlist(SIZES, tmp_path / "netlist", schematics, benches)
     assert sorted(path.name for path in (tmp_path / "netlist" / "lvs").iterdir()) == \
-        ["aram8.spice", "aram_capunit.spice", "aram_cell.spice"]
+        ["aram8.spice", "aram_array.spice", "aram_capunit.spice", "aram_cell.spice"]
 
     cell = written["lvs/aram_cell.spice"].read_text().splitlines()
     assert ".subckt aram_cell VIN WR SEL ST OUT VDD VSS" in cell
@@ -166,7 +169,7 @@ def test_lvs_netlists_are_the_ngspice_ones_as_m_cards(tmp_path, schematics, benc
     assert f"CC1 TOP BOT cap_cmim w={_side()}e-6 l={_side()}e-6 m=1" in unit
 
     # every card as in the ngspice netlist, with M or C in place of the X
-    for name in ("aram_cell.spice", "aram_capunit.spice", "aram8.spice"):
+    for name in ("aram_cell.spice", "aram_capunit.spice", "aram_array.spice", "aram8.spice"):
         ngspice, lvs = _cards(written[name]), _cards(written[f"lvs/{name}"])
         for card in lvs.values():
             if card[0] in ("M", "C"):
@@ -406,7 +409,62 @@ def _expanded(pin: str) -> list[str]:
     return [f"{bus[1]}[{k}]" for k in range(high, low - 1, -1)]
 
 
-@pytest.mark.parametrize("cell", ["aram8", "aram_cell", "aram_capunit"])
+@pytest.mark.parametrize("cell", ["aram8", "aram_cell", "aram_capunit", "aram_array"])
 def test_symbol_pins_are_the_ports(cell):
     pins = re.findall(r"^B 5 .*\{name=(\S+) dir=\w+\}$", (SCHEMATICS / f"{cell}.sym").read_text(), re.M)
     assert [net for pin in pins for net in _expanded(pin)] == schematic.PORTS[cell].split()
+
+
+# ------------------------------------------------------------------------------
+# capacitor array
+# ------------------------------------------------------------------------------
+
+def test_array_netlist_holds_two_units_a_cell_and_the_strips(tmp_path, schematics, benches):
+    from arasize.layout import array
+    written = _netlist(SIZES, tmp_path / "netlist", schematics, benches)
+    for name, prefix in (("aram_array.spice", "X"), ("lvs/aram_array.spice", "C")):
+        blocks = schematic._subckts(written[name])
+        ports, *cards = blocks["aram_array"]
+        assert " ".join(ports) == schematic.PORTS["aram_array"]
+        units = [card for card in cards if card[-1] == "aram_capunit"]
+        assert sorted(card[1] for card in units) == sorted(f"ST[{k}]" for k in range(8) for _ in range(2))
+        strips = {card[0]: card for card in cards if card[-1] != "aram_capunit"}
+        expected = array.strip_sizes(design.load(SIZES))
+        assert len(strips) == len(expected) == 44
+        for strip, (width, length) in expected.items():
+            card = strips[prefix + "CD" + strip.upper()]
+            assert card[1:4] == ["VSS", "VSS", "cap_cmim"]
+            assert f"w={schematic._number(width)}e-6" in card and f"l={schematic._number(length)}e-6" in card
+
+
+def test_array_strips_follow_the_unit(tmp_path, schematics, benches):
+    def halve(data):
+        data["storage"]["unit_pf"] /= 2
+        data["storage"]["cs_pf"] /= 2
+    written = _netlist(_sizes(tmp_path, halve), tmp_path / "netlist", schematics, benches)
+    cards = _cards(written["aram_array.spice"])
+    full = _cards(_netlist(SIZES, tmp_path / "full", schematics, benches)["aram_array.spice"])
+    assert cards["XCDBOTTOM"] != full["XCDBOTTOM"]
+    assert cards["XCDV00"] != full["XCDV00"]
+
+
+def test_array_cell_with_one_unit_fails(tmp_path, schematics, benches):
+    path = schematics / "aram_array.sch"
+    lines = path.read_text().splitlines(keepends=True)
+    for index, line in enumerate(lines):
+        if line.rstrip().endswith("{name=XC5B}"):
+            assert "lab=ST[5]}" in lines[index + 1]
+            lines[index + 1] = lines[index + 1].replace("lab=ST[5]}", "lab=ST[6]}")
+    path.write_text("".join(lines))
+    with pytest.raises(schematic.SchematicError, match=r"ST\[5\] holds 1 storage units, expected 2"):
+        schematic.netlist(SIZES, tmp_path / "netlist", schematics, benches)
+
+
+def test_array_strip_off_vss_fails(tmp_path, schematics, benches):
+    path = schematics / "aram_array.sch"
+    text = path.read_text()
+    start = text.index("{name=CDV21")
+    pin = text.index("lab=VSS}", start)
+    path.write_text(text[:pin] + "lab=ST[2]}" + text[pin + len("lab=VSS}"):])
+    with pytest.raises(schematic.SchematicError, match=r"dummy strip CDV21 is on"):
+        schematic.netlist(SIZES, tmp_path / "netlist", schematics, benches)

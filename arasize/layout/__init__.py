@@ -8,10 +8,11 @@ import klayout.db as db
 
 from arasize import design
 from arasize.layout.aram_cell import draw_cell
+from arasize.layout.array import draw_array
 from arasize.layout.capunit import draw_capunit
 from arasize.layout.primitives import DBU
 
-CELLS = {"aram_cell": draw_cell, "aram_capunit": draw_capunit}
+CELLS = {"aram_cell": draw_cell, "aram_capunit": draw_capunit, "aram_array": draw_array}
 
 
 def build(design_path, out_dir) -> list[Path]:

@@ -156,7 +156,11 @@ a margin of 1.19 on the 1 us read. The fall takes 0.245 us at ff_hot and
 
 Each fault below is a patch in tests/faults against the schematic sources,
 netlisted again with ``make netlist`` and judged on the schematic item of
-its row. The figures are those of the same ``signoff run``, whose faults
+its row. cap_halved halves the storage unit in the refined sizes file
+instead, keeping two units a cell, so the capacitor array follows it too
+(*ARAM8 capacitor array*); the figures below were taken with the earlier
+patch, which removed the second unit of every cell from the schematic, and
+the present one gave 7.39 mV at ff_hot in the signoff run of 2026-12-22. The figures are those of the same ``signoff run``, whose faults
 check took 314 s with the layout fault width_drawn of *ARAM8 cell layouts*.
 
 ===================  ===========  ==============================  ======================

@@ -33,6 +33,9 @@ ntap ring run beside the trunk on Metal2, between it and the dummies' gate
 lines. The only lines next to the trunk are the write gates' own gate lines,
 WRD below the tracks and WRB above them, which are drawn alike.
 
+The sixteen aram_capunit cells of the block sit in aram_array, whose
+geometry, checks and couplings are given in *ARAM8 capacitor array*.
+
 2 Checks
 --------
 

@@ -39,11 +39,11 @@ The table below lists the stages that exist today.
 | arasize characterise | kit models, signoff/aram8.limits.toml | tables/CORNER/{nmos,pmos,leakage,cap}.csv |
 | arasize size | tables/, signoff/aram8.limits.toml | design/aram8.json with the closed-form sizes and the predicted figures |
 | arasize refine | design/aram8.json, tables/, xschem/, benches/, signoff/aram8.limits.toml | build/refine/roundN/, design/aram8.refined.json and doc/reports/agreement.rst |
-| arasize netlist | design/aram8.refined.json, xschem/*.sch, benches/*.sp | sizes in the schematics, bias, load and well in the benches, build/netlist/{aram_cell,aram_capunit,aram8}.spice, and the LVS netlists build/netlist/lvs/{aram_cell,aram_capunit,aram8}.spice |
-| arasize layout | design/aram8.refined.json | build/gds/aram_cell.gds, build/gds/aram_capunit.gds |
+| arasize netlist | design/aram8.refined.json, xschem/*.sch, benches/*.sp | sizes in the schematics, bias, load and well in the benches, build/netlist/{aram_cell,aram_capunit,aram_array,aram8}.spice, and the LVS netlists build/netlist/lvs/{aram_cell,aram_capunit,aram_array,aram8}.spice |
+| arasize layout | design/aram8.refined.json | build/gds/aram_cell.gds, build/gds/aram_capunit.gds, build/gds/aram_array.gds |
 | make signoff | build/ | build/signoff/aram8/report.json |
 | arasize lvs | build/gds/, build/netlist/lvs/ | build/lvs-klayout/{cell}/, one outcome line per drawn cell |
-| arasize coupling | build/extracted/aram_cell.spice, design/aram8.refined.json | the couplings onto ST against their budgets |
+| arasize coupling NETLIST | an extracted aram_cell or aram_array, design/aram8.refined.json | the couplings onto ST, or between every two ST nets, against their budgets |
 | arasize sim DECK | a deck, signoff/aram8.limits.toml | build/sim/run/, figures on standard output |
 | arasize offset | design/aram8.refined.json, tables/, signoff/aram8.limits.toml | build/offset/, predicted and sampled offset sigma |
 | arasize writeread | benches/writeread.sp, build/netlist/aram8.spice, signoff/aram8.limits.toml | build/writeread/CORNER/, the worst error of each corner, and with `--report` doc/reports/writeread.rst |
@@ -62,9 +62,11 @@ The block schematic xschem/aram8.sch holds the eight cells, their storage units 
 
 `arasize layout` draws aram_cell and aram_capunit from the project's own primitives in klayout.db. The hv NMOS and the ntap ring carry no nSD, because the kit's KLayout LVS deck drops every gate under it. In aram_cell the follower sits in its own ntap ring on OUT, the NMOS switches in a ptap ring and the PMOS switches in an ntap ring on VDD. The well margins at the top and bottom edges are half of NW.b1, so cells can be stacked either way up, and the top pins (SEL, WR, ST) end half of Mn.b below the edge. ST runs on one Metal2 trunk from the follower's gate to its top pin, with no Metal3 track, and the ST columns of each write gate and its dummy are joined on Metal1 at the devices' feet. doc/reports/layout.rst gives the cells' checks and couplings.
 
+aram_array holds the sixteen storage units, two a cell point-symmetric about the centre, inside a ring of dummy MIM strips on VSS. Every gap between units carries a VSS shield on TopMetal1 with a dummy MIM strip under it, and each ST drops through a hole in the Metal5 VSS plane to a Metal4 lane between VSS, then leaves on Metal2 at the array's lower edge. The unit size comes from the sizes file, and any count other than two units a cell is an error. doc/reports/array.rst gives its geometry, checks and couplings.
+
 `make lvs-klayout`, which `make test` runs after signoff, compares every cell that the layout stage draws with its LVS netlist (xschem's LVS mode, with the MOSFETs as M cards) on the kit's KLayout LVS deck in deep mode, and fails unless each run ends with "Comparison mode: PASS (netlists match)."
 
-`make check-coupling`, which `make test` runs after it, extracts aram_cell with `signoff extract` and holds the couplings of ST to their budgets: at most 0.3 fF to VIN, 0.05 fF to WR, and 0.1 fF between the WRB and WRD terms, each for 0.55 pF on ST and scaled to the least C_ST of design/aram8.json. It fails when a coupling is over budget or the netlist cannot be read.
+`make check-coupling`, which `make test` runs after it, extracts aram_cell and aram_array with `signoff extract`. In the cell it holds the couplings of ST to their budgets: at most 0.3 fF to VIN, 0.05 fF to WR, and 0.1 fF between the WRB and WRD terms, each for 0.55 pF on ST and scaled to the least C_ST of the sizes file. In the array it prints the capacitance between every two of ST[0] to ST[7] and holds the largest pair to 310 ppm of that C_ST (0.17 fF at 0.55 pF). `arasize coupling` takes the check from the netlist's own .subckt, and fails when a coupling is over budget or the netlist cannot be read.
 
 `arasize sim` runs one ngspice deck at one corner of the limits file. It adds the corner's model sections, the temperature and the options of the limits file's [spice] section to the deck, copies the kit's .spiceinit into the run folder and runs ngspice with one thread. A deck that sets its own models, temperature or options is refused, so that every simulation of the project uses the sign-off options. `--option gmin=1e-12` replaces one option for a study, and `--temp`, `--process` and `--cap` override the corner's temperature, MOS section and cap section.
 
@@ -78,6 +80,7 @@ The studies below run outside CI and are reported in doc/reports/.
 | make study-pedestal | the pedestal at ST split into the write gate's step and the select cycle's residue, with and without the dummies, at tt and ff_hot |
 | make study-offset | the offset closed form against 40 and 400 follower pairs at two seeds, at the sized follower and at 40/0.4 um, at tt and ff_hot |
 | make study-tolerance | the alternating pattern held over sixteen read cycles at tt, at the limits file's tolerances, at reltol=1e-5 with chgtol=1e-18, and at ngspice's defaults |
+| make study-shields | the array's ST-to-ST coupling from Magic and from klayout-pex 2.5D, and from klayout-pex on a copy with tests/faults/shields_deleted.patch applied, which must fail; klayout-pex 0.6.12 goes into build/kpex/venv under Python 3.12 or later |
 | make crossings | the settle bench at every MOS corner with its cap corner at -20 °C and 85 °C, and ss and ff against the other cap corner, all at 3.3 V |
 
 ## 4 Repository

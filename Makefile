@@ -8,7 +8,32 @@ ARASIZE := $(PYTHON) -m arasize.cli
 WORKERS ?= 2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: study-shields all install tables characterise design size refined refine netlist layout signoff lvs-klayout check-coupling writeread-schematic pytest test clean study-body study-gmin study-offset study-tolerance study-edges study-pedestal crossings
+.DEFAULT_GOAL := all
+
+.PHONY: study-shields check-coupling-kpex all install tables characterise design size refined refine netlist layout signoff lvs-klayout check-coupling writeread-schematic pytest test clean study-body study-gmin study-offset study-tolerance study-edges study-pedestal crossings
+
+# ------------------------------------------------------------------------------
+# klayout-pex, in its own environment
+# ------------------------------------------------------------------------------
+
+KPEX_VERSION := 0.6.12
+KPEX_VENV    := build/kpex/venv
+KPEX         := $(KPEX_VENV)/bin/kpex
+KPEX_RUN      = PDK=ihp-sg13g2 $(KPEX) extract --pdk ihp-sg13g2 --2.5D --threads 2
+KPEX_PYTHONS := python3.13 python3.12 python3
+KPEX_NETLIST := aram_array__aram_array/aram_array_k25d_pex_netlist.spice
+
+# klayout-pex needs Python 3.12 or later, which arasize's own Python is not
+$(KPEX):
+	@python=""; for candidate in $(KPEX_PYTHONS); do \
+	  if command -v $$candidate > /dev/null && $$candidate -c 'import sys; sys.exit(sys.version_info < (3, 12))'; then \
+	    python=$$candidate; break; \
+	  fi; \
+	done; \
+	if [ -z "$$python" ]; then echo "klayout-pex needs Python 3.12 or later, and none of $(KPEX_PYTHONS) is" >&2; exit 1; fi; \
+	echo "klayout-pex $(KPEX_VERSION) into $(KPEX_VENV) with $$($$python --version)"; \
+	rm -rf $(KPEX_VENV) && $$python -m venv $(KPEX_VENV) && \
+	$(KPEX_VENV)/bin/pip install --quiet klayout-pex==$(KPEX_VERSION)
 
 # ------------------------------------------------------------------------------
 # main job
@@ -62,10 +87,18 @@ lvs-klayout: netlist layout
 	$(ARASIZE) lvs
 
 # couplings onto ST in signoff's extraction of the cell and the array, against their budgets
-check-coupling: netlist layout
+check-coupling: netlist layout check-coupling-kpex
 	signoff extract signoff/aram8.toml aram_cell aram_array
 	$(ARASIZE) coupling build/extracted/aram_cell.spice
 	$(ARASIZE) coupling build/extracted/aram_array.spice
+
+# The array's ST pairs again from klayout-pex, because signoff's Magic reads the
+# nofill layers over the array as obstructions and loses the metal under them.
+check-coupling-kpex: layout $(KPEX)
+	rm -rf build/kpex/aram_array && mkdir -p build/kpex
+	$(KPEX_RUN) --gds build/gds/aram_array.gds --cell aram_array --out-dir build/kpex/aram_array \
+	  > build/kpex/aram_array.log 2>&1 || { tail -20 build/kpex/aram_array.log >&2; exit 1; }
+	$(ARASIZE) coupling build/kpex/aram_array/$(KPEX_NETLIST)
 
 # the write-and-read bench on the schematic at the row's corners, with its report
 writeread-schematic: netlist
@@ -78,7 +111,7 @@ writeread-schematic: netlist
 pytest:
 	$(PYTHON) -m pytest -q
 
-test: install pytest signoff lvs-klayout check-coupling writeread-schematic
+test: install $(KPEX) pytest signoff lvs-klayout check-coupling writeread-schematic
 
 clean:
 	rm -rf build
@@ -207,32 +240,9 @@ crossings: netlist
 	  done; \
 	done | tee $(STUDIES)/crossings/summary.txt
 
-# ------------------------------------------------------------------------------
-# klayout-pex, in its own environment
-# ------------------------------------------------------------------------------
-
-KPEX_VERSION := 0.6.12
-KPEX_VENV    := build/kpex/venv
-KPEX         := $(KPEX_VENV)/bin/kpex
-KPEX_RUN      = PDK=ihp-sg13g2 $(KPEX) extract --pdk ihp-sg13g2 --2.5D --threads 2
-KPEX_PYTHONS := python3.13 python3.12 python3
-
-# klayout-pex needs Python 3.12 or later, which arasize's own Python is not
-$(KPEX):
-	@python=""; for candidate in $(KPEX_PYTHONS); do \
-	  if command -v $$candidate > /dev/null && $$candidate -c 'import sys; sys.exit(sys.version_info < (3, 12))'; then \
-	    python=$$candidate; break; \
-	  fi; \
-	done; \
-	if [ -z "$$python" ]; then echo "klayout-pex needs Python 3.12 or later, and none of $(KPEX_PYTHONS) is" >&2; exit 1; fi; \
-	echo "klayout-pex $(KPEX_VERSION) into $(KPEX_VENV) with $$($$python --version)"; \
-	rm -rf $(KPEX_VENV) && $$python -m venv $(KPEX_VENV) && \
-	$(KPEX_VENV)/bin/pip install --quiet klayout-pex==$(KPEX_VERSION)
-
 # the array's ST-to-ST coupling from Magic and klayout-pex, and from klayout-pex on
 # a copy with the shields deleted, which must fail
 SHIELDS := $(STUDIES)/shields
-SHIELDS_NETLIST := aram_array__aram_array/aram_array_k25d_pex_netlist.spice
 
 study-shields: netlist layout $(KPEX)
 	rm -rf $(SHIELDS) && mkdir -p $(SHIELDS)/copy
@@ -243,8 +253,8 @@ study-shields: netlist layout $(KPEX)
 	$(KPEX_RUN) --gds build/gds/aram_array.gds --cell aram_array --out-dir $(SHIELDS)/shielded > $(SHIELDS)/shielded.log 2>&1
 	$(KPEX_RUN) --gds $(SHIELDS)/copy/gds/aram_array.gds --cell aram_array --out-dir $(SHIELDS)/unshielded \
 	  > $(SHIELDS)/unshielded.log 2>&1
-	set -o pipefail; for run in magic:build/extracted/aram_array.spice shielded:$(SHIELDS)/shielded/$(SHIELDS_NETLIST) \
-	    deleted:$(SHIELDS)/unshielded/$(SHIELDS_NETLIST); do \
+	set -o pipefail; for run in magic:build/extracted/aram_array.spice shielded:$(SHIELDS)/shielded/$(KPEX_NETLIST) \
+	    deleted:$(SHIELDS)/unshielded/$(KPEX_NETLIST); do \
 	  $(ARASIZE) coupling $${run#*:} > $(SHIELDS)/$${run%%:*}.txt; \
 	  [ $$? -le 1 ] || { cat $(SHIELDS)/$${run%%:*}.txt >&2; exit 1; }; \
 	  printf '%-9s %s\n' $${run%%:*} "$$(grep '^largest' $(SHIELDS)/$${run%%:*}.txt)"; \

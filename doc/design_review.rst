@@ -284,12 +284,12 @@ review's.
        array also puts a dummy MIM strip on VSS under every shield, because
        klayout-pex counts a sidewall coupling between the MIM plates of two
        cells that the TopMetal1 shield does not cut.
-     - ``make check-coupling`` on signoff's extraction of aram_array in CI
-       (largest ST-to-ST pair 0.0000 fF against 0.1575 fF), with its tests in
-       tests/test_coupling.py; ``make study-shields`` with klayout-pex
-       (0.0000 fF, and 0.947 fF on a copy without shields, which fails); the
-       shield test of every gap and the fault shields_deleted; the writeread
-       row on the extracted block (not built yet)
+     - ``make check-coupling`` on klayout-pex's and signoff's extraction of
+       aram_array in CI (no ST-to-ST capacitor in either, budget 0.1575 fF),
+       with its tests in tests/test_coupling.py; the faults shields_deleted
+       (the shield test of every gap) and shields_deleted_extracted
+       (klayout-pex, 0.947 fF); the writeread row on the extracted block (not
+       built yet)
    * - L2
      - medium
      - The landed cell put ST 0.912 fF from VIN and 1.778 fF from WRD against

@@ -371,3 +371,17 @@ def test_array_without_st_pairs_names_no_largest_pair(tmp_path, capsys):
     assert len([line for line in lines if line.startswith("ST[")]) == 28
     assert lines[-2].startswith("largest none  0.0000 fF")
     assert lines[-1].startswith("COUPLING PASS")
+
+
+# ------------------------------------------------------------------------------
+# klayout-pex environment
+# ------------------------------------------------------------------------------
+
+def test_kpex_environment_without_a_new_enough_python_fails(tmp_path):
+    import subprocess
+    venv = tmp_path / "venv"
+    result = subprocess.run(["make", "-s", f"{venv}/bin/kpex", f"KPEX_VENV={venv}", "KPEX_PYTHONS=nopython3"],
+                            cwd=Path(__file__).parents[1], capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "klayout-pex needs Python 3.12 or later, and none of nopython3 is" in result.stderr
+    assert not venv.exists()

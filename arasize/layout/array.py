@@ -10,7 +10,8 @@ from arasize.capacitor import unit_side_um
 from arasize.layout.capunit import draw_capunit
 from arasize.layout.layers import index
 from arasize.layout.primitives import (
-    CUTS, DBU, MIM_IN_METAL5, TOPMETAL_ON_VIA, VMIM, VMIM_SPACE, LayoutError, box, cap_cmim, cut_array, draw, grow, label, snap,
+    CUTS, DBU, MIM_IN_METAL5, TOPMETAL_ON_VIA, VMIM, VMIM_SPACE, LayoutError, box, cap_cmim, cut_array, draw, grow,
+    label, snap,
 )
 
 NAME  = "aram_array"

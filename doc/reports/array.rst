@@ -124,6 +124,7 @@ kit's full DRC deck, run_drc.py              0 errors, 20.7 s           run_drc.
 same, array at the halved unit               0 errors, 19.3 s           same, and
                                                                         tests/test_layout.py in CI
 kit's KLayout LVS deck, deep mode            PASS, 4.7 s                ``make lvs-klayout``
+ST-to-ST budget on klayout-pex's extraction  pass, 17 s                 ``make check-coupling-kpex``
 shield in every gap, on TopMetal1 and MIM    24 gaps, every 0.5 um      tests/test_layout.py, fault
                                                                         shields_deleted
 ===========================================  =========================  ==================================
@@ -132,11 +133,11 @@ shield in every gap, on TopMetal1 and MIM    24 gaps, every 0.5 um      tests/te
 -----------
 
 ``make check-coupling`` extracts aram_array with ``signoff extract`` (Magic)
+and with klayout-pex 0.6.12 in its 2.5D mode (``make check-coupling-kpex``),
 and ``arasize coupling`` prints the total capacitance between every pair of
-ST nets. The largest pair is held to 310 ppm of the least C_ST of the sizes
-file, 0.1575 fF at the 0.508 pF of sf_hot, which is 0.56 mV for a neighbour
-rewritten by 1.8 V. ``make study-shields`` runs the same check on the
-klayout-pex 0.6.12 2.5D extraction of the same GDS, and on klayout-pex's
+ST nets of each. The largest pair is held to 310 ppm of the least C_ST of
+the sizes file, 0.1575 fF at the 0.508 pF of sf_hot, which is 0.56 mV for a
+neighbour rewritten by 1.8 V. ``make study-shields`` adds klayout-pex's
 extraction of a copy with tests/faults/shields_deleted.patch applied (both
 the TopMetal1 shields and the MIM strips between units removed). The table
 below gives the largest pair of each run of 2026-12-22.
@@ -150,43 +151,67 @@ klayout-pex 2.5D, copy without shields        ST[5]-ST[6]       0.9468 fF    FAI
 ============================================  ================  ===========  ========
 
 Neither extractor writes a capacitor between two ST nets of the array, so
-there is no ratio to hold within 1.5 there. On the copy without shields 11
-of the 28 pairs are over the budget in klayout-pex. Where both extractors see
-a coupling they agree: two aram_capunit cells at 14.245 um pitch (top plates
-2.9 um apart) give 0.567 fF in Magic and 0.510 fF in klayout-pex, a ratio of
-1.11. That pair was extracted once, by hand, with the extraction script that
-signoff writes and with ``kpex extract --pdk ihp-sg13g2 --2.5D``.
+there is no ratio to take there. Without shields 11 of the 28 pairs are over
+the budget in klayout-pex, and the fault shields_deleted_extracted holds
+that in CI. Signoff's Magic figure of the array is not a second opinion,
+because Magic reads the nofill layers over the array as obstructions and
+loses the metal under them (section 5). Magic run by hand on signoff's own
+flattened GDS with the nofill layers (datatype 23) removed, with the
+extraction script that signoff writes, gives the figures in the table below
+beside klayout-pex. The copy without shields there is an earlier draw with
+the TopMetal1 shields deleted and no MIM strips.
 
-The array adds wiring capacitance to every storage node beside its two
-units. In signoff's extraction ST[k] carries 6.61 to 7.24 fF to VSS and 0.34
-to 0.54 fF to the substrate under the Metal2 stubs, 1.4 to 1.6 % of the
-0.454 pF of the two units. klayout-pex keeps the MIM plates in its netlist
-and gives 478.9 to 492.0 fF from ST to VSS, 24.8 to 37.9 fF over the kit
-model's 454.1 fF for two units, and 0.77 to 1.02 fF to the substrate.
+===========================================  ==================  ==================  =======
+figure                                       Magic, no nofill    klayout-pex         ratio
+===========================================  ==================  ==================  =======
+largest ST pair, array                       none                none                -
+largest ST pair, copy without shields        1.215 fF            0.947 fF            1.28
+                                             (ST[5]-ST[6])       (ST[5]-ST[6])
+ST to VSS over the two units' MIM, ST[2]     33.2 fF             24.8 fF             1.34
+ST to VSS over the two units' MIM, ST[0]     50.7 fF             37.9 fF             1.34
+===========================================  ==================  ==================  =======
+
+klayout-pex keeps the MIM plates in its netlist, so its ST-to-VSS figure is
+taken over the kit model's 454.1 fF of two units. Every ST of the array
+carries 33.2 to 50.7 fF to VSS beside its two units in Magic without the
+nofill layers (24.8 to 37.9 fF in klayout-pex), and 0.84 to 1.09 fF to the
+substrate under its Metal2 stub. Most of it is the Metal4 lanes between
+VSS, about 0.22 fF/um in Magic, so the cell with the longest lanes (ST[0],
+141 um of Metal4) carries the most. That is 7 to 11 % more capacitance on ST
+than the two units, which lowers the droop, the pedestal and the sampled
+noise, and spreads C_ST between cells by 4 %.
 
 5 Findings
 ----------
 
-Magic misses couplings between top plates that lie farther apart than its
-sidewall halo. With the shields deleted, the plates of two cells are 4.92 um
-apart, and the Magic extraction of that copy (TopMetal1 shields deleted on
-an earlier draw of the array, 2026-12-22) gave no ST-to-ST capacitor, so
-``make check-coupling`` passes it, while plates 2.9 um apart give 0.567 fF.
-The copy of the present draw, without the MIM strips either, cannot be
-extracted by ``signoff extract``, because its layout no longer matches the
-schematic. klayout-pex fails the same case. The
-fault shields_deleted is therefore caught in CI by the geometric shield test,
-and the extracted check against both extractors waits for klayout-pex in CI,
-as listed under flow:kpex in signoff/pending.
+Signoff's Magic extraction reads the kit's nofill layers (Metal4.nofill and
+the others, datatype 23) as obstruction types on the metal planes, and the
+metal under them loses its capacitance. In aram_array it gives 6.61 to 7.24
+fF from ST to VSS, where the same GDS without the nofill layers gives 33.2
+to 50.7 fF, and no capacitor between the plates of two cells on the copy
+without shields, where the same copy without the nofill layers gives
+1.215 fF. Its LVS of the array still matches. The nofill layers stay,
+because they keep a chip's metal fill off the storage nodes, so the
+ST-to-ST check is held on klayout-pex's extraction in CI and the Magic row
+is listed as a tool row in signoff/pending. The extracted block will carry
+the same loss on every ST once it includes the array.
 
 The first draw had TopMetal1 shields only. klayout-pex then gave 0.108 fF
 between cells whose units are neighbours up and down, 0.162 fF side by side,
-and 0.270 fF between ST[5] and ST[6], which are neighbours both ways, against
-none in Magic. It came from the sidewall term that
-klayout-pex's technology gives the MIM layer (53.1 aF/um, the Metal5 value)
-between MIM plates 4.01 um apart, which no TopMetal1 shield interrupts. The
-dummy MIM strips under the shields remove it.
+and 0.270 fF between ST[5] and ST[6], which are neighbours both ways. It came
+from the sidewall term that klayout-pex's technology gives the MIM layer
+(53.1 aF/um, the Metal5 value) between MIM plates 4.01 um apart, which no
+TopMetal1 shield interrupts. The dummy MIM strips under the shields remove
+it.
 
-The two extractors differ by a factor of 3.5 to 5 on the ST-to-VSS wiring
-capacitance of the array. Both figures add to C_ST, so neither loosens a
-row, and the comparison is left to the klayout-pex step.
+The first table of section 4 comes from ``make check-coupling`` and ``make
+study-shields``. The Magic runs without the nofill layers were made once, by
+hand, with ``magic -dnull -noconsole -rcfile
+$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`` on the extract.tcl
+that ``signoff extract`` leaves in
+build/signoff/aram8.extract.aram_array/cells/aram_array/, pointed at a copy of
+its flat.gds without the datatype 23 layers. The lane figure of 0.22 fF/um
+is Magic's for a 100 um Metal4 line of 0.3 um in a 0.6 um slot of a VSS
+plane under Metal5 (22.2 fF), which the kit's Magic coefficients give by
+hand as 0.18 fF/um (two sidewalls of 49.5 aF/um over 0.604 um and the
+overlap to Metal5).

@@ -112,6 +112,16 @@ equal to the committed ones. ``signoff run`` took drc 29 s, spec 344 s and
 faults 222 s, and ended SIGNOFF OPEN. ``make writeread-schematic`` took 68
 to 109 s a corner.
 
+After the capacitor array landed, ``.ci/run`` of commit d8f07c1 on a fresh
+clone under ``taskset -c 0,1`` took 25 min 44 s on 2026-12-22, while a
+``signoff run --only faults`` ran on four other cores of the same machine.
+It ran 596 pytest tests (133 s), of which the halved array's DRC on the
+kit's deck takes about 20 s. ``signoff run`` took drc 49 s, lvs 40 s, pex
+40 s, spec 551 s and faults 346 s, and ended SIGNOFF OPEN. ``make
+lvs-klayout`` then took 7.4 s on aram_array. That commit did not yet run
+klayout-pex in CI; ``make check-coupling-kpex`` alone takes 17 s on two
+cores, and the environment it installs 20 s.
+
 4 Other runs
 ------------
 

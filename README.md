@@ -27,6 +27,7 @@ The project needs the tools below on PATH, and the ihp-sg13g2 kit under `$PDK_RO
 | ngspice 45 | simulation with the kit's OSDI models |
 | KLayout 0.30 | the kit's DRC and LVS decks; the `klayout` Python module draws the layouts |
 | Python 3.11 | arasize, with numpy, scipy, pandas, matplotlib and pytest |
+| Python 3.12 or later with venv | klayout-pex 0.6.12, which `make check-coupling` installs from PyPI into build/kpex/venv |
 
 Only the last line of `signoff run signoff/aram8.toml`, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that everything that failed is still listed in `signoff/pending`, which holds every row, cell, view and fault that is not built or met yet.
 
@@ -66,7 +67,7 @@ aram_array holds the sixteen storage units, two a cell point-symmetric about the
 
 `make lvs-klayout`, which `make test` runs after signoff, compares every cell that the layout stage draws with its LVS netlist (xschem's LVS mode, with the MOSFETs as M cards) on the kit's KLayout LVS deck in deep mode, and fails unless each run ends with "Comparison mode: PASS (netlists match)."
 
-`make check-coupling`, which `make test` runs after it, extracts aram_cell and aram_array with `signoff extract`. In the cell it holds the couplings of ST to their budgets: at most 0.3 fF to VIN, 0.05 fF to WR, and 0.1 fF between the WRB and WRD terms, each for 0.55 pF on ST and scaled to the least C_ST of the sizes file. In the array it prints the capacitance between every two of ST[0] to ST[7] and holds the largest pair to 310 ppm of that C_ST (0.17 fF at 0.55 pF). `arasize coupling` takes the check from the netlist's own .subckt, and fails when a coupling is over budget or the netlist cannot be read.
+`make check-coupling`, which `make test` runs after it, extracts aram_cell and aram_array with `signoff extract`. In the cell it holds the couplings of ST to their budgets: at most 0.3 fF to VIN, 0.05 fF to WR, and 0.1 fF between the WRB and WRD terms, each for 0.55 pF on ST and scaled to the least C_ST of the sizes file. In the array it prints the capacitance between every two of ST[0] to ST[7] and holds the largest pair to 310 ppm of that C_ST (0.17 fF at 0.55 pF). It runs the array's check again on klayout-pex's 2.5D extraction (`make check-coupling-kpex`), because signoff's Magic reads the nofill layers over the array as obstructions and loses the metal under them. klayout-pex 0.6.12 goes into its own environment, build/kpex/venv, under the first Python of 3.12 or later that the machine has, and the step fails when there is none. `arasize coupling` takes the check from the netlist's own .subckt, and fails when a coupling is over budget or the netlist cannot be read.
 
 `arasize sim` runs one ngspice deck at one corner of the limits file. It adds the corner's model sections, the temperature and the options of the limits file's [spice] section to the deck, copies the kit's .spiceinit into the run folder and runs ngspice with one thread. A deck that sets its own models, temperature or options is refused, so that every simulation of the project uses the sign-off options. `--option gmin=1e-12` replaces one option for a study, and `--temp`, `--process` and `--cap` override the corner's temperature, MOS section and cap section.
 
@@ -80,7 +81,7 @@ The studies below run outside CI and are reported in doc/reports/.
 | make study-pedestal | the pedestal at ST split into the write gate's step and the select cycle's residue, with and without the dummies, at tt and ff_hot |
 | make study-offset | the offset closed form against 40 and 400 follower pairs at two seeds, at the sized follower and at 40/0.4 um, at tt and ff_hot |
 | make study-tolerance | the alternating pattern held over sixteen read cycles at tt, at the limits file's tolerances, at reltol=1e-5 with chgtol=1e-18, and at ngspice's defaults |
-| make study-shields | the array's ST-to-ST coupling from Magic and from klayout-pex 2.5D, and from klayout-pex on a copy with tests/faults/shields_deleted.patch applied, which must fail; klayout-pex 0.6.12 goes into build/kpex/venv under Python 3.12 or later |
+| make study-shields | the array's ST-to-ST coupling from Magic and from klayout-pex 2.5D, and from klayout-pex on a copy with tests/faults/shields_deleted.patch applied, which must fail |
 | make crossings | the settle bench at every MOS corner with its cap corner at -20 °C and 85 °C, and ss and ff against the other cap corner, all at 3.3 V |
 
 ## 4 Repository

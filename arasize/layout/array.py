@@ -30,7 +30,7 @@ TOPMETAL_SPACE  = 1.64    # TM1.b
 TOPVIA          = 0.42    # TV1.a
 TOPVIA_IN_M5    = 0.10    # TV1.c
 MIM_SPACE       = 0.60    # MIM.b
-METAL_SPACE     = 0.24    # Mn.e
+ISLAND_SPACE    = 0.24    # Mn.e, Metal5 island to the VSS plate
 WIDE_SPACE      = 0.60    # Mn.f, for lines beside the VSS planes
 LANDING_SPACE   = 0.30    # Mn.e with some room, round a landing shorter than Mn.f's run
 
@@ -120,7 +120,7 @@ def plan(sizes: dict) -> Plan:
     # gap the lower unit's drop comes first: the Metal5 island starts Mn.e outside
     # the bottom plate, and the drop's TopMetal1 tab ends TV1.d above its via.
     gap_x = snap(2 * TOPMETAL_SPACE + TOPMETAL_WIDTH - 2 * inset)
-    tab = snap(MIM_IN_METAL5 + METAL_SPACE + ISLAND / 2 + TOPVIA / 2 + TOPMETAL_ON_VIA)
+    tab = snap(MIM_IN_METAL5 + ISLAND_SPACE + ISLAND / 2 + TOPVIA / 2 + TOPMETAL_ON_VIA)
     gap_y = snap(tab + 2 * TOPMETAL_SPACE + TOPMETAL_WIDTH - inset)
 
     # Two Vmim columns with the unit's own plate inset, about 3 um wide, so that
@@ -278,7 +278,7 @@ def draw_array(layout, sizes: dict) -> db.Cell:
     for place, (x, y) in found.units.items():
         lane = found.lanes[place]
         mim_top = y + side
-        centre_y = snap(mim_top + MIM_IN_METAL5 + METAL_SPACE + ISLAND / 2)
+        centre_y = snap(mim_top + MIM_IN_METAL5 + ISLAND_SPACE + ISLAND / 2)
         island = _square(lane, centre_y, ISLAND)
         islands.append(island)
         draw(cell, "Metal5", island)
@@ -296,7 +296,7 @@ def draw_array(layout, sizes: dict) -> db.Cell:
         xs = sorted(found.lanes[place] for place in places)
         for place in places:
             lane = found.lanes[place]
-            drop_y = found.units[place][1] + side + MIM_IN_METAL5 + METAL_SPACE + ISLAND / 2
+            drop_y = found.units[place][1] + side + MIM_IN_METAL5 + ISLAND_SPACE + ISLAND / 2
             st_metal4.append(box(lane - LINE / 2, track - LINE / 2, lane + LINE / 2, drop_y))
         st_metal4.append(box(xs[0] - LINE / 2, track - LINE / 2, xs[1] + LINE / 2, track + LINE / 2))
 
@@ -313,7 +313,7 @@ def draw_array(layout, sizes: dict) -> db.Cell:
 
     # VSS planes: Metal5 over everything, Metal4 round the lanes, Metal3 and Metal2 under the bus
     bus = box(frame.left, frame.bottom, frame.right, max(found.tracks.values()) + LINE / 2 + WIDE_SPACE + ISLAND)
-    metal5 = _region(frame) - _grown(_region(*islands), METAL_SPACE)
+    metal5 = _region(frame) - _grown(_region(*islands), ISLAND_SPACE)
     metal4 = _region(frame) - _slots(st_metal4)
     metal3 = _region(bus) - _slots(st_metal3)
     metal2 = _region(bus) - _slots(st_metal2)

@@ -155,10 +155,10 @@ there is no ratio to take there. Without shields 11 of the 28 pairs are over
 the budget in klayout-pex, and the fault shields_deleted_extracted holds
 that in CI. Signoff's Magic figure of the array is not a second opinion,
 because Magic reads the nofill layers over the array as obstructions and
-loses the metal under them (section 5). Magic run by hand on signoff's own
-flattened GDS with the nofill layers (datatype 23) removed, with the
-extraction script that signoff writes, gives the figures in the table below
-beside klayout-pex. The copy without shields there is an earlier draw with
+loses the metal under them (section 5). Magic, run outside signoff on
+signoff's own flattened GDS with the nofill layers (datatype 23) removed and
+with the extraction script that signoff writes, gives the figures in the
+table below beside klayout-pex (runs of 2026-12-22). The copy without shields there is an earlier draw with
 the TopMetal1 shields deleted and no MIM strips.
 
 ===========================================  ==================  ==================  =======
@@ -205,13 +205,13 @@ TopMetal1 shield interrupts. The dummy MIM strips under the shields remove
 it.
 
 The first table of section 4 comes from ``make check-coupling`` and ``make
-study-shields``. The Magic runs without the nofill layers were made once, by
-hand, with ``magic -dnull -noconsole -rcfile
+study-shields``. The Magic runs without the nofill layers were made once on
+2026-12-22, outside any make target, with ``magic -dnull -noconsole -rcfile
 $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`` on the extract.tcl
 that ``signoff extract`` leaves in
 build/signoff/aram8.extract.aram_array/cells/aram_array/, pointed at a copy of
 its flat.gds without the datatype 23 layers. The lane figure of 0.22 fF/um
 is Magic's for a 100 um Metal4 line of 0.3 um in a 0.6 um slot of a VSS
-plane under Metal5 (22.2 fF), which the kit's Magic coefficients give by
-hand as 0.18 fF/um (two sidewalls of 49.5 aF/um over 0.604 um and the
-overlap to Metal5).
+plane under Metal5 (22.2 fF, run of 2026-12-22), against 0.18 fF/um from a
+hand calculation with the kit's Magic coefficients (two sidewalls of
+49.5 aF/um over 0.604 um and the overlap to Metal5).

@@ -286,8 +286,14 @@ def _check_netlist(path: Path, cell: str, values: dict, lvs: bool = False):
 
 def _subckts(path: Path) -> dict[str, list[list[str]]]:
     """Each .subckt of a netlist as its header tokens then its cards, continuations joined."""
+    if not path.is_file():
+        raise SchematicError(f"netlist {path} not found")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise SchematicError(f"{path} is not a text netlist") from None
     cards = []
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         line = line.strip()
         if not line or line.startswith("*"):
             continue
@@ -317,11 +323,12 @@ def _subckts(path: Path) -> dict[str, list[list[str]]]:
     return blocks
 
 
-def _check_block(path: Path, values: dict, lvs: bool = False):
-    """aram8: the mirror as sized, eight cells on their own WR, SEL and ST, storage units on each ST."""
+def _check_block(path: Path, values: dict, strips: dict, lvs: bool = False):
+    """aram8: the mirror as sized, eight cells on their own WR, SEL and ST, the array XA on every ST."""
     blocks = _subckts(path)
-    if set(blocks) != {"aram8", "aram_cell", "aram_capunit"}:
-        raise SchematicError(f"{path} defines {sorted(blocks)}, expected aram8, aram_cell and aram_capunit")
+    if set(blocks) != {"aram8", "aram_cell", "aram_array", "aram_capunit"}:
+        raise SchematicError(f"{path} defines {sorted(blocks)}, expected aram8, aram_cell, aram_array "
+                             "and aram_capunit")
     ports, *cards = blocks["aram8"]
     if " ".join(ports) != PORTS["aram8"]:
         raise SchematicError(f"{path}: aram8 has ports '{' '.join(ports)}', expected '{PORTS['aram8']}'")
@@ -335,15 +342,15 @@ def _check_block(path: Path, values: dict, lvs: bool = False):
                 raise SchematicError(f"{path}: '{' '.join(card)}' in {cell} must start with {prefix}")
 
     mirror_prefix = _prefix("sg13_hv_pmos", lvs) + "MB"
-    mirror, cells, units = {}, {}, {}
+    mirror, cells, arrays = {}, {}, {}
     for card in cards:
         name = card[0]
         if name.startswith(mirror_prefix):
             mirror[name[1:]] = card
         elif card[-1] == "aram_cell" and len(card) == 9:
             cells[name] = card[1:8]
-        elif card[-1] == "aram_capunit" and len(card) == 4:
-            units[name] = card[1:3]
+        elif card[-1] == "aram_array":
+            arrays[name] = card[1:-1]
         else:
             raise SchematicError(f"{path}: unexpected card '{' '.join(card)}' in aram8")
 
@@ -363,20 +370,25 @@ def _check_block(path: Path, values: dict, lvs: bool = False):
     if cells != wanted:
         wrong = sorted(set(cells) ^ set(wanted)) or [name for name in wanted if cells[name] != wanted[name]]
         raise SchematicError(f"{path}: aram_cell instances differ from eight cells X0 to X7 at {wrong[0]}")
-    for name, nets in units.items():
-        if nets[1] != "VSS" or nets[0] not in {f"ST[{k}]" for k in range(CELLS)}:
-            raise SchematicError(f"{path}: storage unit {name} is on {' '.join(nets)}, expected ST[k] and VSS")
-    bare = [k for k in range(CELLS) if [f"ST[{k}]", "VSS"] not in units.values()]
-    if bare:
-        raise SchematicError(f"{path}: ST[{bare[0]}] has no storage unit")
+
+    # capacitor array
+    if arrays != {"XA": PORTS["aram_array"].split()}:
+        found = "; ".join(f"{name} on {' '.join(nets)}" for name, nets in arrays.items()) or "none"
+        raise SchematicError(f"{path}: aram8 must hold one aram_array XA on {PORTS['aram_array']}, found {found}")
+    _check_array_cards(path, blocks["aram_array"], strips, lvs)
 
 
 def _check_array(path: Path, values: dict, lvs: bool = False):
-    """aram_array: two storage units on each ST, the dummy strips with both plates on VSS."""
+    """aram_array on its own, with the unit it places."""
     blocks = _subckts(path)
     if set(blocks) != {"aram_array", "aram_capunit"}:
         raise SchematicError(f"{path} defines {sorted(blocks)}, expected aram_array and aram_capunit")
-    ports, *cards = blocks["aram_array"]
+    _check_array_cards(path, blocks["aram_array"], values, lvs)
+
+
+def _check_array_cards(path: Path, block: list, values: dict, lvs: bool):
+    """Two storage units on each ST, the dummy strips with both plates on VSS."""
+    ports, *cards = block
     if " ".join(ports) != PORTS["aram_array"]:
         raise SchematicError(f"{path}: aram_array has ports '{' '.join(ports)}', expected '{PORTS['aram_array']}'")
 
@@ -483,7 +495,7 @@ def netlist(design_path=design.DEFAULT, out_dir="build/netlist", schematic_dir=S
         for lvs, folder, paths in ((False, out_dir, written), (True, lvs_dir, lvs_written)):
             path = _run_xschem(xschem, rcfile, schematic, folder, lvs)
             if cell == "aram8":
-                _check_block(path, values, lvs)
+                _check_block(path, values, jobs["aram_array"], lvs)
             elif cell == "aram_array":
                 _check_array(path, values, lvs)
             else:

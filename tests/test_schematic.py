@@ -81,6 +81,12 @@ def _sizes(tmp_path, change):
     return path
 
 
+def _block_checks() -> tuple:
+    """Mirror and dummy strip values that the block check takes."""
+    sizes = design.load(SIZES)
+    return schematic._block_values(sizes["devices"]), schematic._array_values(sizes)
+
+
 def _fake_xschem(tmp_path, monkeypatch, script):
     folder = tmp_path / "bin"
     folder.mkdir()
@@ -193,11 +199,11 @@ def test_lvs_netlist_of_x_calls_fails(tmp_path, schematics, benches, monkeypatch
 
 def test_block_lvs_netlist_of_x_calls_fails(tmp_path, schematics, benches):
     written = _netlist(SIZES, tmp_path / "netlist", schematics, benches)
-    values = schematic._block_values(json.loads(SIZES.read_text())["devices"])
+    values, strips = _block_checks()
     with pytest.raises(schematic.SchematicError, match=r"'XMBR IBIAS .*' in aram8 must start with M"):
-        schematic._check_block(written["aram8.spice"], values, lvs=True)
+        schematic._check_block(written["aram8.spice"], values, strips, lvs=True)
     with pytest.raises(schematic.SchematicError, match=r"'MMBR IBIAS .*' in aram8 must start with X"):
-        schematic._check_block(written["lvs/aram8.spice"], values)
+        schematic._check_block(written["lvs/aram8.spice"], values, strips)
 
 
 def test_ngspice_netlist_of_m_cards_fails(tmp_path, schematics, benches):
@@ -222,7 +228,10 @@ def test_block_netlist_connectivity(tmp_path, schematics, benches):
     cards = _cards(block)
     for k in range(8):
         assert cards[f"X{k}"] == f"X{k} VIN WR[{k}] SEL[{k}] ST[{k}] OUT VDD VSS aram_cell"
-    units = [card.split()[1:] for name, card in cards.items() if card.endswith(" aram_capunit")]
+    assert cards["XA"] == "XA " + " ".join(f"ST[{k}]" for k in range(7, -1, -1)) + " VSS aram_array"
+    blocks = schematic._subckts(block)
+    assert not [card for card in blocks["aram8"][1:] if card[-1] == "aram_capunit"]
+    units = [card[1:] for card in blocks["aram_array"][1:] if card[-1] == "aram_capunit"]
     for k in range(8):
         assert units.count([f"ST[{k}]", "VSS", "aram_capunit"]) == data["storage"]["units_per_cell"]
     assert len(units) == 8 * data["storage"]["units_per_cell"]
@@ -353,16 +362,83 @@ def test_block_cell_on_wrong_select_fails(tmp_path, schematics, benches):
         schematic.netlist(SIZES, tmp_path / "netlist", schematics, benches)
 
 
-def test_block_cell_without_storage_fails(tmp_path, schematics, benches):
+def test_block_without_array_fails(tmp_path, schematics, benches):
     path = schematics / "aram8.sch"
-    lines = path.read_text().splitlines(keepends=True)
-    for index, line in enumerate(lines):
-        if line.rstrip().endswith(("{name=XC5A}", "{name=XC5B}")):
-            assert "lab=ST[5]}" in lines[index + 1]
-            lines[index + 1] = lines[index + 1].replace("lab=ST[5]}", "lab=ST[6]}")
-    path.write_text("".join(lines))
-    with pytest.raises(schematic.SchematicError, match=r"ST\[5\] has no storage unit"):
+    text = path.read_text()
+    path.write_text(re.sub(r"^C \{aram_array\.sym\} .*\n", "", text, count=1, flags=re.M))
+    assert "aram_array.sym" not in path.read_text()
+    with pytest.raises(schematic.SchematicError, match=r"aram8.spice defines \['aram8', 'aram_cell'\], expected"):
         schematic.netlist(SIZES, tmp_path / "netlist", schematics, benches)
+
+
+def test_block_array_on_reversed_storage_nets_fails(tmp_path, schematics, benches):
+    path = schematics / "aram8.sch"
+    path.write_text(path.read_text().replace("lab=ST[7:0]}", "lab=ST[0:7]}", 1))
+    with pytest.raises(schematic.SchematicError, match=r"one aram_array XA on ST\[7\] .* found XA on ST\[0\] ST\[1\] "):
+        schematic.netlist(SIZES, tmp_path / "netlist", schematics, benches)
+
+
+def _block_netlist(tmp_path, schematics, benches, edit) -> Path:
+    """The block netlist from the committed sizes, its text changed by edit."""
+    written = _netlist(SIZES, tmp_path / "netlist", schematics, benches)
+    path = tmp_path / "edited.spice"
+    text = written["aram8.spice"].read_text()
+    path.write_text(edit(text))
+    assert path.read_text() != text
+    return path
+
+
+@pytest.mark.parametrize("card, message", [
+    ("", r"must hold one aram_array XA on .*, found none"),
+    ("XA ST[7] ST[6] ST[5] ST[4] ST[3] ST[2] ST[1] ST[0] VDD aram_array", r"found XA on .* ST\[0\] VDD"),
+    ("XA ST[7] ST[6] ST[5] ST[4] ST[3] ST[2] ST[1] ST[0] aram_array", r"found XA on ST\[7\] .* ST\[0\]$"),
+    ("XA ST[7] ST[6] ST[5] ST[4] ST[3] ST[2] ST[1] ST[0] VSS aram_array\n"
+     "XB ST[7] ST[6] ST[5] ST[4] ST[3] ST[2] ST[1] ST[0] VSS aram_array", r"found XA on .*; XB on "),
+    ("XA ST[7] ST[6] ST[5] ST[4] ST[3] ST[2] ST[1] ST[0] VSS aram_capunit", r"unexpected card 'XA ST\[7\]"),
+])
+def test_block_array_card_must_be_xa_on_the_storage_nets(tmp_path, schematics, benches, card, message):
+    line = "XA ST[7] ST[6] ST[5] ST[4] ST[3] ST[2] ST[1] ST[0] VSS aram_array\n"
+    path = _block_netlist(tmp_path, schematics, benches, lambda text: text.replace(line, card and card + "\n"))
+    with pytest.raises(schematic.SchematicError, match=message):
+        schematic._check_block(path, *_block_checks())
+
+
+def test_block_array_with_one_unit_on_a_cell_fails(tmp_path, schematics, benches):
+    path = _block_netlist(tmp_path, schematics, benches,
+                          lambda text: text.replace("XC5B ST[5] VSS aram_capunit", "XC5B ST[6] VSS aram_capunit"))
+    with pytest.raises(schematic.SchematicError, match=r"edited.spice: ST\[5\] holds 1 storage units, expected 2"):
+        schematic._check_block(path, *_block_checks())
+
+
+def test_block_without_array_subckt_fails(tmp_path, schematics, benches):
+    def drop(text):
+        start = text.index(".subckt aram_array ")
+        return text[:start] + text[text.index(".ends", start) + len(".ends"):]
+    path = _block_netlist(tmp_path, schematics, benches, drop)
+    with pytest.raises(schematic.SchematicError, match=r"defines \['aram8', 'aram_capunit', 'aram_cell'\]"):
+        schematic._check_block(path, *_block_checks())
+
+
+def test_block_netlist_cut_short_fails(tmp_path, schematics, benches):
+    path = _block_netlist(tmp_path, schematics, benches, lambda text: text[:text.index("XC3A ")])
+    with pytest.raises(schematic.SchematicError, match=r".subckt aram_array has no .ends"):
+        schematic._check_block(path, *_block_checks())
+
+
+def test_block_netlist_missing_or_not_text_fails(tmp_path):
+    with pytest.raises(schematic.SchematicError, match=r"netlist .*none.spice not found"):
+        schematic._check_block(tmp_path / "none.spice", *_block_checks())
+    path = tmp_path / "binary.spice"
+    path.write_bytes(b"\x89PNG\r\n\x1a\n\xff\xfe\x00")
+    with pytest.raises(schematic.SchematicError, match="binary.spice is not a text netlist"):
+        schematic._check_block(path, *_block_checks())
+
+
+def test_block_netlist_of_garbled_lines_fails(tmp_path):
+    path = tmp_path / "garbled.spice"
+    path.write_text("XA ST[7] VSS aram_array\n.subckt aram8 VIN\n.ends\n")
+    with pytest.raises(schematic.SchematicError, match=r"'XA ST\[7\] VSS aram_array' lies outside every .subckt"):
+        schematic._check_block(path, *_block_checks())
 
 
 @pytest.mark.parametrize("units", [3, 5, 6])

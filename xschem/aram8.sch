@@ -6,7 +6,7 @@ S {}
 E {}
 T {bias mirror, reference and output units} -760 -560 0 0 0.4 0.4 {}
 T {eight sample cells} -200 -200 0 0 0.4 0.4 {}
-T {storage, two units a cell} -200 220 0 0 0.4 0.4 {}
+T {capacitor array, two storage units a cell} -200 220 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -1180 -120 0 0 {name=p1 lab=VIN}
 C {devices/opin.sym} -1160 -90 0 0 {name=p2 lab=OUT}
 C {devices/ipin.sym} -1180 -60 0 0 {name=p3 lab=WR[7:0]}
@@ -94,12 +94,6 @@ C {devices/lab_pin.sym} -70 -20 0 1 {name=l24 sig_type=std_logic lab=ST[0]}
 C {devices/lab_pin.sym} -70 20 0 1 {name=l25 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -200 -100 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -200 100 0 0 {name=l27 sig_type=std_logic lab=VSS}
-C {aram_capunit.sym} -260 320 0 0 {name=XC0A}
-C {devices/lab_pin.sym} -260 280 0 0 {name=l28 sig_type=std_logic lab=ST[0]}
-C {devices/lab_pin.sym} -260 360 0 0 {name=l29 sig_type=std_logic lab=VSS}
-C {aram_capunit.sym} -140 320 0 0 {name=XC0B}
-C {devices/lab_pin.sym} -140 280 0 0 {name=l30 sig_type=std_logic lab=ST[0]}
-C {devices/lab_pin.sym} -140 360 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {aram_cell.sym} 100 0 0 0 {name=X1}
 C {devices/lab_pin.sym} -30 -40 0 0 {name=l32 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} -30 0 0 0 {name=l33 sig_type=std_logic lab=WR[1]}
@@ -108,12 +102,6 @@ C {devices/lab_pin.sym} 230 -20 0 1 {name=l35 sig_type=std_logic lab=ST[1]}
 C {devices/lab_pin.sym} 230 20 0 1 {name=l36 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 100 -100 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 100 100 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {aram_capunit.sym} 40 320 0 0 {name=XC1A}
-C {devices/lab_pin.sym} 40 280 0 0 {name=l39 sig_type=std_logic lab=ST[1]}
-C {devices/lab_pin.sym} 40 360 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {aram_capunit.sym} 160 320 0 0 {name=XC1B}
-C {devices/lab_pin.sym} 160 280 0 0 {name=l41 sig_type=std_logic lab=ST[1]}
-C {devices/lab_pin.sym} 160 360 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {aram_cell.sym} 400 0 0 0 {name=X2}
 C {devices/lab_pin.sym} 270 -40 0 0 {name=l43 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 270 0 0 0 {name=l44 sig_type=std_logic lab=WR[2]}
@@ -122,12 +110,6 @@ C {devices/lab_pin.sym} 530 -20 0 1 {name=l46 sig_type=std_logic lab=ST[2]}
 C {devices/lab_pin.sym} 530 20 0 1 {name=l47 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 400 -100 0 0 {name=l48 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 400 100 0 0 {name=l49 sig_type=std_logic lab=VSS}
-C {aram_capunit.sym} 340 320 0 0 {name=XC2A}
-C {devices/lab_pin.sym} 340 280 0 0 {name=l50 sig_type=std_logic lab=ST[2]}
-C {devices/lab_pin.sym} 340 360 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {aram_capunit.sym} 460 320 0 0 {name=XC2B}
-C {devices/lab_pin.sym} 460 280 0 0 {name=l52 sig_type=std_logic lab=ST[2]}
-C {devices/lab_pin.sym} 460 360 0 0 {name=l53 sig_type=std_logic lab=VSS}
 C {aram_cell.sym} 700 0 0 0 {name=X3}
 C {devices/lab_pin.sym} 570 -40 0 0 {name=l54 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 570 0 0 0 {name=l55 sig_type=std_logic lab=WR[3]}
@@ -136,12 +118,6 @@ C {devices/lab_pin.sym} 830 -20 0 1 {name=l57 sig_type=std_logic lab=ST[3]}
 C {devices/lab_pin.sym} 830 20 0 1 {name=l58 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 700 -100 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 700 100 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {aram_capunit.sym} 640 320 0 0 {name=XC3A}
-C {devices/lab_pin.sym} 640 280 0 0 {name=l61 sig_type=std_logic lab=ST[3]}
-C {devices/lab_pin.sym} 640 360 0 0 {name=l62 sig_type=std_logic lab=VSS}
-C {aram_capunit.sym} 760 320 0 0 {name=XC3B}
-C {devices/lab_pin.sym} 760 280 0 0 {name=l63 sig_type=std_logic lab=ST[3]}
-C {devices/lab_pin.sym} 760 360 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {aram_cell.sym} 1000 0 0 0 {name=X4}
 C {devices/lab_pin.sym} 870 -40 0 0 {name=l65 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 870 0 0 0 {name=l66 sig_type=std_logic lab=WR[4]}
@@ -150,12 +126,6 @@ C {devices/lab_pin.sym} 1130 -20 0 1 {name=l68 sig_type=std_logic lab=ST[4]}
 C {devices/lab_pin.sym} 1130 20 0 1 {name=l69 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1000 -100 0 0 {name=l70 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1000 100 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {aram_capunit.sym} 940 320 0 0 {name=XC4A}
-C {devices/lab_pin.sym} 940 280 0 0 {name=l72 sig_type=std_logic lab=ST[4]}
-C {devices/lab_pin.sym} 940 360 0 0 {name=l73 sig_type=std_logic lab=VSS}
-C {aram_capunit.sym} 1060 320 0 0 {name=XC4B}
-C {devices/lab_pin.sym} 1060 280 0 0 {name=l74 sig_type=std_logic lab=ST[4]}
-C {devices/lab_pin.sym} 1060 360 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {aram_cell.sym} 1300 0 0 0 {name=X5}
 C {devices/lab_pin.sym} 1170 -40 0 0 {name=l76 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1170 0 0 0 {name=l77 sig_type=std_logic lab=WR[5]}
@@ -164,12 +134,6 @@ C {devices/lab_pin.sym} 1430 -20 0 1 {name=l79 sig_type=std_logic lab=ST[5]}
 C {devices/lab_pin.sym} 1430 20 0 1 {name=l80 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1300 -100 0 0 {name=l81 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1300 100 0 0 {name=l82 sig_type=std_logic lab=VSS}
-C {aram_capunit.sym} 1240 320 0 0 {name=XC5A}
-C {devices/lab_pin.sym} 1240 280 0 0 {name=l83 sig_type=std_logic lab=ST[5]}
-C {devices/lab_pin.sym} 1240 360 0 0 {name=l84 sig_type=std_logic lab=VSS}
-C {aram_capunit.sym} 1360 320 0 0 {name=XC5B}
-C {devices/lab_pin.sym} 1360 280 0 0 {name=l85 sig_type=std_logic lab=ST[5]}
-C {devices/lab_pin.sym} 1360 360 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {aram_cell.sym} 1600 0 0 0 {name=X6}
 C {devices/lab_pin.sym} 1470 -40 0 0 {name=l87 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1470 0 0 0 {name=l88 sig_type=std_logic lab=WR[6]}
@@ -178,12 +142,6 @@ C {devices/lab_pin.sym} 1730 -20 0 1 {name=l90 sig_type=std_logic lab=ST[6]}
 C {devices/lab_pin.sym} 1730 20 0 1 {name=l91 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1600 -100 0 0 {name=l92 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1600 100 0 0 {name=l93 sig_type=std_logic lab=VSS}
-C {aram_capunit.sym} 1540 320 0 0 {name=XC6A}
-C {devices/lab_pin.sym} 1540 280 0 0 {name=l94 sig_type=std_logic lab=ST[6]}
-C {devices/lab_pin.sym} 1540 360 0 0 {name=l95 sig_type=std_logic lab=VSS}
-C {aram_capunit.sym} 1660 320 0 0 {name=XC6B}
-C {devices/lab_pin.sym} 1660 280 0 0 {name=l96 sig_type=std_logic lab=ST[6]}
-C {devices/lab_pin.sym} 1660 360 0 0 {name=l97 sig_type=std_logic lab=VSS}
 C {aram_cell.sym} 1900 0 0 0 {name=X7}
 C {devices/lab_pin.sym} 1770 -40 0 0 {name=l98 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1770 0 0 0 {name=l99 sig_type=std_logic lab=WR[7]}
@@ -192,9 +150,6 @@ C {devices/lab_pin.sym} 2030 -20 0 1 {name=l101 sig_type=std_logic lab=ST[7]}
 C {devices/lab_pin.sym} 2030 20 0 1 {name=l102 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1900 -100 0 0 {name=l103 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1900 100 0 0 {name=l104 sig_type=std_logic lab=VSS}
-C {aram_capunit.sym} 1840 320 0 0 {name=XC7A}
-C {devices/lab_pin.sym} 1840 280 0 0 {name=l105 sig_type=std_logic lab=ST[7]}
-C {devices/lab_pin.sym} 1840 360 0 0 {name=l106 sig_type=std_logic lab=VSS}
-C {aram_capunit.sym} 1960 320 0 0 {name=XC7B}
-C {devices/lab_pin.sym} 1960 280 0 0 {name=l107 sig_type=std_logic lab=ST[7]}
-C {devices/lab_pin.sym} 1960 360 0 0 {name=l108 sig_type=std_logic lab=VSS}
+C {aram_array.sym} 0 380 0 0 {name=XA}
+C {devices/lab_pin.sym} -150 380 0 0 {name=l28 sig_type=std_logic lab=ST[7:0]}
+C {devices/lab_pin.sym} 0 500 0 0 {name=l29 sig_type=std_logic lab=VSS}

@@ -8,10 +8,11 @@ ARAM8 benches on the schematic
 1 Block
 -------
 
-xschem/aram8.sch holds the eight sample cells X0 to X7, each with its storage
-capacitor as two aram_capunit instances from ST[k] to VSS, and the follower's
-bias mirror as the reference MBR and four output units MBO1 to MBO4. Every
-device is its own instance, and no instance of a project cell carries m=.
+xschem/aram8.sch holds the eight sample cells X0 to X7, the capacitor array
+XA (aram_array) with two aram_capunit instances from each ST[k] to VSS, and the
+follower's bias mirror as the reference MBR and four output units MBO1 to
+MBO4. Every device is its own instance, and no instance of a project cell
+carries m=.
 The pins below are those of xschem/aram8.sym, in the order of the netlist's
 .subckt line.
 
@@ -31,8 +32,9 @@ VSS       supply     ground and substrate
 aram_capunit.sch and aram8.sch, and the bias current, the 2 pF load and the
 follower wells into every deck in benches/. It netlists the three schematics
 with xschem in batch into build/netlist/ and checks each netlist: the devices
-and their sizes, the eight cells on their own WR, SEL and ST nets, a storage
-unit on every ST and the mirror on IBIAS and OUT.
+and their sizes, the eight cells on their own WR, SEL and ST nets, XA on
+ST[7] to ST[0] and VSS with two units on every ST, and the mirror on IBIAS and
+OUT.
 
 2 Benches
 ---------

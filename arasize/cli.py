@@ -32,7 +32,7 @@ def _lvs(args):
 
 def _coupling(args):
     from arasize import coupling
-    result = coupling.run(args.netlist, args.design)
+    result = coupling.run(args.netlist, args.design, args.schematic)
     for line in coupling.report(result):
         print(line)
     return 0 if result.holds else 1
@@ -148,9 +148,12 @@ def main(argv=None):
     compare.add_argument("--out", default="build/lvs-klayout")
     compare.set_defaults(run=_lvs)
 
-    check = commands.add_parser("coupling", help="ST couplings in extracted aram_cell or aram_array against budgets")
+    check = commands.add_parser("coupling",
+                                help="ST couplings in extracted aram_cell, aram_array or aram8 against budgets")
     check.add_argument("netlist", nargs="?", default="build/extracted/aram_cell.spice",
-                       help="extraction of aram_cell or aram_array, told apart by its .subckt")
+                       help="extraction of aram_cell, aram_array or aram8 (flat), told apart by its .subckt")
+    check.add_argument("--schematic", default="build/netlist/aram8.spice",
+                       help="schematic netlist of aram8, which tells the aram_cell on each ST net")
     check.set_defaults(run=_coupling)
 
     sim = commands.add_parser("sim", help="run one deck at one corner with the sign-off options")

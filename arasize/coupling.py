@@ -1,5 +1,5 @@
 # ==============================================================================
-# coupling.py   ST couplings in an extracted cell or array
+# coupling.py   ST couplings in an extracted cell, array or block
 # ==============================================================================
 
 import itertools
@@ -13,6 +13,7 @@ from arasize.kit import KitError
 
 CELL    = "aram_cell"
 ARRAY   = "aram_array"
+BLOCK   = "aram8"
 STORAGE = "ST"
 VIN     = "VIN"
 WR      = "WR"
@@ -26,13 +27,17 @@ WR_FF        = 0.05
 SPLIT_FF     = 0.1
 STEP_V       = 1.8
 
-# budget between two ST nets of the array, in ppm of C_ST
-PAIR_PPM     = 310
+# budgets in ppm of C_ST
+PAIR_PPM     = 310      # between two ST nets
+VIN_PPM      = 545      # ST to VIN in the block
+SPLIT_PPM    = 180      # ST to WRB against ST to WRD of the same cell
 
 # the limits are "at most", so a figure that lands on one after rounding still holds
 SLACK = 1e-9
 
 ARRAY_CELLS = 8
+CELL_PINS   = ["VIN", "WR", "SEL", "ST", "OUT", "VDD", "VSS"]
+SCHEMATIC   = Path("build/netlist/aram8.spice")
 ST_NET = re.compile(r"st\[(\d+)\]", re.IGNORECASE)
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?f?", re.IGNORECASE)
 SCALE  = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3,
@@ -98,11 +103,14 @@ def _capacitor(words: list[str], path: Path, number: int) -> tuple[str, str, flo
     return words[1].lower(), words[2].lower(), farads
 
 
+def _nodes(words: list[str]) -> list[str]:
+    return [word for word in words if "=" not in word and word.lower() != "params:"]
+
+
 def _device_nets(words: list[str]) -> list[str]:
     kind = words[0][0].lower()
     if kind == "x":
-        nodes = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
-        return nodes[:-1]
+        return _nodes(words[1:])[:-1]
     if kind == "m":
         return words[1:5]
     if kind in "rd":
@@ -110,13 +118,13 @@ def _device_nets(words: list[str]) -> list[str]:
     return []
 
 
-def _text(path: Path) -> str:
+def _text(path: Path, kind: str = "extracted netlist") -> str:
     if not path.is_file():
-        raise CouplingError(f"extracted netlist {path} not found")
+        raise CouplingError(f"{kind} {path} not found")
     try:
         return path.read_text()
     except UnicodeDecodeError:
-        raise CouplingError(f"extracted netlist {path} is not text") from None
+        raise CouplingError(f"{kind} {path} is not text") from None
 
 
 def detect(path) -> str:
@@ -127,11 +135,15 @@ def detect(path) -> str:
         if words[0].lower() == ".subckt" and len(words) > 1:
             names.add(words[1].lower())
 
-    # A hierarchical extraction holds both, and its top level misses the
-    # couplings drawn inside each aram_cell, so only a flat one is read.
-    found = [cell for cell in (CELL, ARRAY) if cell in names]
+    # A hierarchical extraction holds the cells it places as well, and its top
+    # level misses the couplings drawn inside them, so only a flat one is read.
+    found = [cell for cell in (CELL, ARRAY, BLOCK) if cell in names]
     if not found:
-        raise CouplingError(f"{path} holds no .subckt {CELL} nor .subckt {ARRAY}")
+        raise CouplingError(f"{path} holds no .subckt {CELL}, {ARRAY} or {BLOCK}")
+    if BLOCK in found and len(found) > 1:
+        others = " and ".join(f".subckt {cell}" for cell in found if cell != BLOCK)
+        raise CouplingError(f"{path} holds .subckt {BLOCK} and also {others}, so it is hierarchical; "
+                            f"extract {BLOCK} flat")
     if len(found) > 1:
         raise CouplingError(f"{path} holds both .subckt {CELL} and .subckt {ARRAY}; "
                             f"extract one of them, flat, into a netlist of its own")
@@ -139,7 +151,7 @@ def detect(path) -> str:
 
 
 def _model(words: list[str]) -> str:
-    nodes = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
+    nodes = _nodes(words[1:])
     return nodes[-1].lower() if nodes else ""
 
 
@@ -164,7 +176,7 @@ def read(path, cell: str = CELL) -> Extraction:
             if len(words) > 1 and words[1].lower() == cell.lower():
                 if extraction is not None:
                     raise CouplingError(f"{path} line {number}: a second .subckt {cell}")
-                ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+                ports = _nodes(words[2:])
                 extraction = Extraction(path, cell, ports, {port.lower() for port in ports})
                 inside = True
             continue
@@ -307,13 +319,21 @@ def storage_nets(extraction: Extraction) -> list[str]:
     return sorted(found, key=found.get)
 
 
-def check_pairs(extraction: Extraction, c_st_pf: float) -> list[Item]:
-    if not c_st_pf > 0:
-        raise CouplingError(f"C_ST must be positive, not {c_st_pf}")
+def _ppm_of(c_st_pf: float, ppm: float) -> float:
+    return c_st_pf * 1e3 * ppm * 1e-6
+
+
+def _require_flat(extraction: Extraction):
     placed = sorted(extraction.models & extraction.subcircuits)
     if placed:
         raise CouplingError(f"{extraction.cell} in {extraction.path} places {', '.join(placed)} of the same "
                             f"netlist; only a flat extraction holds every coupling between ST nets")
+
+
+def check_pairs(extraction: Extraction, c_st_pf: float) -> list[Item]:
+    if not c_st_pf > 0:
+        raise CouplingError(f"C_ST must be positive, not {c_st_pf}")
+    _require_flat(extraction)
 
     nets = storage_nets(extraction)
     if not nets:
@@ -324,7 +344,7 @@ def check_pairs(extraction: Extraction, c_st_pf: float) -> list[Item]:
         raise CouplingError(f"{extraction.cell} in {extraction.path} has no net {', '.join(missing)}, "
                             f"so some pairs of ST nets cannot be checked")
 
-    budget_ff = c_st_pf * 1e3 * PAIR_PPM * 1e-6
+    budget_ff = _ppm_of(c_st_pf, PAIR_PPM)
     return [Item(f"{first.upper()}-{second.upper()}", extraction.between(first, second) * 1e15,
                  budget_ff, c_st_pf)
             for first, second in itertools.combinations(nets, 2)]
@@ -339,11 +359,138 @@ def evaluate_array(netlist, sizes=design.DEFAULT) -> ArrayResult:
 
 
 # ------------------------------------------------------------------------------
-# either cell
+# the block aram8
 # ------------------------------------------------------------------------------
 
-def run(netlist, sizes=design.DEFAULT):
-    if detect(netlist) == ARRAY:
+# signoff's flat extraction names net n of instance x1 as x1_n
+def flat_net(instance: str, net: str) -> str:
+    return f"{instance}_{net}"
+
+
+def storage_cells(schematic=SCHEMATIC) -> dict[int, str]:
+    path = Path(schematic)
+    cells = {}
+    inside = found = False
+    for number, card in _cards(_text(path, "schematic netlist"), path):
+        words = card.split()
+        keyword = words[0].lower()
+
+        # subcircuit bounds
+        if keyword == ".subckt" and len(words) > 1:
+            ports = [port.upper() for port in _nodes(words[2:])]
+            if words[1].lower() == CELL and ports != CELL_PINS:
+                raise CouplingError(f"{path} line {number}: .subckt {CELL} has pins {' '.join(ports)}, "
+                                    f"not {' '.join(CELL_PINS)}")
+            inside = words[1].lower() == BLOCK
+            found = found or inside
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+
+        # cells and their ST nets
+        if not inside or not keyword.startswith("x") or _model(words) != CELL:
+            continue
+        pins = _nodes(words[1:])[:-1]
+        if len(pins) != len(CELL_PINS):
+            raise CouplingError(f"{path} line {number}: {CELL} instance {words[0]} has {len(pins)} pins, "
+                                f"not {len(CELL_PINS)}")
+        net = pins[CELL_PINS.index(STORAGE)]
+        match = ST_NET.fullmatch(net)
+        if match is None or int(match.group(1)) >= ARRAY_CELLS:
+            raise CouplingError(f"{path} line {number}: {CELL} instance {words[0]} has its ST pin on {net}, "
+                                f"not on one of ST[0] to ST[{ARRAY_CELLS - 1}]")
+        index = int(match.group(1))
+        if index in cells:
+            raise CouplingError(f"{path} line {number}: {CELL} instances {cells[index]} and {words[0]} "
+                                f"both sit on ST[{index}]")
+        cells[index] = words[0]
+
+    if not found:
+        raise CouplingError(f"schematic netlist {path} holds no .subckt {BLOCK}")
+    missing = [f"ST[{index}]" for index in range(ARRAY_CELLS) if index not in cells]
+    if missing:
+        raise CouplingError(f"{BLOCK} in schematic netlist {path} places no {CELL} on {', '.join(missing)}")
+    return dict(sorted(cells.items()))
+
+
+@dataclass
+class BlockResult:
+    path: Path
+    schematic: Path
+    corner: str
+    c_st_pf: float
+    cells: dict[int, str]
+    pairs: list[Item]
+    inputs: list[Item]
+    splits: list[Item]
+
+    @property
+    def items(self) -> list[Item]:
+        return self.pairs + self.inputs + self.splits
+
+    @property
+    def kinds(self) -> list[tuple[str, int, list[Item]]]:
+        return [("ST to ST",             PAIR_PPM,  self.pairs),
+                ("ST to VIN",            VIN_PPM,   self.inputs),
+                (f"{WRB} against {WRD}", SPLIT_PPM, self.splits)]
+
+    @property
+    def holds(self) -> bool:
+        return all(item.holds for item in self.items)
+
+
+def check_block(extraction: Extraction, c_st_pf: float,
+                cells: dict[int, str]) -> tuple[list[Item], list[Item], list[Item]]:
+    if not c_st_pf > 0:
+        raise CouplingError(f"C_ST must be positive, not {c_st_pf}")
+    _require_flat(extraction)
+
+    # every net named before any figure
+    storage = {index: f"ST[{index}]" for index in range(ARRAY_CELLS)}
+    absent = [net for index, net in storage.items() if index not in cells]
+    if absent:
+        raise CouplingError(f"no {CELL} instance is given for {', '.join(absent)}")
+    gates = {index: (flat_net(cells[index], WRB), flat_net(cells[index], WRD)) for index in storage}
+    wanted = [*storage.values(), VIN, *(net for pair in gates.values() for net in pair)]
+    missing = [net for net in wanted if net.lower() not in extraction.nets]
+    if missing:
+        raise CouplingError(f"{extraction.cell} in {extraction.path} has no net {', '.join(missing)}, "
+                            f"so it is not the flat extraction of the {BLOCK} in the schematic netlist")
+
+    def figure(first: str, second: str) -> float:
+        return extraction.between(first, second) * 1e15
+
+    pairs = [Item(f"{first}-{second}", figure(first, second), _ppm_of(c_st_pf, PAIR_PPM), c_st_pf)
+             for first, second in itertools.combinations(storage.values(), 2)]
+    inputs = [Item(f"{net}-{VIN}", figure(net, VIN), _ppm_of(c_st_pf, VIN_PPM), c_st_pf)
+              for net in storage.values()]
+    splits = []
+    for index, net in storage.items():
+        wrb, wrd = gates[index]
+        to_wrb, to_wrd = figure(net, wrb), figure(net, wrd)
+        splits.append(Item(f"{net}-{wrb} - {net}-{wrd}", abs(to_wrb - to_wrd), _ppm_of(c_st_pf, SPLIT_PPM),
+                           c_st_pf, f"{wrb} {to_wrb:.4f} fF, {wrd} {to_wrd:.4f} fF"))
+    return pairs, inputs, splits
+
+
+def evaluate_block(netlist, sizes=design.DEFAULT, schematic=SCHEMATIC) -> BlockResult:
+    corner, c_st_pf = smallest_storage(sizes)
+    extraction = read(netlist, BLOCK)
+    cells = storage_cells(schematic)
+    pairs, inputs, splits = check_block(extraction, c_st_pf, cells)
+    return BlockResult(Path(netlist), Path(schematic), corner, c_st_pf, cells, pairs, inputs, splits)
+
+
+# ------------------------------------------------------------------------------
+# whichever cell
+# ------------------------------------------------------------------------------
+
+def run(netlist, sizes=design.DEFAULT, schematic=SCHEMATIC):
+    cell = detect(netlist)
+    if cell == BLOCK:
+        return evaluate_block(netlist, sizes, schematic)
+    if cell == ARRAY:
         return evaluate_array(netlist, sizes)
     return evaluate(netlist, sizes)
 
@@ -360,15 +507,18 @@ def _where(result) -> str:
     return f"C_ST {result.c_st_pf:.4g} pF at {result.corner}, {STEP_V:g} V step"
 
 
+def _largest(items: list[Item], ppm: int, kind: str = "") -> str:
+    largest = max(items, key=lambda item: item.figure_ff)
+    name = largest.name if largest.figure_ff > 0 else "none"
+    return (f"largest {name}  {largest.figure_ff:.4f} fF  budget {largest.budget_ff:.4f} fF "
+            f"({ppm} ppm of C_ST{kind})  {largest.error_mv:.3f} mV  budget {largest.budget_mv:.3f} mV  "
+            f"{_flag(largest)}")
+
+
 def _array_report(result: ArrayResult) -> list[str]:
     lines = [f"{item.name:<16} {item.figure_ff:8.4f} fF  {item.error_mv:7.3f} mV  {_flag(item)}"
              for item in result.items]
-
-    largest = result.largest
-    name = largest.name if largest.figure_ff > 0 else "none"
-    lines.append(f"largest {name}  {largest.figure_ff:.4f} fF  budget {largest.budget_ff:.4f} fF "
-                 f"({PAIR_PPM} ppm of C_ST)  {largest.error_mv:.3f} mV  budget {largest.budget_mv:.3f} mV  "
-                 f"{_flag(largest)}")
+    lines.append(_largest(result.items, PAIR_PPM))
 
     over = [item for item in result.items if not item.holds]
     if over:
@@ -380,7 +530,34 @@ def _array_report(result: ArrayResult) -> list[str]:
     return lines
 
 
+def _block_report(result: BlockResult) -> list[str]:
+    width = max(16, *(len(item.name) for item in result.items))
+    lines = []
+    for item in result.items:
+        line = f"{item.name:<{width}} {item.figure_ff:8.4f} fF  {item.error_mv:7.3f} mV  {_flag(item)}"
+        if item.note:
+            line += f"  ({item.note})"
+        lines.append(line)
+
+    for kind, ppm, items in result.kinds:
+        lines.append(_largest(items, ppm, f", {kind}"))
+
+    where = _where(result)
+    over = {kind: sum(not item.holds for item in items) for kind, _, items in result.kinds}
+    count = len(result.items)
+    if any(over.values()):
+        kinds = ", ".join(f"{number} {name}" for name, number in over.items())
+        lines.append(f"COUPLING FAIL  {sum(over.values())} of {count} couplings of the ST nets over budget "
+                     f"({kinds}) in {result.path}, {where}")
+    else:
+        lines.append(f"COUPLING PASS  all {count} couplings of the {len(result.cells)} ST nets within budget "
+                     f"in {result.path}, {where}")
+    return lines
+
+
 def report(result) -> list[str]:
+    if isinstance(result, BlockResult):
+        return _block_report(result)
     if isinstance(result, ArrayResult):
         return _array_report(result)
 

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_coupling.py   ST couplings from extracted cells and arrays
+# test_coupling.py   ST couplings from extracted cells, arrays and aram8
 # ==============================================================================
 
 import json
@@ -332,7 +332,7 @@ def test_cell_taken_from_subckt(tmp_path, case, cell):
     ("array_seven_st.spice",     r"aram_array in .* has no net ST\[7\], so"),
     ("array_hierarchical.spice", r"aram_array in .* places aram_capunit of the same netlist"),
     ("both_cells.spice",         r"holds both \.subckt aram_cell and \.subckt aram_array"),
-    ("other_cell.spice",         r"holds no \.subckt aram_cell nor \.subckt aram_array"),
+    ("other_cell.spice",         r"holds no \.subckt aram_cell, aram_array or aram8"),
 ])
 def test_unreadable_array_fails(tmp_path, capsys, case, message):
     with pytest.raises(coupling.CouplingError, match=message):
@@ -371,6 +371,211 @@ def test_array_without_st_pairs_names_no_largest_pair(tmp_path, capsys):
     assert len([line for line in lines if line.startswith("ST[")]) == 28
     assert lines[-2].startswith("largest none  0.0000 fF")
     assert lines[-1].startswith("COUPLING PASS")
+
+
+# ------------------------------------------------------------------------------
+# the block aram8
+# ------------------------------------------------------------------------------
+
+# The test schematic places each aram_cell one ST net along, X0 on ST[1] to X7 on
+# ST[0], so an index taken from the instance name finds no cell nets.
+SCHEMATIC = CASES / "block_schematic.spice"
+SHIFTED   = {index: f"X{(index - 1) % 8}" for index in range(8)}
+
+
+def _block(case, tmp_path, c_st_pf=0.55, schematic=SCHEMATIC):
+    return coupling.evaluate_block(CASES / case, _sizes(tmp_path, tt=c_st_pf), schematic)
+
+
+def _block_main(tmp_path, capsys, case, c_st_pf=0.55, schematic=SCHEMATIC):
+    status = cli.main(["--design", str(_sizes(tmp_path, tt=c_st_pf)), "coupling", str(CASES / case),
+                       "--schematic", str(schematic)])
+    captured = capsys.readouterr()
+    return status, captured.out.splitlines(), captured.err
+
+
+def test_cells_read_from_schematic():
+    assert coupling.storage_cells(SCHEMATIC) == SHIFTED
+
+
+def test_cells_of_the_drawn_schematic(tmp_path):
+    import shutil
+
+    from arasize import schematic
+    root = Path(__file__).parents[1]
+    shutil.copytree(root / "xschem", tmp_path / "xschem")
+    shutil.copytree(root / "benches", tmp_path / "benches", ignore=shutil.ignore_patterns("studies"))
+    schematic.netlist(SIZES, tmp_path / "netlist", tmp_path / "xschem", tmp_path / "benches")
+    for path in (tmp_path / "netlist" / "aram8.spice", tmp_path / "netlist" / "lvs" / "aram8.spice"):
+        assert coupling.storage_cells(path) == {index: f"X{index}" for index in range(8)}
+
+
+def test_flat_net_name():
+    assert coupling.flat_net("X3", "WRB") == "X3_WRB"
+
+
+def test_good_block_passes(tmp_path, capsys):
+    result = _block("block_clean.spice", tmp_path)
+    assert result.holds
+    assert result.cells == SHIFTED
+    assert len(result.pairs) == 28 and len(result.inputs) == 8 and len(result.splits) == 8
+    assert [item.name for item in result.inputs] == [f"ST[{index}]-VIN" for index in range(8)]
+    assert result.splits[0].name == "ST[0]-X7_WRB - ST[0]-X7_WRD"
+    assert result.splits[0].figure_ff == pytest.approx(0.01, abs=1e-9)
+    assert result.splits[5].figure_ff == pytest.approx(0.03, abs=1e-9)
+
+    status, lines, error = _block_main(tmp_path, capsys, "block_clean.spice")
+    assert (status, error) == (0, "")
+    assert len(lines) == 48
+    assert [line.split()[0] for line in lines[:28]] == [f"ST[{i}]-ST[{j}]" for i in range(8) for j in range(i + 1, 8)]
+    assert [line.split()[0] for line in lines[28:36]] == [f"ST[{index}]-VIN" for index in range(8)]
+    assert lines[36].startswith("ST[0]-X7_WRB - ST[0]-X7_WRD")
+    assert "(X7_WRB 0.4200 fF, X7_WRD 0.4100 fF)" in lines[36]
+    assert lines[44].startswith("largest ST[3]-ST[4]  0.0800 fF  budget 0.1705 fF (310 ppm of C_ST")
+    assert lines[45].startswith("largest ST[6]-VIN  0.1800 fF  budget 0.2997 fF (545 ppm of C_ST")
+    assert lines[46].startswith("largest ST[5]-X4_WRB - ST[5]-X4_WRD  0.0300 fF  budget 0.0990 fF (180 ppm of C_ST")
+    assert lines[47].startswith("COUPLING PASS  all 44 couplings of the 8 ST nets")
+    assert "C_ST 0.55 pF at tt" in lines[47]
+
+
+def test_block_budgets_follow_storage(tmp_path):
+    result = _block("block_clean.spice", tmp_path, 0.55)
+    budgets = [items[0].budget_ff for items in (result.pairs, result.inputs, result.splits)]
+    assert budgets == pytest.approx([0.1705, 0.29975, 0.099], rel=1e-12)
+
+    result = coupling.evaluate_block(CASES / "block_clean.spice", _sizes(tmp_path, tt=0.5744, sf_hot=0.5247),
+                                     SCHEMATIC)
+    assert (result.corner, result.c_st_pf) == ("sf_hot", 0.5247)
+    budgets = [items[0].budget_ff for items in (result.pairs, result.inputs, result.splits)]
+    assert budgets == pytest.approx([310e-6 * 524.7, 545e-6 * 524.7, 180e-6 * 524.7], rel=1e-12)
+
+
+@pytest.mark.parametrize("case, kind, name, figure, holds", [
+    ("block_pair_inside.spice",  "pairs",  "ST[2]-ST[5]",                 0.170,  True),
+    ("block_pair_outside.spice", "pairs",  "ST[2]-ST[5]",                 0.171,  False),
+    ("block_vin_inside.spice",   "inputs", "ST[4]-VIN",                   0.2995, True),
+    ("block_vin_outside.spice",  "inputs", "ST[4]-VIN",                   0.3,    False),
+    ("block_wrb_inside.spice",   "splits", "ST[3]-X2_WRB - ST[3]-X2_WRD", 0.0985, True),
+    ("block_wrb_outside.spice",  "splits", "ST[3]-X2_WRB - ST[3]-X2_WRD", 0.0995, False),
+    ("block_wrd_inside.spice",   "splits", "ST[6]-X5_WRB - ST[6]-X5_WRD", 0.0985, True),
+    ("block_wrd_outside.spice",  "splits", "ST[6]-X5_WRB - ST[6]-X5_WRD", 0.0995, False),
+])
+def test_block_limit_just_inside_and_outside(tmp_path, capsys, case, kind, name, figure, holds):
+    result = _block(case, tmp_path)
+    items = getattr(result, kind)
+    largest = max(items, key=lambda item: item.figure_ff)
+    assert largest.name == name
+    assert largest.figure_ff == pytest.approx(figure, abs=1e-9)
+    assert largest.holds is holds
+    assert all(item.holds for item in result.items if item is not largest)
+    assert result.holds is holds
+
+    status, lines, _ = _block_main(tmp_path, capsys, case)
+    assert status == (0 if holds else 1)
+    assert lines[-1].startswith("COUPLING PASS  all 44" if holds else "COUPLING FAIL  1 of 44")
+    largest_lines = [line for line in lines if line.startswith(f"largest {name}  ")]
+    assert len(largest_lines) == 1
+    assert largest_lines[0].endswith("pass" if holds else "FAIL")
+
+
+def test_block_error_in_mv_against_hand_calculation(tmp_path, capsys):
+    status, lines, _ = _block_main(tmp_path, capsys, "block_vin_outside.spice")
+    assert status == 1
+    assert "(0 ST to ST, 1 ST to VIN, 0 WRB against WRD)" in lines[-1]
+
+    # 0.3 fF x 1.8 V / 0.55 pF = 0.982 mV, budget 545 ppm x 1.8 V = 0.981 mV
+    largest = next(line for line in lines if line.startswith("largest ST[4]-VIN"))
+    error_mv, budget_mv = (float(value) for value in re.findall(r"([\d.]+) mV", largest))
+    assert error_mv == pytest.approx(0.982, abs=0.001)
+    assert budget_mv == pytest.approx(0.981, abs=0.001)
+
+
+@pytest.mark.parametrize("case, index", [("block_larger_first.spice", 0), ("block_larger_last.spice", 7)])
+def test_block_largest_whichever_comes_first(tmp_path, capsys, case, index):
+    result = _block(case, tmp_path)
+    figures = {item.name: item.figure_ff for item in result.items}
+    other = 7 - index
+    pair, small_pair = ("ST[0]-ST[1]", "ST[6]-ST[7]") if index == 0 else ("ST[6]-ST[7]", "ST[0]-ST[1]")
+    assert (figures[pair], figures[small_pair]) == pytest.approx((0.12, 0.07), abs=1e-9)
+    assert (figures[f"ST[{index}]-VIN"], figures[f"ST[{other}]-VIN"]) == pytest.approx((0.25, 0.15), abs=1e-9)
+    assert result.holds
+
+    status, lines, _ = _block_main(tmp_path, capsys, case)
+    assert status == 0
+    cell = SHIFTED[index]
+    assert lines[44].startswith(f"largest {pair}  0.1200 fF")
+    assert lines[45].startswith(f"largest ST[{index}]-VIN  0.2500 fF")
+    assert lines[46].startswith(f"largest ST[{index}]-{cell}_WRB - ST[{index}]-{cell}_WRD  0.0500 fF")
+
+
+def test_block_without_couplings_names_no_largest(tmp_path, capsys):
+    status, lines, error = _block_main(tmp_path, capsys, "block_none.spice")
+    assert (status, error) == (0, "")
+    assert [line.split()[:3] for line in lines[44:47]] == [["largest", "none", "0.0000"]] * 3
+    assert "ST to ST" in lines[44] and "ST to VIN" in lines[45] and "WRB against WRD" in lines[46]
+    assert lines[-1].startswith("COUPLING PASS")
+
+
+def test_block_taken_from_subckt(tmp_path):
+    assert coupling.detect(CASES / "block_clean.spice") == "aram8"
+    result = coupling.run(CASES / "block_clean.spice", _sizes(tmp_path, tt=0.55), SCHEMATIC)
+    assert isinstance(result, coupling.BlockResult)
+
+
+def test_cell_and_array_need_no_schematic(tmp_path):
+    missing = tmp_path / "aram8.spice"
+    for case in ("clean.spice", "array_0p16.spice"):
+        assert coupling.run(CASES / case, _sizes(tmp_path, tt=0.55), missing).holds
+
+
+@pytest.mark.parametrize("case, schematic, message", [
+    ("block_no_st5.spice",       "block_schematic.spice",       r"aram8 in .* has no net ST\[5\], so it is not"),
+    ("block_no_wrb.spice",       "block_schematic.spice",       r"aram8 in .* has no net X2_WRB, so"),
+    ("block_bad_number.spice",   "block_schematic.spice",       r"line 32: capacitor C12 has value '0.4.3f', not a"),
+    ("block_hierarchical.spice", "block_schematic.spice",       r"aram8 and also \.subckt aram_cell, so"),
+    ("block_places_unit.spice",  "block_schematic.spice",       r"aram8 in .* places aram_capunit of the same netlist"),
+    ("block_clean.spice",        "block_schematic_seven.spice", r"places no aram_cell on ST\[5\]$"),
+    ("block_clean.spice",        "block_schematic_twice.spice", r"line 13: aram_cell instances X2 and X3 both sit on"),
+    ("block_clean.spice",        "block_schematic_pins.spice",  r"\.subckt aram_cell has pins VIN WR SEL OUT ST VDD"),
+    ("block_clean.spice",        "clean.spice",                 r"schematic netlist .* holds no \.subckt aram8"),
+    ("block_clean.spice",        "none.spice",                  r"schematic netlist .*none\.spice not found"),
+])
+def test_unreadable_block_fails(tmp_path, capsys, case, schematic, message):
+    with pytest.raises(coupling.CouplingError, match=message):
+        coupling.run(CASES / case, _sizes(tmp_path, tt=0.55), CASES / schematic)
+
+    status, lines, error = _block_main(tmp_path, capsys, case, schematic=CASES / schematic)
+    assert status == 2
+    assert lines == []
+    assert len(error.splitlines()) == 1
+    assert error.startswith("arasize: error:")
+    assert re.search(message, error.strip())
+
+
+def test_block_without_a_cell_fails():
+    extraction = coupling.read(CASES / "block_clean.spice", "aram8")
+    cells = {index: name for index, name in SHIFTED.items() if index != 4}
+    with pytest.raises(coupling.CouplingError, match=r"no aram_cell instance is given for ST\[4\]$"):
+        coupling.check_block(extraction, 0.55, cells)
+
+
+def test_block_with_both_cells_is_hierarchical(tmp_path):
+    path = tmp_path / "aram8.spice"
+    path.write_text((CASES / "array_0p16.spice").read_text() + (CASES / "block_clean.spice").read_text())
+    with pytest.raises(coupling.CouplingError, match=r"aram8 and also \.subckt aram_array, so"):
+        coupling.detect(path)
+
+
+def test_default_schematic_is_built_netlist(tmp_path, capsys, monkeypatch):
+    sizes = _sizes(tmp_path, tt=0.55)
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["--design", str(sizes), "coupling", str(CASES / "block_clean.spice")]) == 2
+    assert "schematic netlist build/netlist/aram8.spice not found" in capsys.readouterr().err
+
+    (tmp_path / "build" / "netlist").mkdir(parents=True)
+    (tmp_path / "build" / "netlist" / "aram8.spice").write_text(SCHEMATIC.read_text())
+    assert cli.main(["--design", str(sizes), "coupling", str(CASES / "block_clean.spice")]) == 0
+    assert capsys.readouterr().out.splitlines()[-1].startswith("COUPLING PASS  all 44")
 
 
 # ------------------------------------------------------------------------------

@@ -135,10 +135,9 @@ def test_cell_rings_and_port_labels(tmp_path):
     assert sum(drawn.cell(index).name.startswith("ring_ptap") for index in top.each_child_cell()) == 1
     assert sum(drawn.cell(index).name.startswith("ring_ntap") for index in top.each_child_cell()) == 2
 
-    texts = set()
-    for metal in ("Metal1", "Metal2", "Metal3"):
-        texts |= {shape.text_string for shape in top.shapes(layers.index(drawn, metal, "text")).each()}
-    assert texts == {"VIN", "WR", "SEL", "ST", "OUT", "VDD", "VSS"}
+    texts = {metal: {shape.text_string for shape in top.shapes(layers.index(drawn, metal, "text")).each()}
+             for metal in ("Metal1", "Metal2", "Metal3")}
+    assert texts == {"Metal1": {"VDD", "VSS"}, "Metal2": {"WR", "SEL", "ST", "OUT"}, "Metal3": {"VIN"}}
 
 
 def test_build_missing_sizes_fails(tmp_path):
@@ -166,23 +165,27 @@ def _instances(cell, prefix):
     return found
 
 
+def _follower(cell, sizes):
+    mf = sizes["devices"]["MF"]
+    name = f"sg13_hv_pmos_w{mf['w_um'] / mf['ng']:g}_l{mf['l_um']:g}_ng{mf['ng']}".replace(".", "p")
+    [follower] = _instances(cell, name)
+    rings = [ring for ring in _instances(cell, "ring_ntap") if (follower - db.Region(ring.bbox())).is_empty()]
+    assert len(rings) == 1, "MF must sit inside exactly one ntap ring"
+    return follower, rings[0]
+
+
 def test_follower_well_is_its_ring_and_the_measured_one():
     sizes = design.load(SIZES)
     drawn = _layout()
     cell = layout.aram_cell.draw_cell(drawn, sizes)
     measured = layout.aram_cell.measure(sizes)
 
-    mf = sizes["devices"]["MF"]
-    name = f"sg13_hv_pmos_w{mf['w_um'] / mf['ng']:g}_l{mf['l_um']:g}_ng{mf['ng']}".replace(".", "p")
-    [follower] = _instances(cell, name)
-    rings = [ring for ring in _instances(cell, "ring_ntap")
-             if (follower - db.Region(ring.bbox())).is_empty()]
-    assert len(rings) == 1, "MF must sit inside exactly one ntap ring"
+    follower, ring = _follower(cell, sizes)
 
     wells = _region(cell, "NWell").interacting(follower)
     assert wells.count() == 1
     well = next(wells.each())
-    expected = rings[0].bbox().enlarged(round(primitives.NWELL_NTAP * NM))
+    expected = ring.bbox().enlarged(round(primitives.NWELL_NTAP * NM))
     assert well.bbox() == expected
     assert well.area() == expected.area()
     assert measured["well_area_um2"] == pytest.approx(well.area() / NM**2, abs=1e-6)
@@ -190,6 +193,30 @@ def test_follower_well_is_its_ring_and_the_measured_one():
 
     outline = cell.dbbox()
     assert measured["width_um"] * measured["height_um"] == pytest.approx(outline.width() * outline.height(), rel=1e-6)
+
+
+def test_follower_ring_meets_out_only_through_its_tie_vias():
+    sizes = design.load(SIZES)
+    drawn = _layout()
+    cell = layout.aram_cell.draw_cell(drawn, sizes)
+    follower, ring = _follower(cell, sizes)
+    metal1, metal2, vias = _region(cell, "Metal1"), _region(cell, "Metal2"), _region(cell, "Via1")
+    sources_and_drains = _region(cell, "Cont") & follower
+
+    # the ring's Metal1 holds no contact of MF
+    ring_metal = metal1.interacting(ring)
+    assert ring_metal.count() == 1
+    assert ring_metal.interacting(sources_and_drains).is_empty()
+
+    # its Via1 land on the Metal2 that carries the OUT pin, as do those of MF's OUT columns
+    ties = vias.interacting(ring_metal)
+    assert ties.count() > 1
+    [out] = [shape.text for shape in cell.shapes(layers.index(drawn, "Metal2", "text")).each()
+             if shape.text_string == "OUT"]
+    bus = metal2.interacting(db.Region(db.Box(out.x - 1, out.y - 1, out.x + 1, out.y + 1)))
+    assert (ties - bus).is_empty()
+    columns = metal1.interacting(sources_and_drains) - ring_metal
+    assert not (vias.interacting(columns) & bus).is_empty()
 
 
 def test_st_columns_with_another_net_between_fail(tmp_path):

@@ -10,8 +10,8 @@ import klayout.db as db
 
 from arasize.layout.primitives import (
     COLUMN_METAL, CONT, DBU, CONT_GATE, FOOT_CLEAR, HEAD_CLEAR, METAL1_SPACE, METAL_END, METAL_SPACE, METAL_WIDTH,
-    NWELL_NTAP, NWELL_PTAP, PSD_GATE, PSD_PACTIV, RING, SIDE_CLEAR, VIA, LayoutError, Placed, box, cut, draw,
-    guard_ring, insert, label, mos, snap,
+    CUTS, NWELL_NTAP, NWELL_PTAP, PSD_GATE, PSD_PACTIV, RING, SIDE_CLEAR, VIA, LayoutError, Placed, Ring, box, cut,
+    draw, fit, guard_ring, insert, label, mos, snap,
 )
 
 NAME = "aram_cell"
@@ -50,6 +50,7 @@ WELL_MARGIN = 0.90     # NWell to the top and bottom cell edges, half of NW.b1, 
 TRACK_PITCH = METAL_WIDTH + METAL_SPACE
 LANDING     = VIA / 2 + METAL_END
 METAL_AREA  = 0.144    # Mn.d
+WIDE_SPACE  = 0.24     # Mn.e, beside a line over 0.39 um wide
 SEARCH      = 40       # columns tried for each PMOS device
 
 
@@ -356,10 +357,9 @@ def draw_cell(layout, sizes: dict) -> db.Cell:
                           max(area.top for area in pmos) + PSD_GATE))
 
     # Contact columns on the body net run on Metal1 to their ring, whose side is that net's strap.
-    straps = {row_body(["MF"]): mf_ring.side("bottom"), row_body(NMOS_ROW): ptap.side("bottom"),
-              row_body(PMOS_ROW): ntap.side("top")}
-    for name in NMOS_ROW + PMOS_ROW + ["MF"]:
-        device = plan.mf if name == "MF" else plan.placed(name)
+    straps = {row_body(NMOS_ROW): ptap.side("bottom"), row_body(PMOS_ROW): ntap.side("top")}
+    for name in NMOS_ROW + PMOS_ROW:
+        device = plan.placed(name)
         body = device.device.body
         for index in range(len(device.device.columns)):
             if column_net(name, index) != body:
@@ -376,8 +376,36 @@ def draw_cell(layout, sizes: dict) -> db.Cell:
     for pair in STORAGE_PAIRS:
         _storage_strap(cell, plan, pair)
 
+    bus = _out_bus(cell, plan, mf_ring, width)
+    _well_tie(cell, mf_ring, bus)
     _wire(cell, plan, width)
     return cell
+
+
+def _out_bus(cell, plan: Floorplan, ring: Ring, width: float) -> db.DBox:
+    """Metal2 OUT bus over the follower ring's bottom side, which the source columns of MF reach by Via1."""
+    mf = plan.mf
+    sources = [index for index in range(len(mf.device.columns)) if column_net("MF", index) == "OUT"]
+    feet = [mf.column_via_y(index, near_head=False) for index in sources]
+    bus = box(0, ring.side("bottom").bottom, width, max(feet) + LANDING)
+    if bus.top + WIDE_SPACE > plan.bus - METAL_WIDTH / 2:
+        raise LayoutError("the OUT bus comes within Mn.e of the DF bus")
+
+    draw(cell, "Metal2", bus)
+    for index, y in zip(sources, feet):
+        cut(cell, "Via1", mf.column_x(index), y)
+    label(cell, "Metal2", "OUT", box(0, bus.bottom, 2 * RING, bus.top))
+    return bus
+
+
+def _well_tie(cell, ring: Ring, bus: db.DBox):
+    """Via1 row from the follower ring's bottom side up to the OUT bus, the follower well's only tie."""
+    side, kind = ring.side("bottom"), CUTS["Metal2"]
+    y = side.center().y
+    if not (bus.bottom <= y - LANDING and y + LANDING <= bus.top):
+        raise LayoutError("the OUT bus does not cover the follower ring's bottom side")
+    for x in fit(side.left, side.right, kind.size, kind.space):
+        draw(cell, "Via1", box(x, y - kind.size / 2, x + kind.size, y + kind.size / 2))
 
 
 def _storage_strap(cell, plan: Floorplan, names: list[str]):

@@ -86,11 +86,12 @@ signoff: characterise size refine netlist layout
 lvs-klayout: netlist layout
 	$(ARASIZE) lvs
 
-# couplings onto ST in signoff's extraction of the cell and the array, against their budgets
+# couplings onto ST in signoff's extraction of the cell, the array and the block, against their budgets
 check-coupling: netlist layout check-coupling-kpex
-	signoff extract signoff/aram8.toml aram_cell aram_array
+	signoff extract signoff/aram8.toml aram_cell aram_array aram8
 	$(ARASIZE) coupling build/extracted/aram_cell.spice
 	$(ARASIZE) coupling build/extracted/aram_array.spice
+	$(ARASIZE) coupling build/extracted/aram8.spice --schematic build/netlist/aram8.spice
 
 # The array's ST pairs again from klayout-pex, because signoff's Magic reads the
 # nofill layers over the array as obstructions and loses the metal under them.

@@ -12,7 +12,8 @@ import pytest
 
 from arasize import design, kit, layout
 from arasize.capacitor import capacitance_pf, unit_side_um
-from arasize.layout import array, layers, primitives
+from arasize.layout import aram8, array, layers, primitives
+from arasize.schematic import PORTS
 from arasize.layout.primitives import box
 
 CASES = Path(__file__).parent / "cases"
@@ -115,7 +116,7 @@ def test_via_stack_too_small_fails():
 
 def test_build_writes_every_cell(tmp_path):
     paths = layout.build(SIZES, tmp_path)
-    assert sorted(path.name for path in paths) == ["aram_array.gds", "aram_capunit.gds", "aram_cell.gds"]
+    assert sorted(path.name for path in paths) == ["aram8.gds", "aram_array.gds", "aram_capunit.gds", "aram_cell.gds"]
     for path in paths:
         drawn = db.Layout()
         drawn.read(str(path))
@@ -405,3 +406,112 @@ def test_halved_array_is_clean_on_the_kit_deck(tmp_path):
     gds = tmp_path / "stack.gds"
     drawn.write(str(gds))
     assert _kit_drc(gds, tmp_path / "run", "--no_density") == {}
+
+
+# ------------------------------------------------------------------------------
+# block
+# ------------------------------------------------------------------------------
+
+def _routes(*ends):
+    return [aram8.StorageRoute(cell, pin, target) for cell, (pin, target) in enumerate(ends)]
+
+
+def test_routes_that_would_cross_fail():
+    with pytest.raises(primitives.LayoutError, match="cross"):
+        aram8.levels(_routes((0.0, 10.0), (5.0, 2.0)))
+
+
+@pytest.mark.parametrize("ends, heights", [
+    (((0.0, 10.0), (5.0, 20.0)), [1, 2]),
+    (((5.0, 20.0), (0.0, 10.0)), [2, 1]),
+    (((10.0, 0.0), (12.0, 30.0)), [1, 1]),
+    (((0.0, 3.0), (10.0, 14.0)), [1, 1]),
+    (((0.0, 10.0), (11.65, 20.0)), [1, 2]),
+    (((0.0, 10.0), (11.75, 20.0)), [1, 1]),
+])
+def test_route_turns_above_the_run_its_upper_leg_meets(ends, heights):
+    routes = _routes(*ends)
+    assert aram8.levels(routes) == max(heights)
+    assert [route.height for route in routes] == heights
+
+
+def test_refined_routes_take_six_levels_within_the_row():
+    sizes = design.load(REFINED)
+    width = layout.aram_cell.measure(sizes)["width_um"]
+    drawn = _layout()
+    st_x = aram8.pins(layout.aram_cell.draw_cell(drawn, sizes))["ST"][1].center().x
+    offset, count = aram8.array_offset(sizes, width, st_x)
+    assert count == 6
+    assert 0 <= offset <= aram8.CELLS * width - array.plan(sizes).width
+
+
+def _block(sizes):
+    drawn = _layout()
+    return drawn, aram8.draw_block(drawn, sizes)
+
+
+def _texts(cell, metals=("Metal1", "Metal2", "Metal3", "Metal4")):
+    found = set()
+    for metal in metals:
+        found |= {shape.text_string for shape in cell.shapes(layers.index(cell.layout(), metal, "text")).each()}
+    return found
+
+
+def test_block_labels_every_port_and_storage_net():
+    _, block = _block(design.load(REFINED))
+    texts = _texts(block)
+    assert set(PORTS["aram8"].split()) <= texts
+    assert {f"ST[{k}]" for k in range(aram8.CELLS)} <= texts
+
+
+def test_block_ring_holds_every_cell_and_the_mirror_sits_outside_it():
+    drawn, block = _block(design.load(REFINED))
+    rings, cells = [], []
+    for instance in block.each_inst():
+        name = instance.cell.name
+        if name.startswith("ring_ptap"):
+            rings.append(instance.dbbox())
+        elif name == "aram_cell":
+            cells.append(instance.dbbox())
+    assert len(rings) == 1 and len(cells) == aram8.CELLS
+    inner = rings[0].enlarged(-primitives.RING, -primitives.RING)
+    assert all(inner.contains(cell.p1) and inner.contains(cell.p2) for cell in cells)
+
+    mirror = [instance.dbbox() for instance in block.each_inst() if instance.cell.name.startswith("sg13_hv_pmos")]
+    assert len(mirror) == 1 + design.load(REFINED)["devices"]["MBO"]["units"]
+    assert all(not box.overlaps(rings[0]) for box in mirror)
+
+    # under the array, above its bus band
+    storage = next(instance.dbbox() for instance in block.each_inst() if instance.cell.name == "aram_array")
+    above = storage.bottom + aram8.bus_top(design.load(REFINED))
+    assert all(storage.left <= box.left and box.right <= storage.right and box.bottom > above for box in mirror)
+
+
+def test_follower_well_has_no_tie_drawn_at_block_level():
+    drawn, block = _block(design.load(REFINED))
+    cell = drawn.cell("aram_cell")
+    well = layout.aram_cell.follower_well(layout.aram_cell.Floorplan(_layout(), design.load(REFINED)),
+                                          cell.dbbox().width())
+    wells = db.Region()
+    for instance in block.each_inst():
+        if instance.cell.name == "aram_cell":
+            wells.insert(well.transformed(instance.dcplx_trans).to_itype(primitives.DBU))
+
+    own = db.Region()
+    for instance in block.each_inst():
+        if instance.cell.name != "aram_cell":
+            own += db.Region(instance.cell.begin_shapes_rec(layers.index(drawn, "Activ"))).transformed(instance.trans)
+    own += db.Region(block.shapes(layers.index(drawn, "Activ")))
+    assert not wells.is_empty()
+    assert (own & wells).is_empty()
+
+
+def test_block_outline_is_measured():
+    sizes = design.load(REFINED)
+    _, block = _block(sizes)
+    found = aram8.measure(sizes)
+    frame = block.dbbox()
+    assert found["width_um"] == pytest.approx(frame.width())
+    assert found["height_um"] == pytest.approx(frame.height())
+    assert found["area_um2"] == pytest.approx(frame.width() * frame.height())
+    assert found["array_area_um2"] == pytest.approx(array.plan(sizes).area)

@@ -7,12 +7,13 @@ from pathlib import Path
 import klayout.db as db
 
 from arasize import design
+from arasize.layout.aram8 import draw_block
 from arasize.layout.aram_cell import draw_cell
 from arasize.layout.array import draw_array
 from arasize.layout.capunit import draw_capunit
 from arasize.layout.primitives import DBU
 
-CELLS = {"aram_cell": draw_cell, "aram_capunit": draw_capunit, "aram_array": draw_array}
+CELLS = {"aram_cell": draw_cell, "aram_capunit": draw_capunit, "aram_array": draw_array, "aram8": draw_block}
 
 
 def build(design_path, out_dir) -> list[Path]:

@@ -1,14 +1,15 @@
 .. ==============================================================================
-.. layout.rst   sample cell and storage unit layouts and their checks
+.. layout.rst   cell, storage unit and block layouts and their checks
 .. ==============================================================================
 
-ARAM8 cell layouts
-==================
+ARAM8 layouts
+=============
 
 1 Design
 --------
 
-``arasize layout`` draws aram_cell and aram_capunit with klayout.db from the
+``arasize layout`` draws aram_cell, aram_capunit, aram_array and the block
+aram8 with klayout.db from the
 project's own primitives for the hv MOS, cap_cmim, contacts and vias and the
 guard rings. No kit PCell is used. The hv NMOS and the ntap ring draw no nSD,
 as the kit's nmosHV and ntap1 do not, because the kit's KLayout LVS deck
@@ -20,8 +21,16 @@ on OUT, the NMOS switches and select in a ptap ring on VSS, and the PMOS
 switches in an ntap ring on VDD. The well margins at the top and bottom edges
 are half of NW.b1 (0.9 um), so cells stack either way up without a well
 spacing fault, and the top pins SEL, WR and ST end half of Mn.b below the
-edge, so that two cells stacked top to top keep them apart. At the committed
-sizes the cell is 10.21 um by 17.12 um.
+edge, so that two cells stacked top to top keep them apart. At the refined
+sizes the cell is 10.21 um by 18.825 um.
+
+OUT is a Metal2 bus across the whole cell over the bottom side of the
+follower's ring, and MF's source columns reach it through one Via1 each. The
+ring's own Metal1 meets the bus only through a row of Via1 drawn by
+``_well_tie``, which is the one place where the follower n-well is tied. The
+body faults replace that row with a Metal1 bridge to the VSS strap
+(body_to_ground) or a Metal2 line to the VDD strap (body_to_vdd), so a patch
+moves the tie of every cell in the block at once.
 
 Every coupling onto a held ST stays, because its charge is conserved, so ST
 is routed apart from the lines that move. ST has no Metal3 track. It runs on

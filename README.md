@@ -41,10 +41,10 @@ The table below lists the stages that exist today.
 | arasize size | tables/, signoff/aram8.limits.toml | design/aram8.json with the closed-form sizes and the predicted figures |
 | arasize refine | design/aram8.json, tables/, xschem/, benches/, signoff/aram8.limits.toml | build/refine/roundN/, design/aram8.refined.json and doc/reports/agreement.rst |
 | arasize netlist | design/aram8.refined.json, xschem/*.sch, benches/*.sp | sizes in the schematics, bias, load and well in the benches, build/netlist/{aram_cell,aram_capunit,aram_array,aram8}.spice, and the LVS netlists build/netlist/lvs/{aram_cell,aram_capunit,aram_array,aram8}.spice |
-| arasize layout | design/aram8.refined.json | build/gds/aram_cell.gds, build/gds/aram_capunit.gds, build/gds/aram_array.gds |
+| arasize layout | design/aram8.refined.json | build/gds/aram_cell.gds, build/gds/aram_capunit.gds, build/gds/aram_array.gds, build/gds/aram8.gds |
 | make signoff | build/ | build/signoff/aram8/report.json |
 | arasize lvs | build/gds/, build/netlist/lvs/ | build/lvs-klayout/{cell}/, one outcome line per drawn cell |
-| arasize coupling NETLIST | an extracted aram_cell or aram_array, design/aram8.refined.json | the couplings onto ST, or between every two ST nets, against their budgets |
+| arasize coupling NETLIST | an extracted aram_cell, aram_array or aram8, design/aram8.refined.json, for aram8 also build/netlist/aram8.spice | the couplings onto ST, or between every two ST nets, against their budgets |
 | arasize sim DECK | a deck, signoff/aram8.limits.toml | build/sim/run/, figures on standard output |
 | arasize offset | design/aram8.refined.json, tables/, signoff/aram8.limits.toml | build/offset/, predicted and sampled offset sigma |
 | arasize writeread | benches/writeread.sp, build/netlist/aram8.spice, signoff/aram8.limits.toml | build/writeread/CORNER/, the worst error of each corner, and with `--report` doc/reports/writeread.rst |
@@ -57,7 +57,7 @@ The table below lists the stages that exist today.
 
 The offset closed form holds the threshold, mobility, length and width terms of the kit's mismatch section. `arasize offset` compares it with one fixed-seed mismatch run of 40 follower pairs at the read point (`--mf-l` and `--mf-ng` try another follower, `--pairs` and `--seed` another sample).
 
-The block schematic xschem/aram8.sch holds the eight cells, their storage units and the bias mirror, and xschem/aram8.sym is its symbol. The benches readback, pedestal, droop, settle, supply, mismatch, writeread, crosstalk and noise in benches/ instantiate aram8. Every binding figure is read at OUT, and the noise bench also probes the storage node of cell 0. signoff runs each at every corner of its row and, until ARAM8 is drawn, holds the schematic to every row. For readback, pedestal, droop, settle, writeread, crosstalk and noise it then runs `python3 -m arasize.measure BENCH`, which reads the samples that the deck printed (and the settle or crosstalk waveform) from the run folder and prints the figures. doc/reports/benches.rst gives the benches, their run times, the figures on the schematic and the faults.
+The block schematic xschem/aram8.sch holds the eight cells, the capacitor array XA and the bias mirror, and xschem/aram8.sym is its symbol. The benches readback, pedestal, droop, settle, supply, mismatch, writeread, crosstalk and noise in benches/ instantiate aram8. Every binding figure is read at OUT, and the noise bench also probes the storage node of cell 0. signoff runs each at every corner of its row on the netlist that it extracts from build/gds/aram8.gds. For readback, pedestal, droop, settle, writeread, crosstalk and noise it then runs `python3 -m arasize.measure BENCH`, which reads the samples that the deck printed (and the settle or crosstalk waveform) from the run folder and prints the figures. doc/reports/benches.rst gives the benches, their run times, the figures on the schematic and the faults.
 
 `make writeread-schematic`, which `make test` runs last, runs the write-and-read bench on the schematic netlist at tt, ss_cold and ff_hot through arasize's own runner (`arasize writeread`, one ngspice run a corner in parallel), writes doc/reports/writeread.rst and fails when a corner misses the 4 mV row. It holds the schematic to the acceptance test once signoff judges the row on the extracted netlist only.
 
@@ -65,9 +65,11 @@ The block schematic xschem/aram8.sch holds the eight cells, their storage units 
 
 aram_array holds the sixteen storage units, two a cell point-symmetric about the centre, inside a ring of dummy MIM strips on VSS. Every gap between units carries a VSS shield on TopMetal1 with a dummy MIM strip under it, and each ST drops through a hole in the Metal5 VSS plane to a Metal4 lane between VSS, then leaves on Metal2 at the array's lower edge. The unit size comes from the sizes file, and any count other than two units a cell is an error. doc/reports/array.rst gives its geometry, checks and couplings.
 
+aram8 places the eight cells side by side, left to right in the order of their ST pins on the array's lower edge (cells 0, 4, 7, 3, 1, 5, 6, 2), inside one ptap ring on VSS, and aram_array above them. Each ST runs on Metal2 from its array pin to its cell's pin through a channel between the two, in a slot of a Metal2 VSS plane under a Metal3 VSS plane, turning at one of six levels so that no two routes cross. WR and SEL rise from the cells' top pins onto Metal4 tracks over the Metal3 plane and leave at the left side (cells 0, 4, 7 and 3) or the right side. The bias mirror sits in its own ntap ring under the array, above the array's bus band. The followers' shared n-well is tied to OUT only by the Via1 row of each cell's follower ring, so the body faults' patches move every tie. doc/reports/layout.rst gives the floorplan, the pins and the block's checks.
+
 `make lvs-klayout`, which `make test` runs after signoff, compares every cell that the layout stage draws with its LVS netlist (xschem's LVS mode, with the MOSFETs as M cards) on the kit's KLayout LVS deck in deep mode, and fails unless each run ends with "Comparison mode: PASS (netlists match)."
 
-`make check-coupling`, which `make test` runs after it, extracts aram_cell and aram_array with `signoff extract`. In the cell it holds the couplings of ST to their budgets: at most 0.3 fF to VIN, 0.05 fF to WR, and 0.1 fF between the WRB and WRD terms, each for 0.55 pF on ST and scaled to the least C_ST of the sizes file. In the array it prints the capacitance between every two of ST[0] to ST[7] and holds the largest pair to 310 ppm of that C_ST (0.17 fF at 0.55 pF). It runs the array's check again on klayout-pex's 2.5D extraction (`make check-coupling-kpex`), because signoff's Magic reads the nofill layers over the array as obstructions and loses the metal under them. klayout-pex 0.6.12 goes into its own environment, build/kpex/venv, under the first Python of 3.12 or later that the machine has, and the step fails when there is none. `arasize coupling` takes the check from the netlist's own .subckt, and fails when a coupling is over budget or the netlist cannot be read.
+`make check-coupling`, which `make test` runs after it, extracts aram_cell, aram_array and aram8 with `signoff extract`. In the cell it holds the couplings of ST to their budgets: at most 0.3 fF to VIN, 0.05 fF to WR, and 0.1 fF between the WRB and WRD terms, each for 0.55 pF on ST and scaled to the least C_ST of the sizes file. In the array it prints the capacitance between every two of ST[0] to ST[7] and holds the largest pair to 310 ppm of that C_ST (0.17 fF at 0.55 pF). In the block it holds every pair of ST nets to 310 ppm, each ST to VIN to 545 ppm and the WRB and WRD terms of each cell to within 180 ppm of C_ST, taking the cell on each ST from the schematic netlist. It runs the array's check again on klayout-pex's 2.5D extraction (`make check-coupling-kpex`), because signoff's Magic reads the nofill layers over the array as obstructions and loses the metal under them. klayout-pex 0.6.12 goes into its own environment, build/kpex/venv, under the first Python of 3.12 or later that the machine has, and the step fails when there is none. `arasize coupling` takes the check from the netlist's own .subckt, and fails when a coupling is over budget or the netlist cannot be read.
 
 `arasize sim` runs one ngspice deck at one corner of the limits file. It adds the corner's model sections, the temperature and the options of the limits file's [spice] section to the deck, copies the kit's .spiceinit into the run folder and runs ngspice with one thread. A deck that sets its own models, temperature or options is refused, so that every simulation of the project uses the sign-off options. `--option gmin=1e-12` replaces one option for a study, and `--temp`, `--process` and `--cap` override the corner's temperature, MOS section and cap section.
 

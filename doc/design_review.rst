@@ -288,8 +288,9 @@ review's.
        aram_array in CI (no ST-to-ST capacitor in either, budget 0.1575 fF),
        with its tests in tests/test_coupling.py; the faults shields_deleted
        (the shield test of every gap) and shields_deleted_extracted
-       (klayout-pex, 0.947 fF); the writeread row on the extracted block (not
-       built yet)
+       (klayout-pex, 0.947 fF); ``make check-coupling`` on signoff's
+       extraction of aram8 (largest pair ST[0]-ST[4], 0.0026 fF); the
+       writeread row on the extracted block
    * - L2
      - medium
      - The landed cell put ST 0.912 fF from VIN and 1.778 fF from WRD against
@@ -304,16 +305,18 @@ review's.
        (budget 0.286 fF), 0.030 fF to WR (0.048 fF) and 0.363 fF to WRB
        against 0.327 fF to WRD, a difference of 0.036 fF (0.095 fF).
      - ``make check-coupling`` in CI, with its tests in
-       tests/test_coupling.py; the whole block's VIN budget and the crosstalk
-       row (not built yet)
+       tests/test_coupling.py; the whole block's budgets on signoff's
+       extraction of aram8 (ST to VIN at most 0.2407 fF against 0.2769 fF,
+       WRB minus WRD at most 0.0404 fF against 0.0914 fF) and the crosstalk
+       row on the extracted block
    * - L3
      - high
      - A two-cell block of labelled cells fails the kit's KLayout LVS in flat
        mode, because the cells' pin labels merge into the block's net names.
      - The deck runs in deep mode. ``make lvs-klayout`` already uses deep
        mode on every cell.
-     - ``make lvs-klayout`` on ARAM8 and the two-cell case as a test (not
-       built yet)
+     - ``make lvs-klayout`` on aram8 in CI (PASS in deep mode); the two-cell
+       case as a test (not built yet)
    * - L4
      - medium
      - The unit pitch, the ST drop gap and the shields put the block near
@@ -321,8 +324,8 @@ review's.
      - The area is computed from the rules and measured as drawn.
      - aram_array as drawn, 77.11 um by 88.735 um (6842 um2) with drop gaps
        of 6.335 um and shield gaps of 4.01 um, clean on signoff's DRC and
-       the kit's full deck; the area stretch row on the block (not built
-       yet)
+       the kit's full deck; the area stretch row on the drawn aram8,
+       86.48 um by 119.86 um (10365 um2, 3.7 % over the row)
 
 A review of the layout code found the three faults below, each shown on the
 landed code and covered by a test of tests/test_layout.py.

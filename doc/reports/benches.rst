@@ -158,7 +158,9 @@ a margin of 1.19 on the 1 us read. The fall takes 0.245 us at ff_hot and
 
 Each fault below is a patch in tests/faults against the schematic sources,
 netlisted again with ``make netlist`` and judged on the schematic item of
-its row. cap_halved halves the storage unit in the refined sizes file
+its row, as it was before the block was drawn. The patches now reach the
+layout too, and signoff judges each on its extraction of the patched block,
+as *ARAM8 layouts*, section 4.6, gives. cap_halved halves the storage unit in the refined sizes file
 instead, keeping two units a cell, so the capacitor array follows it too
 (*ARAM8 capacitor array*); the figures below were taken with the earlier
 patch, which removed the second unit of every cell from the schematic, and

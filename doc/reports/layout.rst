@@ -98,5 +98,196 @@ WRB minus WRD      0.095 fF     0.695 fF      0.036 fF        0.12 mV
 
 The figures come from one extractor. klayout-pex, the second extraction of
 these couplings, is not run yet and is listed under flow:kpex in
-signoff/pending. The couplings of ST in the whole block, with the capacitor
-array, VIN across the block and the crosstalk row, wait for the drawn block.
+signoff/pending. The couplings of ST in the whole block are given in
+section 4.4.
+
+4 Block
+-------
+
+4.1 Floorplan
+~~~~~~~~~~~~~
+
+aram8 places the eight cells side by side in one row, aram_array above them
+and the bias mirror under the array. The cells sit beside the array, not
+under it, because the array's ST lanes run on Metal4 in slots of its Metal4
+VSS plane, open from below, and the cells carry VIN and the write strobes on
+Metal3. Under the array every cell would put VIN, WRB and WRD across every
+ST lane. The mirror has no such line, since VDD and IBIAS are steady and
+OUT returns to a cell's own level whenever that cell is read, so it sits
+under the array above the array's bus band, where nothing of the array lies
+below Metal4.
+
+The cells are placed left to right in the order of their ST pins on the
+array's lower edge, cells 0, 4, 7, 3, 1, 5, 6 and 2, so that no two ST routes
+cross. Each ST leaves its array pin on Metal2, turns at one of six levels and
+drops to its cell's ST pin. A route turns above every route whose run its
+upper leg meets and below every route whose run its lower leg meets, and the
+array is placed along the row where the fewest levels are needed
+(``aram8.levels`` and ``aram8.array_offset``). The routes lie in slots of a
+Metal2 VSS plane, 0.6 um from it on each side, under a Metal3 VSS plane, so
+every ST has VSS on both sides and above it in the channel. WR and SEL rise
+from the cells' top pins onto Metal4 tracks over the Metal3 plane and leave
+at the block's sides, never beside an ST.
+
+The table below gives the outline at the refined sizes.
+
+=====================================  ==========  ===========  ============
+part                                   width, um   height, um   area, um2
+=====================================  ==========  ===========  ============
+aram8                                  86.48       119.86       10365
+aram_array                             77.11       88.735       6842
+cell row with the block ring           84.08       19.725       1658
+channel between cells and array        84.08       11.40        959
+sizer's estimate (area row of the      -           -            7710
+refined sizes file)
+=====================================  ==========  ===========  ============
+
+The sizer's estimate takes a square array without shields or drop gaps and a
+routing factor, so the drawn block is 1.34 times larger. The area stretch row
+(0.01 mm2) is missed by 3.7 % and is listed in signoff/pending.
+
+4.2 Rings and wells
+~~~~~~~~~~~~~~~~~~~
+
+One closed ptap ring on VSS holds all eight cells, so every write gate and
+dummy sits inside it as well as inside its cell's own ptap ring, and each PMOS
+switch sits in its cell's ntap ring on VDD. The cells' VSS straps end on the
+ring's sides, and the channel's Metal2 plane is tied to its top side by a row
+of Via1. The followers' wells abut into one n-well on OUT, which is tied only
+by each cell's own Via1 row. Nothing at block level touches that well: the
+mirror has its own n-well and ntap ring on VDD under the array, and its OUT
+drains reach the cells' OUT bus through a Metal2 trunk left of the ring.
+
+4.3 Pins
+~~~~~~~~
+
+Every port of xschem/aram8.sym is labelled on metal in the top cell, as the
+table below gives.
+
+=============================  ========  ===========================================
+pin                            metal     place
+=============================  ========  ===========================================
+VIN                            Metal3    right side, the cells' VIN strap
+OUT                            Metal2    right side, the cells' OUT bus
+WR[k], SEL[k] of cells 0 4 7 3 Metal4    left side, one track each
+WR[k], SEL[k] of cells 1 5 6 2 Metal4    right side, one track each
+IBIAS                          Metal3    left side, the mirror's gate line
+VDD                            Metal2    left trunk beside the mirror
+VSS                            Metal1    the block ring's left side
+=============================  ========  ===========================================
+
+The top cell also labels ST[0] to ST[7] on their channel routes, so that the
+noise testbench can probe them on the extracted netlist.
+
+4.4 Checks and couplings
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives the block's layout checks. Those of signoff and of
+``make lvs-klayout`` come from the ``.ci/run`` of commit 8593f46 on
+2026-12-23 on two cores. The kit's full deck was run by hand on the same
+GDS on the same day.
+
+=========================================  ===============  ==================
+check                                      aram8            time
+=========================================  ===============  ==================
+signoff DRC (kit's KLayout deck)           clean            17 s, four cells
+signoff LVS (Magic and netgen)             match            6 s, four cells
+signoff PEX                                extracted        6 s, four cells
+kit's full DRC deck, run_drc.py            0 errors         45 s
+--no_density
+kit's KLayout LVS deck, deep mode          PASS             5.6 s
+=========================================  ===============  ==================
+
+``make check-coupling`` holds the couplings of every ST in signoff's
+extraction of aram8 to the budgets of the plan, taken as fractions of the
+least C_ST of the refined sizes file (0.508 pF at sf_hot). klayout-pex 0.6.12
+(2.5D) was run once by hand on the same GDS on 2026-12-23 as a second
+extraction. Magic loses the metal under the array's nofill layers
+(*ARAM8 capacitor array*, section 5), so its figures for the lanes under
+the array lie low. The table below gives the largest coupling of each kind.
+
+=========================  ===================  ====================  =====================
+coupling onto one ST       budget               Magic                 klayout-pex
+=========================  ===================  ====================  =====================
+another ST, largest pair   0.1575 fF (310 ppm)  0.0026 fF, ST[0]-ST[4] 0.0448 fF, ST[5]-ST[6]
+VIN                        0.2769 fF (545 ppm)  0.2407 fF, ST[7]      0.1505 fF, ST[2]
+WRB minus WRD              0.0914 fF (180 ppm)  0.0404 fF, ST[7]      not read
+IBIAS (no budget)          -                    0.136 fF, ST[6]       0.325 fF, ST[7]
+=========================  ===================  ====================  =====================
+
+Each ST takes 0.2402 to 0.2407 fF from VIN in the block, against 0.2401 fF
+in the lone cell, so the block's own wiring adds less than 0.001 fF to VIN.
+The IBIAS term comes from the lanes of ST[6] and ST[7] over the mirror's gate
+line. IBIAS is held by the mirror's reference, so the term adds to C_ST and
+moves no held sample.
+
+4.5 Rows on the extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff now simulates every row on its extraction of aram8 at every corner
+of the row, and the offset row over 40 mismatch samples. The table below
+gives each row's worst figure from the ``.ci/run`` of commit 8593f46 beside
+the schematic's figure from the sign-off run of 2026-12-22 at the same sizes.
+Every binding row holds.
+
+============  ===========  =====================  =====================
+row           limit        extracted, worst       schematic, worst
+============  ===========  =====================  =====================
+inl           4 mV         0.801 mV, ss_cold      0.796 mV, ss_cold
+gain          0.95-1.01    0.99752 to 0.99788     0.99745 to 0.99781
+pedestal      3 mV         0.26 mV, ss_cold       0.68 mV, sf_hot
+droop         5 mV         1.64 mV, ff_hot        3.94 mV, ff_hot
+offset        2 mV         1.486 mV (sigma), tt   1.317 mV (sigma), tt
+settle_rise   1 mV         0.0011 mV, ff_hot      0.0014 mV, ff_hot
+settle_fall   1 mV         0.0017 mV, tt          0.0058 mV, sf_hot
+current       20 uA        12.09 uA, ff_hot       12.10 uA, ff_hot
+writeread     4 mV         1.325 mV, ff_hot       0.504 mV, ff_hot
+crosstalk     60 dB        65.2 dB, ff_hot        143.9 dB, worst
+noise         300 uV       142.2 uV, sf_hot       145.7 uV, sf_hot
+area          10000 um2    10365 um2              -
+============  ===========  =====================  =====================
+
+The droop and the pedestal fall on the extracted netlist because Magic
+writes pre_layout=0 on every device, and in that mode the kit's hv PMOS
+model shortens the overlap length, which lowers both the overlap charge and
+the gate-induced drain leakage of the write gate. The pre-layout droop is the
+physical one (design review S7). The write-and-read error rises from 0.50
+to 1.33 mV. The 0.24 fF from VIN onto each ST over 0.508 pF moves a held
+cell by 0.47 mV for each volt that VIN lies from its written level, so by
+0.85 mV across the alternating pattern's 1.8 V, and 0.50 mV plus 0.85 mV
+gives 1.35 mV.
+The crosstalk row falls from 144 dB to 65 dB for the same reason, since the
+schematic models hold no capacitance from VIN to ST. The extracted offset
+sigma is 13 % above the schematic's, within the sampling error of 40
+samples (about 11 %).
+
+4.6 Faults on the drawn block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each block fault is a patch against the schematic and the layout code,
+applied by signoff to a copy that is netlisted and drawn again
+(``make netlist layout``), so that its row is judged on the extraction of the
+patched block. cap_halved halves the unit in the refined sizes file, so
+the array is drawn at the halved unit, no_dummies drops MDN and MDP from the
+cell's layout, and the body faults replace each cell's tie row by a bridge to
+VSS or a line to VDD. The table below gives the faults check of the
+``.ci/run`` of commit 8593f46.
+
+====================  ========  =================================  ===============
+fault                 row       figure with the fault, extracted   result
+====================  ========  =================================  ===============
+cap_halved            droop     0.93 to 2.99 mV, 2.99 at ff_hot    missed
+no_dummies            pedestal  2.58 to 3.68 mV                    caught at 3 of
+                                                                   5 corners
+body_to_ground        inl       3.38 to 6.47 mV                    caught at 4 of
+                                                                   5 corners
+body_to_ground_gain   gain      0.0024 to 0.0043                   caught at all
+body_to_vdd           inl       14.68 to 15.77 mV                  caught at all
+body_to_vdd_gain      gain      0.722 to 0.734                     caught at all
+====================  ========  =================================  ===============
+
+cap_halved is missed on the extracted netlist, because the droop there is
+the one of the post-layout model mode (1.64 mV with the full CS, 2.99 mV
+with half of it), where the schematic gives 3.94 and 7.39 mV. The storage
+capacitor is not shrunk to make it fail. The droop check with the physical
+leakage is its own issue, and the miss is listed in signoff/pending.

@@ -27,6 +27,7 @@ LINE          = array.LINE
 WIDE_SPACE    = array.WIDE_SPACE
 ROUTE_SPACE   = LINE + 2 * WIDE_SPACE + METAL_WIDTH    # two ST lines with a VSS line between
 PLANE_START   = 0.30    # cell top edge to the channel's Metal2 plane, above the cells' pin ends
+LANDING_START = 0.10    # cell top edge to the WR and SEL landings
 LANDING       = (0.29, 0.50)
 TRACK_PITCH   = METAL_WIDTH + METAL_SPACE
 TRUNK         = 0.60    # VDD trunk on Metal2 left of the ring
@@ -207,11 +208,12 @@ def draw_block(layout, sizes: dict) -> db.Cell:
     routes = storage_routes(array_pins(sizes), offset, cell_width, st_pin.center().x)
     levels(routes)
 
-    # channel heights: WR and SEL landings, then the ST levels, then the array
-    landing_y = snap(row_top + PLANE_START + WIDE_SPACE + LANDING[1] / 2)
-    first_level = snap(landing_y + LANDING[1] / 2 + WIDE_SPACE + LINE / 2)
+    # channel heights: WR and SEL landings just over the cells' pins, a VSS line,
+    # the ST levels, then the array
+    landing_y = snap(row_top + LANDING_START + LANDING[1] / 2)
+    first_level = snap(landing_y + LANDING[1] / 2 + ROUTE_SPACE - LINE / 2)
     level_y = {height: snap(first_level + (height - 1) * ROUTE_SPACE) for height in range(1, count + 1)}
-    array_y = snap(level_y[count] + LINE / 2 + WIDE_SPACE + LINE)
+    array_y = snap(level_y[count] + LINE / 2 + WIDE_SPACE)
     if offset < 0:
         shift = snap(-offset)
         x0 = snap(x0 + shift)

@@ -31,6 +31,7 @@ STEP_V       = 1.8
 PAIR_PPM     = 310      # between two ST nets
 VIN_PPM      = 545      # ST to VIN in the block
 SPLIT_PPM    = 180      # ST to WRB against ST to WRD of the same cell
+WR_PPM       = 90       # ST to the WR net of its own cell, WR_FF at REFERENCE_PF rounded down
 
 # the limits are "at most", so a figure that lands on one after rounding still holds
 SLACK = 1e-9
@@ -367,7 +368,7 @@ def flat_net(instance: str, net: str) -> str:
     return f"{instance}_{net}"
 
 
-def storage_cells(schematic=SCHEMATIC) -> dict[int, str]:
+def schematic_cells(schematic=SCHEMATIC) -> dict[int, tuple[str, str]]:
     path = Path(schematic)
     cells = {}
     inside = found = False
@@ -402,9 +403,9 @@ def storage_cells(schematic=SCHEMATIC) -> dict[int, str]:
                                 f"not on one of ST[0] to ST[{ARRAY_CELLS - 1}]")
         index = int(match.group(1))
         if index in cells:
-            raise CouplingError(f"{path} line {number}: {CELL} instances {cells[index]} and {words[0]} "
+            raise CouplingError(f"{path} line {number}: {CELL} instances {cells[index][0]} and {words[0]} "
                                 f"both sit on ST[{index}]")
-        cells[index] = words[0]
+        cells[index] = (words[0], pins[CELL_PINS.index(WR)])
 
     if not found:
         raise CouplingError(f"schematic netlist {path} holds no .subckt {BLOCK}")
@@ -412,6 +413,10 @@ def storage_cells(schematic=SCHEMATIC) -> dict[int, str]:
     if missing:
         raise CouplingError(f"{BLOCK} in schematic netlist {path} places no {CELL} on {', '.join(missing)}")
     return dict(sorted(cells.items()))
+
+
+def storage_cells(schematic=SCHEMATIC) -> dict[int, str]:
+    return {index: instance for index, (instance, _) in schematic_cells(schematic).items()}
 
 
 @dataclass
@@ -424,24 +429,26 @@ class BlockResult:
     pairs: list[Item]
     inputs: list[Item]
     splits: list[Item]
+    writes: list[Item]
 
     @property
     def items(self) -> list[Item]:
-        return self.pairs + self.inputs + self.splits
+        return self.pairs + self.inputs + self.splits + self.writes
 
     @property
     def kinds(self) -> list[tuple[str, int, list[Item]]]:
         return [("ST to ST",             PAIR_PPM,  self.pairs),
                 ("ST to VIN",            VIN_PPM,   self.inputs),
-                (f"{WRB} against {WRD}", SPLIT_PPM, self.splits)]
+                (f"{WRB} against {WRD}", SPLIT_PPM, self.splits),
+                (f"ST to own {WR}",      WR_PPM,    self.writes)]
 
     @property
     def holds(self) -> bool:
         return all(item.holds for item in self.items)
 
 
-def check_block(extraction: Extraction, c_st_pf: float,
-                cells: dict[int, str]) -> tuple[list[Item], list[Item], list[Item]]:
+def check_block(extraction: Extraction, c_st_pf: float, cells: dict[int, str],
+                write_nets: dict[int, str]) -> tuple[list[Item], list[Item], list[Item], list[Item]]:
     if not c_st_pf > 0:
         raise CouplingError(f"C_ST must be positive, not {c_st_pf}")
     _require_flat(extraction)
@@ -451,8 +458,12 @@ def check_block(extraction: Extraction, c_st_pf: float,
     absent = [net for index, net in storage.items() if index not in cells]
     if absent:
         raise CouplingError(f"no {CELL} instance is given for {', '.join(absent)}")
+    absent = [net for index, net in storage.items() if index not in write_nets]
+    if absent:
+        raise CouplingError(f"no {WR} net is given for the {CELL} on {', '.join(absent)}")
     gates = {index: (flat_net(cells[index], WRB), flat_net(cells[index], WRD)) for index in storage}
-    wanted = [*storage.values(), VIN, *(net for pair in gates.values() for net in pair)]
+    wanted = [*storage.values(), VIN, *(net for pair in gates.values() for net in pair),
+              *(write_nets[index] for index in storage)]
     missing = [net for net in wanted if net.lower() not in extraction.nets]
     if missing:
         raise CouplingError(f"{extraction.cell} in {extraction.path} has no net {', '.join(missing)}, "
@@ -471,15 +482,20 @@ def check_block(extraction: Extraction, c_st_pf: float,
         to_wrb, to_wrd = figure(net, wrb), figure(net, wrd)
         splits.append(Item(f"{net}-{wrb} - {net}-{wrd}", abs(to_wrb - to_wrd), _ppm_of(c_st_pf, SPLIT_PPM),
                            c_st_pf, f"{wrb} {to_wrb:.4f} fF, {wrd} {to_wrd:.4f} fF"))
-    return pairs, inputs, splits
+    writes = [Item(f"{net}-{write_nets[index]}", figure(net, write_nets[index]), _ppm_of(c_st_pf, WR_PPM),
+                   c_st_pf)
+              for index, net in storage.items()]
+    return pairs, inputs, splits, writes
 
 
 def evaluate_block(netlist, sizes=design.DEFAULT, schematic=SCHEMATIC) -> BlockResult:
     corner, c_st_pf = smallest_storage(sizes)
     extraction = read(netlist, BLOCK)
-    cells = storage_cells(schematic)
-    pairs, inputs, splits = check_block(extraction, c_st_pf, cells)
-    return BlockResult(Path(netlist), Path(schematic), corner, c_st_pf, cells, pairs, inputs, splits)
+    found = schematic_cells(schematic)
+    cells = {index: instance for index, (instance, _) in found.items()}
+    write_nets = {index: write for index, (_, write) in found.items()}
+    pairs, inputs, splits, writes = check_block(extraction, c_st_pf, cells, write_nets)
+    return BlockResult(Path(netlist), Path(schematic), corner, c_st_pf, cells, pairs, inputs, splits, writes)
 
 
 # ------------------------------------------------------------------------------

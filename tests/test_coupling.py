@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import json
+import math
 import re
 from pathlib import Path
 
@@ -381,6 +382,7 @@ def test_array_without_st_pairs_names_no_largest_pair(tmp_path, capsys):
 # ST[0], so an index taken from the instance name finds no cell nets.
 SCHEMATIC = CASES / "block_schematic.spice"
 SHIFTED   = {index: f"X{(index - 1) % 8}" for index in range(8)}
+WRITES    = {index: f"WR[{(index - 1) % 8}]" for index in range(8)}
 
 
 def _block(case, tmp_path, c_st_pf=0.55, schematic=SCHEMATIC):
@@ -396,6 +398,7 @@ def _block_main(tmp_path, capsys, case, c_st_pf=0.55, schematic=SCHEMATIC):
 
 def test_cells_read_from_schematic():
     assert coupling.storage_cells(SCHEMATIC) == SHIFTED
+    assert coupling.schematic_cells(SCHEMATIC) == {index: (SHIFTED[index], WRITES[index]) for index in range(8)}
 
 
 def test_cells_of_the_drawn_schematic(tmp_path):
@@ -407,7 +410,7 @@ def test_cells_of_the_drawn_schematic(tmp_path):
     shutil.copytree(root / "benches", tmp_path / "benches", ignore=shutil.ignore_patterns("studies"))
     schematic.netlist(SIZES, tmp_path / "netlist", tmp_path / "xschem", tmp_path / "benches")
     for path in (tmp_path / "netlist" / "aram8.spice", tmp_path / "netlist" / "lvs" / "aram8.spice"):
-        assert coupling.storage_cells(path) == {index: f"X{index}" for index in range(8)}
+        assert coupling.schematic_cells(path) == {index: (f"X{index}", f"WR[{index}]") for index in range(8)}
 
 
 def test_flat_net_name():
@@ -418,36 +421,45 @@ def test_good_block_passes(tmp_path, capsys):
     result = _block("block_clean.spice", tmp_path)
     assert result.holds
     assert result.cells == SHIFTED
-    assert len(result.pairs) == 28 and len(result.inputs) == 8 and len(result.splits) == 8
+    assert [len(items) for items in (result.pairs, result.inputs, result.splits, result.writes)] == [28, 8, 8, 8]
     assert [item.name for item in result.inputs] == [f"ST[{index}]-VIN" for index in range(8)]
     assert result.splits[0].name == "ST[0]-X7_WRB - ST[0]-X7_WRD"
     assert result.splits[0].figure_ff == pytest.approx(0.01, abs=1e-9)
     assert result.splits[5].figure_ff == pytest.approx(0.03, abs=1e-9)
+    assert [item.name for item in result.writes] == [f"ST[{index}]-{WRITES[index]}" for index in range(8)]
+    assert result.writes[6].figure_ff == pytest.approx(0.035, abs=1e-9)
 
     status, lines, error = _block_main(tmp_path, capsys, "block_clean.spice")
     assert (status, error) == (0, "")
-    assert len(lines) == 48
+    assert len(lines) == 57
     assert [line.split()[0] for line in lines[:28]] == [f"ST[{i}]-ST[{j}]" for i in range(8) for j in range(i + 1, 8)]
     assert [line.split()[0] for line in lines[28:36]] == [f"ST[{index}]-VIN" for index in range(8)]
     assert lines[36].startswith("ST[0]-X7_WRB - ST[0]-X7_WRD")
     assert "(X7_WRB 0.4200 fF, X7_WRD 0.4100 fF)" in lines[36]
-    assert lines[44].startswith("largest ST[3]-ST[4]  0.0800 fF  budget 0.1705 fF (310 ppm of C_ST")
-    assert lines[45].startswith("largest ST[6]-VIN  0.1800 fF  budget 0.2997 fF (545 ppm of C_ST")
-    assert lines[46].startswith("largest ST[5]-X4_WRB - ST[5]-X4_WRD  0.0300 fF  budget 0.0990 fF (180 ppm of C_ST")
-    assert lines[47].startswith("COUPLING PASS  all 44 couplings of the 8 ST nets")
-    assert "C_ST 0.55 pF at tt" in lines[47]
+    assert [line.split()[0] for line in lines[44:52]] == [f"ST[{index}]-{WRITES[index]}" for index in range(8)]
+    assert lines[52].startswith("largest ST[3]-ST[4]  0.0800 fF  budget 0.1705 fF (310 ppm of C_ST")
+    assert lines[53].startswith("largest ST[6]-VIN  0.1800 fF  budget 0.2997 fF (545 ppm of C_ST")
+    assert lines[54].startswith("largest ST[5]-X4_WRB - ST[5]-X4_WRD  0.0300 fF  budget 0.0990 fF (180 ppm of C_ST")
+    assert lines[55].startswith("largest ST[6]-WR[5]  0.0350 fF  budget 0.0495 fF (90 ppm of C_ST, ST to own WR)")
+    assert lines[56].startswith("COUPLING PASS  all 52 couplings of the 8 ST nets")
+    assert "C_ST 0.55 pF at tt" in lines[56]
 
 
 def test_block_budgets_follow_storage(tmp_path):
     result = _block("block_clean.spice", tmp_path, 0.55)
-    budgets = [items[0].budget_ff for items in (result.pairs, result.inputs, result.splits)]
-    assert budgets == pytest.approx([0.1705, 0.29975, 0.099], rel=1e-12)
+    budgets = [items[0].budget_ff for items in (result.pairs, result.inputs, result.splits, result.writes)]
+    assert budgets == pytest.approx([0.1705, 0.29975, 0.099, 0.0495], rel=1e-12)
 
     result = coupling.evaluate_block(CASES / "block_clean.spice", _sizes(tmp_path, tt=0.5744, sf_hot=0.5247),
                                      SCHEMATIC)
     assert (result.corner, result.c_st_pf) == ("sf_hot", 0.5247)
-    budgets = [items[0].budget_ff for items in (result.pairs, result.inputs, result.splits)]
-    assert budgets == pytest.approx([310e-6 * 524.7, 545e-6 * 524.7, 180e-6 * 524.7], rel=1e-12)
+    budgets = [items[0].budget_ff for items in (result.pairs, result.inputs, result.splits, result.writes)]
+    assert budgets == pytest.approx([310e-6 * 524.7, 545e-6 * 524.7, 180e-6 * 524.7, 90e-6 * 524.7], rel=1e-12)
+
+
+def test_write_budget_is_the_cell_budget():
+    cell_ppm = coupling.WR_FF / coupling.REFERENCE_PF * 1e3
+    assert coupling.WR_PPM == math.floor(cell_ppm)
 
 
 @pytest.mark.parametrize("case, kind, name, figure, holds", [
@@ -459,6 +471,8 @@ def test_block_budgets_follow_storage(tmp_path):
     ("block_wrb_outside.spice",  "splits", "ST[3]-X2_WRB - ST[3]-X2_WRD", 0.0995, False),
     ("block_wrd_inside.spice",   "splits", "ST[6]-X5_WRB - ST[6]-X5_WRD", 0.0985, True),
     ("block_wrd_outside.spice",  "splits", "ST[6]-X5_WRB - ST[6]-X5_WRD", 0.0995, False),
+    ("block_write_inside.spice",  "writes", "ST[4]-WR[3]",                0.0495, True),
+    ("block_write_outside.spice", "writes", "ST[4]-WR[3]",                0.0496, False),
 ])
 def test_block_limit_just_inside_and_outside(tmp_path, capsys, case, kind, name, figure, holds):
     result = _block(case, tmp_path)
@@ -472,7 +486,7 @@ def test_block_limit_just_inside_and_outside(tmp_path, capsys, case, kind, name,
 
     status, lines, _ = _block_main(tmp_path, capsys, case)
     assert status == (0 if holds else 1)
-    assert lines[-1].startswith("COUPLING PASS  all 44" if holds else "COUPLING FAIL  1 of 44")
+    assert lines[-1].startswith("COUPLING PASS  all 52" if holds else "COUPLING FAIL  1 of 52")
     largest_lines = [line for line in lines if line.startswith(f"largest {name}  ")]
     assert len(largest_lines) == 1
     assert largest_lines[0].endswith("pass" if holds else "FAIL")
@@ -481,13 +495,28 @@ def test_block_limit_just_inside_and_outside(tmp_path, capsys, case, kind, name,
 def test_block_error_in_mv_against_hand_calculation(tmp_path, capsys):
     status, lines, _ = _block_main(tmp_path, capsys, "block_vin_outside.spice")
     assert status == 1
-    assert "(0 ST to ST, 1 ST to VIN, 0 WRB against WRD)" in lines[-1]
+    assert "(0 ST to ST, 1 ST to VIN, 0 WRB against WRD, 0 ST to own WR)" in lines[-1]
 
     # 0.3 fF x 1.8 V / 0.55 pF = 0.982 mV, budget 545 ppm x 1.8 V = 0.981 mV
     largest = next(line for line in lines if line.startswith("largest ST[4]-VIN"))
     error_mv, budget_mv = (float(value) for value in re.findall(r"([\d.]+) mV", largest))
     assert error_mv == pytest.approx(0.982, abs=0.001)
     assert budget_mv == pytest.approx(0.981, abs=0.001)
+
+
+def test_block_write_error_in_mv_against_hand_calculation(tmp_path, capsys):
+    status, lines, _ = _block_main(tmp_path, capsys, "block_write_outside.spice")
+    assert status == 1
+    assert "(0 ST to ST, 0 ST to VIN, 0 WRB against WRD, 1 ST to own WR)" in lines[-1]
+
+    # 0.0496 fF x 1.8 V / 0.55 pF = 0.16233 mV, budget 90 ppm x 1.8 V = 0.162 mV
+    result = _block("block_write_outside.spice", tmp_path)
+    largest = max(result.writes, key=lambda item: item.figure_ff)
+    assert largest.error_mv == pytest.approx(0.16233, abs=1e-5)
+    assert largest.budget_mv == pytest.approx(0.162, abs=1e-5)
+    line = next(line for line in lines if line.startswith("largest ST[4]-WR[3]"))
+    assert re.findall(r"([\d.]+) mV", line) == ["0.162", "0.162"]
+    assert line.endswith("FAIL")
 
 
 @pytest.mark.parametrize("case, index", [("block_larger_first.spice", 0), ("block_larger_last.spice", 7)])
@@ -498,21 +527,25 @@ def test_block_largest_whichever_comes_first(tmp_path, capsys, case, index):
     pair, small_pair = ("ST[0]-ST[1]", "ST[6]-ST[7]") if index == 0 else ("ST[6]-ST[7]", "ST[0]-ST[1]")
     assert (figures[pair], figures[small_pair]) == pytest.approx((0.12, 0.07), abs=1e-9)
     assert (figures[f"ST[{index}]-VIN"], figures[f"ST[{other}]-VIN"]) == pytest.approx((0.25, 0.15), abs=1e-9)
+    own, other_own = f"ST[{index}]-{WRITES[index]}", f"ST[{other}]-{WRITES[other]}"
+    assert (figures[own], figures[other_own]) == pytest.approx((0.045, 0.03), abs=1e-9)
     assert result.holds
 
     status, lines, _ = _block_main(tmp_path, capsys, case)
     assert status == 0
     cell = SHIFTED[index]
-    assert lines[44].startswith(f"largest {pair}  0.1200 fF")
-    assert lines[45].startswith(f"largest ST[{index}]-VIN  0.2500 fF")
-    assert lines[46].startswith(f"largest ST[{index}]-{cell}_WRB - ST[{index}]-{cell}_WRD  0.0500 fF")
+    assert lines[52].startswith(f"largest {pair}  0.1200 fF")
+    assert lines[53].startswith(f"largest ST[{index}]-VIN  0.2500 fF")
+    assert lines[54].startswith(f"largest ST[{index}]-{cell}_WRB - ST[{index}]-{cell}_WRD  0.0500 fF")
+    assert lines[55].startswith(f"largest {own}  0.0450 fF")
 
 
 def test_block_without_couplings_names_no_largest(tmp_path, capsys):
     status, lines, error = _block_main(tmp_path, capsys, "block_none.spice")
     assert (status, error) == (0, "")
-    assert [line.split()[:3] for line in lines[44:47]] == [["largest", "none", "0.0000"]] * 3
-    assert "ST to ST" in lines[44] and "ST to VIN" in lines[45] and "WRB against WRD" in lines[46]
+    assert [line.split()[:3] for line in lines[52:56]] == [["largest", "none", "0.0000"]] * 4
+    assert "ST to ST" in lines[52] and "ST to VIN" in lines[53] and "WRB against WRD" in lines[54]
+    assert "ST to own WR" in lines[55]
     assert lines[-1].startswith("COUPLING PASS")
 
 
@@ -531,6 +564,8 @@ def test_cell_and_array_need_no_schematic(tmp_path):
 @pytest.mark.parametrize("case, schematic, message", [
     ("block_no_st5.spice",       "block_schematic.spice",       r"aram8 in .* has no net ST\[5\], so it is not"),
     ("block_no_wrb.spice",       "block_schematic.spice",       r"aram8 in .* has no net X2_WRB, so"),
+    ("block_no_wr3.spice",       "block_schematic.spice",       r"aram8 in .* has no net WR\[3\], so"),
+    ("block_clean.spice",        "block_schematic_write.spice", r"aram8 in .* has no net WR_3, so"),
     ("block_bad_number.spice",   "block_schematic.spice",       r"line 32: capacitor C12 has value '0.4.3f', not a"),
     ("block_hierarchical.spice", "block_schematic.spice",       r"aram8 and also \.subckt aram_cell, so"),
     ("block_places_unit.spice",  "block_schematic.spice",       r"aram8 in .* places aram_capunit of the same netlist"),
@@ -556,7 +591,27 @@ def test_block_without_a_cell_fails():
     extraction = coupling.read(CASES / "block_clean.spice", "aram8")
     cells = {index: name for index, name in SHIFTED.items() if index != 4}
     with pytest.raises(coupling.CouplingError, match=r"no aram_cell instance is given for ST\[4\]$"):
-        coupling.check_block(extraction, 0.55, cells)
+        coupling.check_block(extraction, 0.55, cells, WRITES)
+
+
+def test_block_without_a_write_net_fails():
+    extraction = coupling.read(CASES / "block_clean.spice", "aram8")
+    write_nets = {index: net for index, net in WRITES.items() if index != 6}
+    with pytest.raises(coupling.CouplingError, match=r"no WR net is given for the aram_cell on ST\[6\]$"):
+        coupling.check_block(extraction, 0.55, SHIFTED, write_nets)
+
+
+def test_write_net_taken_from_the_cell_on_each_st(tmp_path, capsys):
+    result = _block("block_write_shifted.spice", tmp_path)
+    figures = {item.name: item.figure_ff for item in result.writes}
+    assert figures["ST[4]-WR[3]"] == pytest.approx(0.025, abs=1e-9)
+    assert figures["ST[5]-WR[4]"] == pytest.approx(0.01, abs=1e-9)
+    assert "ST[4]-WR[4]" not in figures and "ST[5]-WR[5]" not in figures
+    assert result.holds
+
+    status, lines, _ = _block_main(tmp_path, capsys, "block_write_shifted.spice")
+    assert status == 0
+    assert lines[55].startswith("largest ST[6]-WR[5]  0.0350 fF")
 
 
 def test_block_with_both_cells_is_hierarchical(tmp_path):
@@ -575,7 +630,7 @@ def test_default_schematic_is_built_netlist(tmp_path, capsys, monkeypatch):
     (tmp_path / "build" / "netlist").mkdir(parents=True)
     (tmp_path / "build" / "netlist" / "aram8.spice").write_text(SCHEMATIC.read_text())
     assert cli.main(["--design", str(sizes), "coupling", str(CASES / "block_clean.spice")]) == 0
-    assert capsys.readouterr().out.splitlines()[-1].startswith("COUPLING PASS  all 44")
+    assert capsys.readouterr().out.splitlines()[-1].startswith("COUPLING PASS  all 52")
 
 
 # ------------------------------------------------------------------------------

@@ -46,4 +46,12 @@ C25 ST[0] ST[1] 0.05f
 C26 ST[2] ST[5] 0.02f
 C27 ST[3] ST[4] 0.08f
 C28 ST[6] ST[7] 0.04f
+C29 ST[0] WR[7] 0.02f
+C30 ST[1] WR[0] 0.01f
+C31 ST[2] WR[1] 0.015f
+C32 ST[3] WR[2] 0.02f
+C33 ST[4] WR[3] 0.025f
+C34 ST[5] WR[4] 0.01f
+C35 ST[6] WR[5] 0.035f
+C36 ST[7] WR[6] 0.02f
 .ends aram8

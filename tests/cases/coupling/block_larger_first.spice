@@ -46,4 +46,6 @@ C25 ST[0] ST[1] 0.12f
 C26 ST[2] ST[5] 0.02f
 C27 ST[3] ST[4] 0.08f
 C28 ST[6] ST[7] 0.07f
+C29 ST[0] WR[7] 0.045f
+C30 ST[7] WR[6] 0.03f
 .ends aram8

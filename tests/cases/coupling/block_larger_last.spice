@@ -46,4 +46,6 @@ c25 st[0] st[1] 0.07f
 c26 st[2] st[5] 0.02f
 c27 st[3] st[4] 0.08f
 c28 st[6] st[7] 0.12f
+c29 st[0] wr[7] 0.03f
+c30 st[7] wr[6] 0.045f
 .ends aram8

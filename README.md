@@ -69,7 +69,7 @@ aram8 places the eight cells side by side, left to right in the order of their S
 
 `make lvs-klayout`, which `make test` runs after signoff, compares every cell that the layout stage draws with its LVS netlist (xschem's LVS mode, with the MOSFETs as M cards) on the kit's KLayout LVS deck in deep mode, and fails unless each run ends with "Comparison mode: PASS (netlists match)."
 
-`make check-coupling`, which `make test` runs after it, extracts aram_cell, aram_array and aram8 with `signoff extract`. In the cell it holds the couplings of ST to their budgets: at most 0.3 fF to VIN, 0.05 fF to WR, and 0.1 fF between the WRB and WRD terms, each for 0.55 pF on ST and scaled to the least C_ST of the sizes file. In the array it prints the capacitance between every two of ST[0] to ST[7] and holds the largest pair to 310 ppm of that C_ST (0.17 fF at 0.55 pF). In the block it holds every pair of ST nets to 310 ppm, each ST to VIN to 545 ppm and the WRB and WRD terms of each cell to within 180 ppm of C_ST, taking the cell on each ST from the schematic netlist. It runs the array's check again on klayout-pex's 2.5D extraction (`make check-coupling-kpex`), because signoff's Magic reads the nofill layers over the array as obstructions and loses the metal under them. klayout-pex 0.6.12 goes into its own environment, build/kpex/venv, under the first Python of 3.12 or later that the machine has, and the step fails when there is none. `arasize coupling` takes the check from the netlist's own .subckt, and fails when a coupling is over budget or the netlist cannot be read.
+`make check-coupling`, which `make test` runs after it, extracts aram_cell, aram_array and aram8 with `signoff extract`. In the cell it holds the couplings of ST to their budgets: at most 0.3 fF to VIN, 0.05 fF to WR, and 0.1 fF between the WRB and WRD terms, each for 0.55 pF on ST and scaled to the least C_ST of the sizes file. In the array it prints the capacitance between every two of ST[0] to ST[7] and holds the largest pair to 310 ppm of that C_ST (0.17 fF at 0.55 pF). In the block it holds every pair of ST nets to 310 ppm, each ST to VIN to 545 ppm, the WRB and WRD terms of each cell to within 180 ppm and each ST to the WR net of its own cell to 90 ppm of C_ST (the cell's 0.05 fF at 0.55 pF, rounded down), taking the cell on each ST and its WR net from the schematic netlist. It runs the array's check again on klayout-pex's 2.5D extraction (`make check-coupling-kpex`), because signoff's Magic reads the nofill layers over the array as obstructions and loses the metal under them. klayout-pex 0.6.12 goes into its own environment, build/kpex/venv, under the first Python of 3.12 or later that the machine has, and the step fails when there is none. `arasize coupling` takes the check from the netlist's own .subckt, and fails when a coupling is over budget or the netlist cannot be read.
 
 `arasize sim` runs one ngspice deck at one corner of the limits file. It adds the corner's model sections, the temperature and the options of the limits file's [spice] section to the deck, copies the kit's .spiceinit into the run folder and runs ngspice with one thread. A deck that sets its own models, temperature or options is refused, so that every simulation of the project uses the sign-off options. `--option gmin=1e-12` replaces one option for a study, and `--temp`, `--process` and `--cap` override the corner's temperature, MOS section and cap section.
 

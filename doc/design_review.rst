@@ -306,8 +306,8 @@ review's.
        against 0.327 fF to WRD, a difference of 0.036 fF (0.095 fF).
      - ``make check-coupling`` in CI, with its tests in
        tests/test_coupling.py; the whole block's budgets on signoff's
-       extraction of aram8 (ST to VIN at most 0.2407 fF against 0.2769 fF,
-       WRB minus WRD at most 0.0404 fF against 0.0914 fF) and the crosstalk
+       extraction of aram8 (ST to VIN at most 0.2405 fF against 0.2769 fF,
+       WRB minus WRD at most 0.0382 fF against 0.0914 fF) and the crosstalk
        row on the extracted block
    * - L3
      - high
@@ -325,7 +325,7 @@ review's.
      - aram_array as drawn, 77.11 um by 88.735 um (6842 um2) with drop gaps
        of 6.335 um and shield gaps of 4.01 um, clean on signoff's DRC and
        the kit's full deck; the area stretch row on the drawn aram8,
-       86.48 um by 119.86 um (10365 um2, 3.7 % over the row)
+       86.48 um by 119.56 um (10340 um2, 3.4 % over the row)
 
 A review of the layout code found the three faults below, each shown on the
 landed code and covered by a test of tests/test_layout.py.

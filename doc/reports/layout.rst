@@ -127,24 +127,25 @@ array is placed along the row where the fewest levels are needed
 Metal2 VSS plane, 0.6 um from it on each side, under a Metal3 VSS plane, so
 every ST has VSS on both sides and above it in the channel. WR and SEL rise
 from the cells' top pins onto Metal4 tracks over the Metal3 plane and leave
-at the block's sides, never beside an ST.
+at the block's sides. Their landings sit just over the cells' pins, and a
+line of the Metal2 plane runs between them and the lowest ST run, so that no
+ST passes a strobe without VSS between.
 
 The table below gives the outline at the refined sizes.
 
-=====================================  ==========  ===========  ============
-part                                   width, um   height, um   area, um2
-=====================================  ==========  ===========  ============
-aram8                                  86.48       119.86       10365
-aram_array                             77.11       88.735       6842
-cell row with the block ring           84.08       19.725       1658
-channel between cells and array        84.08       11.40        959
-sizer's estimate (area row of the      -           -            7710
-refined sizes file)
-=====================================  ==========  ===========  ============
+===============================  =========  ==========  =========
+part                             width, um  height, um  area, um2
+===============================  =========  ==========  =========
+aram8                            86.48      119.56      10340
+aram_array                       77.11      88.735      6842
+cell row with the block ring     84.08      19.725      1658
+channel between cells and array  84.08      11.10       933
+sizer's estimate, area row       -          -           7710
+===============================  =========  ==========  =========
 
-The sizer's estimate takes a square array without shields or drop gaps and a
-routing factor, so the drawn block is 1.34 times larger. The area stretch row
-(0.01 mm2) is missed by 3.7 % and is listed in signoff/pending.
+The sizer's estimate, the area row of the refined sizes file, takes a square
+array without shields or drop gaps and a routing factor, so the drawn block is 1.34 times larger. The area stretch row
+(0.01 mm2) is missed by 3.4 % and is listed in signoff/pending.
 
 4.2 Rings and wells
 ~~~~~~~~~~~~~~~~~~~
@@ -164,17 +165,17 @@ drains reach the cells' OUT bus through a Metal2 trunk left of the ring.
 Every port of xschem/aram8.sym is labelled on metal in the top cell, as the
 table below gives.
 
-=============================  ========  ===========================================
-pin                            metal     place
-=============================  ========  ===========================================
-VIN                            Metal3    right side, the cells' VIN strap
-OUT                            Metal2    right side, the cells' OUT bus
-WR[k], SEL[k] of cells 0 4 7 3 Metal4    left side, one track each
-WR[k], SEL[k] of cells 1 5 6 2 Metal4    right side, one track each
-IBIAS                          Metal3    left side, the mirror's gate line
-VDD                            Metal2    left trunk beside the mirror
-VSS                            Metal1    the block ring's left side
-=============================  ========  ===========================================
+==============================  ======  =================================
+pin                             metal   place
+==============================  ======  =================================
+VIN                             Metal3  right side, the cells' VIN strap
+OUT                             Metal2  right side, the cells' OUT bus
+WR[k], SEL[k] of cells 0 4 7 3  Metal4  left side, one track each
+WR[k], SEL[k] of cells 1 5 6 2  Metal4  right side, one track each
+IBIAS                           Metal3  left side, the mirror's gate line
+VDD                             Metal2  left trunk beside the mirror
+VSS                             Metal1  the block ring's left side
+==============================  ======  =================================
 
 The top cell also labels ST[0] to ST[7] on their channel routes, so that the
 noise testbench can probe them on the extracted netlist.
@@ -200,25 +201,30 @@ kit's KLayout LVS deck, deep mode          PASS             5.6 s
 
 ``make check-coupling`` holds the couplings of every ST in signoff's
 extraction of aram8 to the budgets of the plan, taken as fractions of the
-least C_ST of the refined sizes file (0.508 pF at sf_hot). klayout-pex 0.6.12
+least C_ST of the refined sizes file (0.508 pF at sf_hot), and to the cell's
+own budget for its WR pin. klayout-pex 0.6.12
 (2.5D) was run once by hand on the same GDS on 2026-12-23 as a second
 extraction. Magic loses the metal under the array's nofill layers
 (*ARAM8 capacitor array*, section 5), so its figures for the lanes under
 the array lie low. The table below gives the largest coupling of each kind.
 
-=========================  ===================  ====================  =====================
-coupling onto one ST       budget               Magic                 klayout-pex
-=========================  ===================  ====================  =====================
-another ST, largest pair   0.1575 fF (310 ppm)  0.0026 fF, ST[0]-ST[4] 0.0448 fF, ST[5]-ST[6]
-VIN                        0.2769 fF (545 ppm)  0.2407 fF, ST[7]      0.1505 fF, ST[2]
-WRB minus WRD              0.0914 fF (180 ppm)  0.0404 fF, ST[7]      not read
-IBIAS (no budget)          -                    0.136 fF, ST[6]       0.325 fF, ST[7]
-=========================  ===================  ====================  =====================
+========================  ===================  ======================  ======================
+coupling onto one ST      budget               Magic                   klayout-pex
+========================  ===================  ======================  ======================
+another ST, largest pair  0.1575 fF (310 ppm)  0.0026 fF, ST[0]-ST[4]  0.0448 fF, ST[5]-ST[6]
+VIN                       0.2769 fF (545 ppm)  0.2405 fF, ST[7]        0.1505 fF, ST[2]
+WRB minus WRD             0.0914 fF (180 ppm)  0.0382 fF, ST[7]        not read
+its own cell's WR         0.0457 fF (90 ppm)   0.0434 fF, ST[2]        0.0266 fF, ST[2]
+IBIAS (no budget)         -                    0.136 fF, ST[6]         0.325 fF, ST[7]
+========================  ===================  ======================  ======================
 
-Each ST takes 0.2402 to 0.2407 fF from VIN in the block, against 0.2401 fF
+Each ST takes 0.2402 to 0.2405 fF from VIN in the block, against 0.2401 fF
 in the lone cell, so the block's own wiring adds less than 0.001 fF to VIN.
-The IBIAS term comes from the lanes of ST[6] and ST[7] over the mirror's gate
-line. IBIAS is held by the mirror's reference, so the term adds to C_ST and
+klayout-pex puts 0.0448 fF between the ST nets of every two cells that sit
+side by side, where Magic puts 0.0026 fF, and both lie well under the
+budget. The comparison of the two extractors is left to the klayout-pex
+step. The IBIAS term comes from the lanes of ST[6] and ST[7] over the
+mirror's gate line. IBIAS is held by the mirror's reference, so the term adds to C_ST and
 moves no held sample.
 
 4.5 Rows on the extracted netlist

@@ -122,6 +122,21 @@ lvs-klayout`` then took 7.4 s on aram_array. That commit did not yet run
 klayout-pex in CI; ``make check-coupling-kpex`` alone takes 17 s on two
 cores, and the environment it installs 20 s.
 
+After the block layout landed, ``.ci/run`` of commit 8593f46 on a fresh
+clone under ``taskset -c 0,1`` took 44 min 0 s on 2026-12-23, with the rest
+of the machine idle. It ran 653 pytest tests (147 s). ``signoff run`` took
+drc 17 s, lvs 6 s, pex 6 s, spec 957 s and faults 842 s, and ended SIGNOFF
+OPEN. Every row now runs on signoff's extraction of aram8, whose runs take
+about twice as long as the schematic's, because Magic writes every finger
+as a device of its own (56 follower fingers and 18 mirror fingers against 8
+and 6 devices in the schematic). One readback run at tt took 92 s on one
+core against 47 s for the schematic, and ngspice's own count put 88 s of
+its 108 s in loading the device models, against 46 of 54 s, with the same
+number of time points. The faults check reruns the readback bench at five
+corners for each of the four body-fault entries. ``make lvs-klayout`` then
+took 7.3 to 10.0 s a cell, aram8 included, and ``make writeread-schematic``
+166 to 277 s a corner.
+
 4 Other runs
 ------------
 

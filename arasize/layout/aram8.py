@@ -11,7 +11,7 @@ from arasize.layout import aram_cell, array
 from arasize.layout.array import _draw_region, _region, _slots, _stitch
 from arasize.layout.layers import index, table
 from arasize.layout.primitives import (
-    COLUMN_METAL, CUTS, DBU, FOOT_CLEAR, HEAD_CLEAR, METAL_SPACE, METAL_WIDTH, NWELL_NTAP, NWELL_PTAP,
+    COLUMN_METAL, CUTS, DBU, FOOT_CLEAR, GRID, HEAD_CLEAR, METAL_END, METAL_SPACE, METAL_WIDTH, NWELL_NTAP,
     PSD_GATE, PSD_PACTIV, RING, SIDE_CLEAR, TGO_ACTIV, VIA, LayoutError, Placed, box, cut, draw, grow, guard_ring,
     insert, label, mos, snap, via_stack,
 )
@@ -21,7 +21,7 @@ CELLS  = 8
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 
 # block margins, um
-EDGE          = 0.90    # outline to a well, half of NW.b1
+BORDER        = 0.30    # outline to the block ring and the trunks
 RING_SPACE    = 0.90    # cell edge to the block ptap ring, NW.f1 with room
 LINE          = array.LINE
 WIDE_SPACE    = array.WIDE_SPACE
@@ -30,7 +30,6 @@ PLANE_START   = 0.30    # cell top edge to the channel's Metal2 plane, above the
 LANDING_START = 0.10    # cell top edge to the WR and SEL landings
 LANDING       = (0.29, 0.50)
 TRACK_PITCH   = METAL_WIDTH + METAL_SPACE
-TRUNK         = 0.60    # VDD trunk on Metal2 left of the ring
 DEVICE_GAP    = 1.00    # Activ to Activ between mirror units
 
 
@@ -130,8 +129,8 @@ def array_offset(sizes: dict, width: float, st_x: float) -> tuple[float, int]:
     found, pins_x = array.plan(sizes), array_pins(sizes)
     row = CELLS * width
     costs, counts = {}, {}
-    for step in range(math.floor((row - found.width + 2 * width) / 0.005 + 1e-6) + 1):
-        offset = snap(-width + step * 0.005)
+    for step in range(math.floor((row - found.width + 2 * width) / GRID + 1e-6) + 1):
+        offset = snap(-width + step * GRID)
         try:
             count = levels(storage_routes(pins_x, offset, width, st_x))
         except LayoutError:
@@ -147,7 +146,7 @@ def array_offset(sizes: dict, width: float, st_x: float) -> tuple[float, int]:
     # the middle of the longest run of offsets at the least cost
     runs, run = [], [best[0]]
     for offset in best[1:]:
-        if offset - run[-1] > 0.0051:
+        if offset - run[-1] > 1.5 * GRID:
             runs.append(run)
             run = []
         run.append(offset)
@@ -198,8 +197,8 @@ def draw_block(layout, sizes: dict) -> db.Cell:
     block = layout.create_cell(NAME)
 
     # cell row in the block ring, trunks for OUT and VDD on its left
-    row_y = snap(EDGE / 3 + RING)
-    trunks = {"OUT": snap(EDGE / 3 + LINE / 2)}
+    row_y = snap(BORDER + RING)
+    trunks = {"OUT": snap(BORDER + LINE / 2)}
     trunks["VDD"] = snap(trunks["OUT"] + LINE + WIDE_SPACE)
     x0 = snap(trunks["VDD"] + LINE / 2 + WIDE_SPACE + RING + RING_SPACE)
     row_top = snap(row_y + cell_height)
@@ -220,7 +219,7 @@ def draw_block(layout, sizes: dict) -> db.Cell:
         trunks = {net: snap(x + shift) for net, x in trunks.items()}
     array_x = snap(x0 + offset)
     row_right = snap(x0 + CELLS * cell_width)
-    width = snap(max(row_right + RING_SPACE + RING + EDGE / 3, array_x + storage.dbbox().width()))
+    width = snap(max(row_right + RING_SPACE + RING + BORDER, array_x + storage.dbbox().width()))
     height = snap(array_y + storage.dbbox().height())
 
     for slot in range(CELLS):
@@ -254,7 +253,7 @@ def draw_block(layout, sizes: dict) -> db.Cell:
         draw(block, "Metal2", area)
 
     # WR and SEL: up from the cell pins onto Metal4, out to the block's sides
-    wiring = _strobes(block, routes, at_row, landing_y, level_y[1], x0, width)
+    wiring = _strobes(block, routes, at_row, landing_y, width)
 
     # VSS planes over the channel, Metal2 round ST, WR and SEL, Metal3 over it all
     channel = box(x0 - RING_SPACE - RING, row_top + PLANE_START, row_right + RING_SPACE + RING, array_y)
@@ -283,7 +282,7 @@ def _tie_down(block, side: db.DBox, plane: db.Region, pitch: float = 1.0) -> int
     y, count = snap(side.center().y), 0
     x = snap(side.left + VIA)
     while x < side.right - VIA:
-        landing = box(x - VIA / 2 - 0.05, y - VIA / 2 - 0.05, x + VIA / 2 + 0.05, y + VIA / 2 + 0.05)
+        landing = box(x - VIA / 2 - METAL_END, y - VIA / 2 - METAL_END, x + VIA / 2 + METAL_END, y + VIA / 2 + METAL_END)
         if (_region(landing) - plane).is_empty():
             cut(block, "Via1", x, y)
             count += 1
@@ -343,8 +342,7 @@ def _draw_mirror(layout, block, sizes: dict, left_edge: float, span_x: float, ba
             "out_y": snap(ring.outer.top + WIDE_SPACE + LINE / 2)}
 
 
-def _strobes(block, routes: list[StorageRoute], at_row, landing_y: float, lowest_level: float, x0: float,
-             width: float) -> dict:
+def _strobes(block, routes: list[StorageRoute], at_row, landing_y: float, width: float) -> dict:
     """WR and SEL of every cell onto Metal4 tracks, the left half out to the left side."""
     shapes = {"Metal2": [], "Metal3": []}
     nets = []
@@ -386,10 +384,10 @@ def _rails(block, at_row, mirror: dict, trunks: dict, x0: float, row_right: floa
     side = mirror_ring.side("left")
     x_vdd, y = trunks["VDD"], snap(side.center().y)
     cut(block, "Via1", side.center().x, y)
-    draw(block, "Metal2", box(x_vdd - LINE / 2, y - LINE / 2, side.center().x + VIA / 2 + 0.05, y + LINE / 2))
+    draw(block, "Metal2", box(x_vdd - LINE / 2, y - LINE / 2, side.center().x + VIA / 2 + METAL_END, y + LINE / 2))
     draw(block, "Metal2", box(x_vdd - LINE / 2, strap_y - LINE / 2, x_vdd + LINE / 2, y + LINE / 2))
     into = snap(x0 + 0.2)
-    draw(block, "Metal2", box(x_vdd - LINE / 2, strap_y - LINE / 2, into + VIA / 2 + 0.05, strap_y + LINE / 2))
+    draw(block, "Metal2", box(x_vdd - LINE / 2, strap_y - LINE / 2, into + VIA / 2 + METAL_END, strap_y + LINE / 2))
     cut(block, "Via1", into, strap_y)
     label(block, "Metal2", "VDD", box(x_vdd - LINE / 2, y - 2 * LINE, x_vdd + LINE / 2, y))
 
@@ -401,7 +399,7 @@ def _rails(block, at_row, mirror: dict, trunks: dict, x0: float, row_right: floa
     out_y, x_out = mirror["out_y"], trunks["OUT"]
     risers = mirror["risers"]["OUT"]
     for x, y in risers:
-        draw(block, "Metal2", box(x - METAL_WIDTH / 2, y - VIA / 2 - 0.05, x + METAL_WIDTH / 2, out_y + LINE / 2))
+        draw(block, "Metal2", box(x - METAL_WIDTH / 2, y - VIA / 2 - METAL_END, x + METAL_WIDTH / 2, out_y + LINE / 2))
     draw(block, "Metal2", box(x_out - LINE / 2, out_y - LINE / 2, max(x for x, _ in risers) + METAL_WIDTH / 2,
                               out_y + LINE / 2))
     draw(block, "Metal2", box(x_out - LINE / 2, bus_y - LINE / 2, x_out + LINE / 2, out_y + LINE / 2))
@@ -420,7 +418,7 @@ def _rails(block, at_row, mirror: dict, trunks: dict, x0: float, row_right: floa
     line = box(0, gate_y - LANDING[0] / 2, mirror["right"], gate_y + LANDING[0] / 2)
     draw(block, "Metal3", line)
     for x, y in mirror["risers"]["IBIAS"]:
-        draw(block, "Metal2", box(x - METAL_WIDTH / 2, y - VIA / 2 - 0.05, x + METAL_WIDTH / 2, gate_y + LANDING[0] / 2))
+        draw(block, "Metal2", box(x - METAL_WIDTH / 2, y - VIA / 2 - METAL_END, x + METAL_WIDTH / 2, gate_y + LANDING[0] / 2))
         cut(block, "Via2", x, gate_y)
     label(block, "Metal3", "IBIAS", box(0, line.bottom, 2 * METAL_WIDTH, line.top))
 

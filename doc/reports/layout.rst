@@ -184,27 +184,25 @@ noise testbench can probe them on the extracted netlist.
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table below gives the block's layout checks. Those of signoff and of
-``make lvs-klayout`` come from the ``.ci/run`` of commit 8593f46 on
+``make lvs-klayout`` come from the ``.ci/run`` of commit 6dd67a1 on
 2026-12-23 on two cores. The kit's full deck was run by hand on the same
 GDS on the same day.
 
-=========================================  ===============  ==================
-check                                      aram8            time
-=========================================  ===============  ==================
-signoff DRC (kit's KLayout deck)           clean            17 s, four cells
-signoff LVS (Magic and netgen)             match            6 s, four cells
-signoff PEX                                extracted        6 s, four cells
-kit's full DRC deck, run_drc.py            0 errors         45 s
---no_density
-kit's KLayout LVS deck, deep mode          PASS             5.6 s
-=========================================  ===============  ==================
+============================================  =========  ================
+check                                         aram8      time
+============================================  =========  ================
+signoff DRC (kit's KLayout deck)              clean      62 s, four cells
+signoff LVS (Magic and netgen)                match      2 s, four cells
+signoff PEX                                   extracted  2 s, four cells
+kit's full DRC deck, run_drc.py --no_density  0 errors   45 s, by hand
+kit's KLayout LVS deck, deep mode             PASS       6.5 s
+============================================  =========  ================
 
 ``make check-coupling`` holds the couplings of every ST in signoff's
 extraction of aram8 to the budgets of the plan, taken as fractions of the
 least C_ST of the refined sizes file (0.508 pF at sf_hot), and to the cell's
-own budget for its WR pin. klayout-pex 0.6.12
-(2.5D) was run once by hand on the same GDS on 2026-12-23 as a second
-extraction. Magic loses the metal under the array's nofill layers
+own budget for its WR pin. klayout-pex 0.6.12 (2.5D) was run once by hand on
+the same GDS on 2026-12-23 as a second extraction. Magic loses the metal under the array's nofill layers
 (*ARAM8 capacitor array*, section 5), so its figures for the lanes under
 the array lie low. The table below gives the largest coupling of each kind.
 
@@ -232,26 +230,26 @@ moves no held sample.
 
 signoff now simulates every row on its extraction of aram8 at every corner
 of the row, and the offset row over 40 mismatch samples. The table below
-gives each row's worst figure from the ``.ci/run`` of commit 8593f46 beside
+gives each row's worst figure from the ``.ci/run`` of commit 6dd67a1 beside
 the schematic's figure from the sign-off run of 2026-12-22 at the same sizes.
 Every binding row holds.
 
-============  ===========  =====================  =====================
-row           limit        extracted, worst       schematic, worst
-============  ===========  =====================  =====================
-inl           4 mV         0.801 mV, ss_cold      0.796 mV, ss_cold
-gain          0.95-1.01    0.99752 to 0.99788     0.99745 to 0.99781
-pedestal      3 mV         0.26 mV, ss_cold       0.68 mV, sf_hot
-droop         5 mV         1.64 mV, ff_hot        3.94 mV, ff_hot
-offset        2 mV         1.486 mV (sigma), tt   1.317 mV (sigma), tt
-settle_rise   1 mV         0.0011 mV, ff_hot      0.0014 mV, ff_hot
-settle_fall   1 mV         0.0017 mV, tt          0.0058 mV, sf_hot
-current       20 uA        12.09 uA, ff_hot       12.10 uA, ff_hot
-writeread     4 mV         1.325 mV, ff_hot       0.504 mV, ff_hot
-crosstalk     60 dB        65.2 dB, ff_hot        143.9 dB, worst
-noise         300 uV       142.2 uV, sf_hot       145.7 uV, sf_hot
-area          10000 um2    10365 um2              -
-============  ===========  =====================  =====================
+===========  =========  ====================  ====================
+row          limit      extracted, worst      schematic, worst
+===========  =========  ====================  ====================
+inl          4 mV       0.809 mV, ss_cold     0.796 mV, ss_cold
+gain         0.95-1.01  0.99752 to 0.99788    0.99745 to 0.99781
+pedestal     3 mV       0.27 mV, ss_cold      0.68 mV, sf_hot
+droop        5 mV       1.63 mV, ff_hot       3.94 mV, ff_hot
+offset       2 mV       1.322 mV (sigma), tt  1.317 mV (sigma), tt
+settle_rise  1 mV       0.0012 mV, ff_hot     0.0014 mV, ff_hot
+settle_fall  1 mV       0.0018 mV, tt         0.0058 mV, sf_hot
+current      20 uA      12.09 uA, ff_hot      12.10 uA, ff_hot
+writeread    4 mV       1.332 mV, ff_hot      0.504 mV, ff_hot
+crosstalk    60 dB      65.2 dB, ff_hot       143.9 dB, worst
+noise        300 uV     142.2 uV, sf_hot      145.7 uV, sf_hot
+area         10000 um2  10340 um2             -
+===========  =========  ====================  ====================
 
 The droop and the pedestal fall on the extracted netlist because Magic
 writes pre_layout=0 on every device, and in that mode the kit's hv PMOS
@@ -263,9 +261,10 @@ cell by 0.47 mV for each volt that VIN lies from its written level, so by
 0.85 mV across the alternating pattern's 1.8 V, and 0.50 mV plus 0.85 mV
 gives 1.35 mV.
 The crosstalk row falls from 144 dB to 65 dB for the same reason, since the
-schematic models hold no capacitance from VIN to ST. The extracted offset
-sigma is 13 % above the schematic's, within the sampling error of 40
-samples (about 11 %).
+schematic models hold no capacitance from VIN to ST. The first layout of
+the block, with the mirror below the cells and the same devices, gave an
+offset sigma of 1.486 mV, so the 40-sample figure moves between extractions
+by about its own sampling error (11 %).
 
 4.6 Faults on the drawn block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -277,23 +276,21 @@ patched block. cap_halved halves the unit in the refined sizes file, so
 the array is drawn at the halved unit, no_dummies drops MDN and MDP from the
 cell's layout, and the body faults replace each cell's tie row by a bridge to
 VSS or a line to VDD. The table below gives the faults check of the
-``.ci/run`` of commit 8593f46.
+``.ci/run`` of commit 6dd67a1.
 
-====================  ========  =================================  ===============
-fault                 row       figure with the fault, extracted   result
-====================  ========  =================================  ===============
-cap_halved            droop     0.93 to 2.99 mV, 2.99 at ff_hot    missed
-no_dummies            pedestal  2.58 to 3.68 mV                    caught at 3 of
-                                                                   5 corners
-body_to_ground        inl       3.38 to 6.47 mV                    caught at 4 of
-                                                                   5 corners
-body_to_ground_gain   gain      0.0024 to 0.0043                   caught at all
-body_to_vdd           inl       14.68 to 15.77 mV                  caught at all
-body_to_vdd_gain      gain      0.722 to 0.734                     caught at all
-====================  ========  =================================  ===============
+===================  ========  ================================  ========================
+fault                row       figure with the fault, extracted  result
+===================  ========  ================================  ========================
+cap_halved           droop     0.93 to 2.98 mV, 2.98 at ff_hot   missed
+no_dummies           pedestal  2.59 to 3.68 mV                   caught at 3 of 5 corners
+body_to_ground       inl       3.38 to 6.46 mV                   caught at 4 of 5 corners
+body_to_ground_gain  gain      0.0024 to 0.0043                  caught at every corner
+body_to_vdd          inl       14.68 to 15.77 mV                 caught at every corner
+body_to_vdd_gain     gain      0.722 to 0.734                    caught at every corner
+===================  ========  ================================  ========================
 
 cap_halved is missed on the extracted netlist, because the droop there is
-the one of the post-layout model mode (1.64 mV with the full CS, 2.99 mV
+the one of the post-layout model mode (1.63 mV with the full CS, 2.98 mV
 with half of it), where the schematic gives 3.94 and 7.39 mV. The storage
 capacitor is not shrunk to make it fail. The droop check with the physical
 leakage is its own issue, and the miss is listed in signoff/pending.

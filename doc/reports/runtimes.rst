@@ -123,8 +123,7 @@ klayout-pex in CI; ``make check-coupling-kpex`` alone takes 17 s on two
 cores, and the environment it installs 20 s.
 
 After the block layout landed, ``.ci/run`` of commit 8593f46 on a fresh
-clone under ``taskset -c 0,1`` took 44 min 0 s on 2026-12-23, with the rest
-of the machine idle. It ran 653 pytest tests (147 s). ``signoff run`` took
+clone under ``taskset -c 0,1`` took 44 min 0 s on 2026-12-23. It ran 653 pytest tests (147 s). ``signoff run`` took
 drc 17 s, lvs 6 s, pex 6 s, spec 957 s and faults 842 s, and ended SIGNOFF
 OPEN. Every row now runs on signoff's extraction of aram8, whose runs take
 about twice as long as the schematic's, because Magic writes every finger
@@ -136,6 +135,15 @@ number of time points. The faults check reruns the readback bench at five
 corners for each of the four body-fault entries. ``make lvs-klayout`` then
 took 7.3 to 10.0 s a cell, aram8 included, and ``make writeread-schematic``
 166 to 277 s a corner.
+
+After the channel's VSS line and the ST-to-WR check, ``.ci/run`` of commit
+6dd67a1 on a fresh clone under ``taskset -c 0,1`` took 32 min 49 s on
+2026-12-23, with only short layout and pytest runs on other cores. It ran 661 pytest tests
+(149 s), and ``signoff run`` took drc 62 s, spec 755 s and faults 594 s.
+Against the run of 8593f46 the spec and faults checks took a fifth and
+a third less time, and the cause was not isolated. During that first run
+other jobs of the same change (two kit DRC runs, one klayout-pex run and a
+pytest run) used other cores of the machine for a few minutes.
 
 4 Other runs
 ------------

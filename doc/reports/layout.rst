@@ -185,8 +185,8 @@ noise testbench can probe them on the extracted netlist.
 
 The table below gives the block's layout checks. Those of signoff and of
 ``make lvs-klayout`` come from the ``.ci/run`` of commit 6dd67a1 on
-2026-12-23 on two cores. The kit's full deck was run by hand on the same
-GDS on the same day.
+2026-12-23 on two cores. The kit's full deck was run outside CI on the same
+GDS on the same day (01:29 UTC).
 
 ============================================  =========  ================
 check                                         aram8      time
@@ -194,15 +194,15 @@ check                                         aram8      time
 signoff DRC (kit's KLayout deck)              clean      62 s, four cells
 signoff LVS (Magic and netgen)                match      2 s, four cells
 signoff PEX                                   extracted  2 s, four cells
-kit's full DRC deck, run_drc.py --no_density  0 errors   45 s, by hand
+kit's full DRC deck, run_drc.py --no_density  0 errors   46 s, outside CI
 kit's KLayout LVS deck, deep mode             PASS       6.5 s
 ============================================  =========  ================
 
 ``make check-coupling`` holds the couplings of every ST in signoff's
 extraction of aram8 to the budgets of the plan, taken as fractions of the
 least C_ST of the refined sizes file (0.508 pF at sf_hot), and to the cell's
-own budget for its WR pin. klayout-pex 0.6.12 (2.5D) was run once by hand on
-the same GDS on 2026-12-23 as a second extraction. Magic loses the metal under the array's nofill layers
+own budget for its WR pin. klayout-pex 0.6.12 (2.5D) was run once outside CI
+on the same GDS on 2026-12-23 as a second extraction. Magic loses the metal under the array's nofill layers
 (*ARAM8 capacitor array*, section 5), so its figures for the lanes under
 the array lie low. The table below gives the largest coupling of each kind.
 

@@ -315,15 +315,22 @@ def follower_well(plan: Floorplan, width: float) -> db.DBox:
 
 
 def measure(sizes: dict) -> dict:
-    """Outline and follower well of the cell as it would be drawn, um and um2."""
+    """Outline, follower well and junctions on ST of the cell as it would be drawn, um and um2."""
     layout = db.Layout()
     layout.dbu = DBU
     plan = Floorplan(layout, sizes)
     width = plan.width()
     well = follower_well(plan, width)
-    return {"width_um": width, "height_um": plan.rows["top"],
-            "well_area_um2": well.width() * well.height(),
-            "well_perimeter_um": 2 * (well.width() + well.height())}
+    found = {"width_um": width, "height_um": plan.rows["top"],
+             "well_area_um2": well.width() * well.height(),
+             "well_perimeter_um": 2 * (well.width() + well.height())}
+
+    # source and drain islands on ST, from a drawn copy
+    from arasize import junctions
+    drawn = db.Layout()
+    drawn.dbu = DBU
+    found["st_junctions"] = [junction.as_dict() for junction in junctions.on_net(draw_cell(drawn, sizes), "ST")]
+    return found
 
 
 def draw_cell(layout, sizes: dict) -> db.Cell:

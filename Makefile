@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 
 .DEFAULT_GOAL := all
 
-.PHONY: study-shields check-coupling-kpex all install tables characterise design size refined refine netlist layout signoff lvs-klayout check-coupling writeread-schematic pytest test clean study-body study-gmin study-offset study-tolerance study-edges study-pedestal crossings
+.PHONY: check-droop study-shields check-coupling-kpex all install tables characterise design size refined refine netlist layout signoff lvs-klayout check-coupling writeread-schematic pytest test clean study-body study-gmin study-offset study-tolerance study-edges study-pedestal crossings
 
 # ------------------------------------------------------------------------------
 # klayout-pex, in its own environment
@@ -101,6 +101,15 @@ check-coupling-kpex: layout $(KPEX)
 	  > build/kpex/aram_array.log 2>&1 || { tail -20 build/kpex/aram_array.log >&2; exit 1; }
 	$(ARASIZE) coupling build/kpex/aram_array/$(KPEX_NETLIST)
 
+# The droop bench on signoff's extraction of the block with pre_layout=1 restored, beside
+# pre_layout=0 as extracted, because the kit's hv PMOS model drops the write gate's
+# gate-induced drain leakage in the post-layout mode; the drawn junctions on ST stand in
+# for Magic's where the two differ by more than 10 %.
+check-droop: netlist layout
+	signoff extract signoff/aram8.toml aram8
+	$(ARASIZE) droop build/extracted/aram8.spice --gds build/gds/aram_cell.gds --workers $(WORKERS) \
+	  --report doc/reports/droop.rst --figures doc/reports/droop.csv
+
 # the write-and-read bench on the schematic at the row's corners, with its report
 writeread-schematic: netlist
 	$(ARASIZE) writeread --report doc/reports/writeread.rst
@@ -112,7 +121,7 @@ writeread-schematic: netlist
 pytest:
 	$(PYTHON) -m pytest -q
 
-test: install $(KPEX) pytest signoff lvs-klayout check-coupling writeread-schematic
+test: install $(KPEX) pytest signoff check-droop lvs-klayout check-coupling writeread-schematic
 
 clean:
 	rm -rf build

@@ -56,6 +56,17 @@ def _writeread(args):
     return 0
 
 
+def _droop(args):
+    from arasize import droop
+    study = droop.run(args.netlist, args.gds, args.deck, args.folder, args.workers, args.limits, args.areas)
+    if args.report or args.figures:
+        for path in droop.write(study, args.report, args.figures):
+            print(f"report {path}")
+    for line in droop.log_lines(study):
+        print(line, flush=True)
+    return 0 if study.holds else 1
+
+
 def _sim(args):
     from dataclasses import replace
 
@@ -167,6 +178,20 @@ def main(argv=None):
     sim.add_argument("--limits", default="signoff/aram8.limits.toml")
     sim.add_argument("--folder", default="build/sim/run")
     sim.set_defaults(run=_sim)
+
+    hold = commands.add_parser("droop", help="droop bench on a netlist in both model modes")
+    hold.add_argument("netlist", nargs="?", default="build/extracted/aram8.spice")
+    hold.add_argument("--gds", default="build/gds/aram_cell.gds", help="drawn cell whose islands on ST it takes")
+    hold.add_argument("--areas", choices=("drawn", "written"), default="drawn",
+                      help="drawn: pair the storage junctions with the drawing and take the drawn areas "
+                           "where they differ; written: simulate the netlist's own")
+    hold.add_argument("--deck", default="benches/droop.sp")
+    hold.add_argument("--workers", type=int, default=2, help="parallel ngspice runs")
+    hold.add_argument("--folder", default="build/droop", help="run folders, one a corner and mode")
+    hold.add_argument("--report", help="write the report here")
+    hold.add_argument("--figures", help="write the figures here as CSV")
+    hold.add_argument("--limits", default="signoff/aram8.limits.toml")
+    hold.set_defaults(run=_droop)
 
     acceptance = commands.add_parser("writeread", help="write-and-read bench on the schematic at its row's corners")
     acceptance.add_argument("--corner", action="append", default=[], help="only this corner (default: the row's)")

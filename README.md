@@ -37,7 +37,7 @@ The table below lists the stages that exist today.
 
 | command | reads | writes |
 |---|---|---|
-| arasize characterise | kit models, signoff/aram8.limits.toml | tables/CORNER/{nmos,pmos,leakage,cap}.csv |
+| arasize characterise | kit models, signoff/aram8.limits.toml | tables/CORNER/{nmos,pmos,leakage,leakage_post,cap}.csv |
 | arasize size | tables/, signoff/aram8.limits.toml | design/aram8.json with the closed-form sizes and the predicted figures |
 | arasize refine | design/aram8.json, tables/, xschem/, benches/, signoff/aram8.limits.toml | build/refine/roundN/, design/aram8.refined.json and doc/reports/agreement.rst |
 | arasize netlist | design/aram8.refined.json, xschem/*.sch, benches/*.sp | sizes in the schematics, bias, load and well in the benches, build/netlist/{aram_cell,aram_capunit,aram_array,aram8}.spice, and the LVS netlists build/netlist/lvs/{aram_cell,aram_capunit,aram_array,aram8}.spice |
@@ -47,6 +47,7 @@ The table below lists the stages that exist today.
 | arasize coupling NETLIST | an extracted aram_cell, aram_array or aram8, design/aram8.refined.json, for aram8 also build/netlist/aram8.spice | the couplings onto ST, or between every two ST nets, against their budgets |
 | arasize sim DECK | a deck, signoff/aram8.limits.toml | build/sim/run/, figures on standard output |
 | arasize offset | design/aram8.refined.json, tables/, signoff/aram8.limits.toml | build/offset/, predicted and sampled offset sigma |
+| arasize droop NETLIST | an extracted or schematic aram8, build/gds/aram_cell.gds, benches/droop.sp, signoff/aram8.limits.toml | build/droop/, the netlist in both model modes and a run of each at every corner of the droop row, and with `--report` and `--figures` doc/reports/droop.rst and doc/reports/droop.csv |
 | arasize writeread | benches/writeread.sp, build/netlist/aram8.spice, signoff/aram8.limits.toml | build/writeread/CORNER/, the worst error of each corner, and with `--report` doc/reports/writeread.rst |
 
 `arasize characterise` sweeps the sg13_hv devices at every corner of the limits file, and their leakage also at 85 °C. It writes gm/ID, ID/W, gds/ID, vth and gate capacitance tables, the current's sensitivity to the drawn length and width, leakage into a held node, and the cap_cmim density. `--workers N` sets the number of parallel ngspice runs, one thread each. `make tables` rewrites the committed tables. CI runs `make characterise` into build/tables, and signoff's rebuilt check compares the two. arasize/tables.py reads and interpolates them. doc/reports/characterisation.rst gives the grid, the run time and the cross-checks.
@@ -66,6 +67,8 @@ The block schematic xschem/aram8.sch holds the eight cells, the capacitor array 
 aram_array holds the sixteen storage units, two a cell point-symmetric about the centre, inside a ring of dummy MIM strips on VSS. Every gap between units carries a VSS shield on TopMetal1 with a dummy MIM strip under it, and each ST drops through a hole in the Metal5 VSS plane to a Metal4 lane between VSS, then leaves on Metal2 at the array's lower edge. The unit size comes from the sizes file, and any count other than two units a cell is an error. doc/reports/array.rst gives its geometry, checks and couplings.
 
 aram8 places the eight cells side by side, left to right in the order of their ST pins on the array's lower edge (cells 0, 4, 7, 3, 1, 5, 6, 2), inside one ptap ring on VSS, and aram_array above them. Each ST runs on Metal2 from its array pin to its cell's pin through a channel between the two, in a slot of a Metal2 VSS plane under a Metal3 VSS plane, turning at one of six levels so that no two routes cross. WR and SEL rise from the cells' top pins onto Metal4 tracks over the Metal3 plane and leave at the left side (cells 0, 4, 7 and 3) or the right side. The bias mirror sits in its own ntap ring under the array, above the array's bus band. The followers' shared n-well is tied to OUT only by the Via1 row of each cell's follower ring, so the body faults' patches move every tie. doc/reports/layout.rst gives the floorplan, the pins and the block's checks.
+
+`make check-droop`, which `make test` runs right after signoff, stands in for signoff's droop row where the extraction cannot judge it. signoff's Magic extraction writes pre_layout=0 on every MOS, and in that mode the kit's hv PMOS model shortens its overlap length and with it the write gate's gate-induced drain leakage, so the extracted droop is about half the physical one and a halved storage capacitor still meets the 5 mV row (design review, S7). The step extracts aram8 with `signoff extract` and runs the droop bench on it at every corner of the row at 85 °C, once with pre_layout=0 as extracted and once with pre_layout=1 written on every MOS. Magic also lumps a junction of 3.575 um2 that the drawing does not hold onto one terminal of a dummy on every ST, so each source or drain on an ST net is paired with the island drawn in aram_cell (by kind and gate width), and the drawn area and perimeter replace any that lie more than 10 % away. It prints both modes side by side, writes doc/reports/droop.rst and doc/reports/droop.csv, and fails when the larger of the two modes' worst figures exceeds the row's limit. The fault cap_halved_physical must fail it.
 
 `make lvs-klayout`, which `make test` runs after signoff, compares every cell that the layout stage draws with its LVS netlist (xschem's LVS mode, with the MOSFETs as M cards) on the kit's KLayout LVS deck in deep mode, and fails unless each run ends with "Comparison mode: PASS (netlists match)."
 

@@ -10,8 +10,9 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from arasize import spice
+from arasize import models, spice
 from arasize.spice import Corner, SpiceError
+from arasize.tables import MODES
 
 OUT      = Path("tables")
 RUNS     = Path("build/characterise")
@@ -28,8 +29,11 @@ VSB_VDS  = 0.1
 LEVELS   = (0.6, 1.0, 1.5, 2.0, 2.4)
 CAP_SIDES_UM = (10.0, 20.0)
 STEP_UM  = 0.003           # length and width step either side, the kit's dl and dw sigma
+EXTRA_AREA_UM2 = 1.0       # junction area and perimeter added to one terminal
+EXTRA_PERIMETER_UM = 10.0
 
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+PRE_LAYOUT = {"pre": 1, "post": 0}
 # PSP's cgg and cgd are intrinsic; cgsol and cgdol hold each side's overlap with its outer
 # fringe, and the gate-bulk overlap is a linear charge of lp_cgbov, so the whole gate is
 # cgg + cgsol + cgdol + lp_cgbov and the whole gate-drain coupling cgd + cgdol
@@ -50,7 +54,11 @@ UNITS = {
                f"W = {WIDTH_UM:g} um, ng = 1",
     "leakage": f"i_node_a A into the held node of a {WIDTH_UM:g} um wide switch, positive raises it; "
                "off: drain on the node, source on VIN, NMOS gate and body at 0, PMOS gate and well at VDD; "
-               "dummy: source and drain on the node, gate on, body at its rail, v_in left empty",
+               "dummy: source and drain on the node, gate on, body at its rail, v_in left empty; "
+               "junction_area A/um2 and junction_perimeter A/um: the leakage of source junction area "
+               "and perimeter beyond the kit's default (as = W * z1, ps = 2 * (W + z1)) of a device "
+               "with source and drain on the node, gate off, body at its rail, from "
+               f"+{EXTRA_AREA_UM2:g} um2 and +{EXTRA_PERIMETER_UM:g} um, v_in left empty",
     "cap":     "cap_cmim C = area_f_um2 * W * L + perimeter_f_um * 2 * (W + L), "
                f"from AC runs of {' and '.join(f'{s:g} um' for s in CAP_SIDES_UM)} squares at 1 MHz",
 }
@@ -62,11 +70,13 @@ class Job:
     kind: str            # mos, leakage or cap
     device: str = ""
     length: float = 0.0
+    mode: str = ""       # model mode of a leakage job, pre or post
 
     @property
     def label(self) -> str:
         size = f"_l{self.length:g}" if self.length else ""
-        return f"{self.kind}_{self.device}{size}" if self.device else self.kind
+        kind = f"{self.kind}_{self.mode}" if self.mode else self.kind
+        return f"{kind}_{self.device}{size}" if self.device else kind
 
 
 # ------------------------------------------------------------------------------
@@ -104,7 +114,9 @@ def jobs(limits=spice.LIMITS, only=()) -> list[Job]:
             continue
         for device in ("nmos", "pmos"):
             for length in LENGTHS[device]:
-                found += [Job(corner, kind, device, length) for kind in kinds if kind != "cap"]
+                if "mos" in kinds:
+                    found.append(Job(corner, "mos", device, length))
+                found += [Job(corner, "leakage", device, length, mode) for mode in MODES]
         if "cap" in kinds:
             found.append(Job(corner, "cap"))
     return found
@@ -152,14 +164,24 @@ def mos_deck(job: Job) -> tuple[str, list[str]]:
     return "\n".join(lines) + "\n", saved
 
 
+def junction_sizes(device: str) -> list[tuple[float, float]]:
+    """(as um2, ps um) of the source of the base, area and perimeter instances."""
+    area, perimeter = models.default_junction(device, WIDTH_UM)
+    return [(area, perimeter), (area + EXTRA_AREA_UM2, perimeter),
+            (area, perimeter + EXTRA_PERIMETER_UM)]
+
+
 def leakage_deck(job: Job) -> tuple[str, list[str]]:
     vdd = job.corner.vdd
     model = MODELS[job.device]
     off, on, body = (0.0, vdd, 0.0) if job.device == "nmos" else (vdd, 0.0, vdd)
-    lines = [f"* arasize characterise: leakage into a held node, {model} W={WIDTH_UM:g} um L={job.length:g} um",
+    mode = PRE_LAYOUT[job.mode]
+    lines = [f"* arasize characterise: leakage into a held node, {model} W={WIDTH_UM:g} um L={job.length:g} um, "
+             f"pre_layout={mode}",
              f"vgoff goff 0 {off:g}", f"vgon gon 0 {on:g}", f"vbody body 0 {body:g}"]
     saved = []
-    size = f"w={WIDTH_UM:g}u l={job.length:g}u"
+    size = f"w={WIDTH_UM:g}u l={job.length:g}u pre_layout={mode}"
+    (area, perimeter), *_ = junctions = junction_sizes(job.device)
     for i, held in enumerate(LEVELS):
         for j, vin in enumerate(LEVELS):
             lines += [f"vh{i}{j} h{i}{j} 0 {held:g}", f"vi{i}{j} i{i}{j} 0 {vin:g}",
@@ -167,6 +189,14 @@ def leakage_deck(job: Job) -> tuple[str, list[str]]:
             saved.append(f"vh{i}{j}#branch")
         lines += [f"vd{i} d{i} 0 {held:g}", f"xd{i} d{i} gon d{i} body {model} {size}"]
         saved.append(f"vd{i}#branch")
+
+        # Junction areas are written on every instance, because the kit takes its default
+        # formula in place of all four whenever as is at or under 1e-50.
+        for k, (source_area, source_perimeter) in enumerate(junctions):
+            lines += [f"vj{i}{k} j{i}{k} 0 {held:g}",
+                      f"xj{i}{k} j{i}{k} goff j{i}{k} body {model} {size} "
+                      f"as={source_area:g}p ad={area:g}p ps={source_perimeter:g}u pd={perimeter:g}u"]
+            saved.append(f"vj{i}{k}#branch")
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
               "op", "wrdata data.txt " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n", saved
@@ -255,6 +285,10 @@ def _leakage_rows(job: Job, data: list[list[float]], folder: Path) -> list[tuple
         for vin in LEVELS:
             rows.append((job.device, "off", job.length, held, vin, next(values)))
         rows.append((job.device, "dummy", job.length, held, None, next(values)))
+        base, area, perimeter = next(values), next(values), next(values)
+        rows.append((job.device, "junction_area", job.length, held, None, (area - base) / EXTRA_AREA_UM2))
+        rows.append((job.device, "junction_perimeter", job.length, held, None,
+                     (perimeter - base) / EXTRA_PERIMETER_UM))
     return rows
 
 
@@ -287,14 +321,15 @@ def _field(value) -> str:
 
 
 def write_table(path: Path, corner: Corner, kind: str, option_text: str,
-                columns: tuple, rows: list[tuple]):
+                columns: tuple, rows: list[tuple], mode: str = ""):
     head = [
         f"# generated by `{COMMAND}` (arasize/characterise.py) from the kit's ngspice models; do not edit",
         f"# corner {corner.name}: cornerMOShv mos_{corner.process}, cornerCAP cap_{corner.cap}, "
         f"{corner.temp:g} C, VDD {corner.vdd:g} V; .option {option_text}",
-        f"# {UNITS['mos' if kind in MODELS else kind]}",
-        ",".join(columns),
     ]
+    if mode:
+        head.append(MODES[mode][1])
+    head += [f"# {UNITS['mos' if kind in MODELS else kind]}", ",".join(columns)]
     body = [",".join(_field(value) for value in row) for row in rows]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(head + body) + "\n")
@@ -336,10 +371,11 @@ def characterise(out=OUT, runs=RUNS, workers: int | None = None, limits=spice.LI
                         and job.device == device for row in results[job]]
                 written.append(folder / f"{device}.csv")
                 write_table(written[-1], corner, device, option_text, MOS_COLUMNS, rows)
-        rows = [row for job in todo if job.corner.name == name and job.kind == "leakage"
-                for row in results[job]]
-        written.append(folder / "leakage.csv")
-        write_table(written[-1], corner, "leakage", option_text, LEAK_COLUMNS, rows)
+        for mode, (file, _) in MODES.items():
+            rows = [row for job in todo if job.corner.name == name and job.kind == "leakage"
+                    and job.mode == mode for row in results[job]]
+            written.append(folder / file)
+            write_table(written[-1], corner, "leakage", option_text, LEAK_COLUMNS, rows, mode)
         if "cap" in kinds:
             rows = [row for job in todo if job.corner.name == name and job.kind == "cap"
                     for row in results[job]]

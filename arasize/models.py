@@ -178,3 +178,28 @@ def drain_junction(device: str, process: str) -> tuple[Junction, Junction, Junct
                               _number(card.group(1), f"vbir{part}", where),
                               _number(card.group(1), f"p{part}", where)))
     return tuple(parts)
+
+
+# ------------------------------------------------------------------------------
+# default junction of one terminal
+# ------------------------------------------------------------------------------
+
+SUBCIRCUIT_FILE = "sg13g2_moshv_mod.lib"
+
+
+def default_junction(device: str, width_um: float) -> tuple[float, float]:
+    """Area (um2) and perimeter (um) that the kit's sg13_hv subcircuit gives one terminal of
+    an ng = 1 device when no as is written: as = max(w, wmin) * z1, ps = 2 * (max(w, wmin) + z1)."""
+    if device not in DEVICES:
+        raise KitError(f"device {device!r} is not one of {', '.join(DEVICES)}")
+    text = _read(SUBCIRCUIT_FILE)
+    found = re.search(rf"^\.subckt\s+sg13_hv_{device}\b[^\n]*\n((?:\+[^\n]*\n)+)", text, re.M | re.I)
+    if found is None:
+        raise KitError(f"subcircuit sg13_hv_{device} not found in {SUBCIRCUIT_FILE}")
+    where = f"the parameters of sg13_hv_{device}"
+    z1 = _number(found.group(1), "z1", where) * 1e6
+    wmin = _number(found.group(1), "wmin", where) * 1e6
+    if not (z1 > 0 and wmin > 0):
+        raise KitError(f"{where} give z1 {z1:g} um and wmin {wmin:g} um, not positive lengths")
+    width = max(width_um, wmin)
+    return width * z1, 2 * (width + z1)

@@ -17,8 +17,15 @@ LOG   = ("id_w",)          # interpolated in log, as it spans decades along VGS
 EPS   = 1e-9
 SPARE = 16                 # columns past the header that catch a line with too many fields
 # fields that the writer leaves empty on purpose, and the rows where it does: a dummy's
-# source is on the held node, so its leakage row has no VIN
-BLANK = {"v_in": ("mode", "dummy")}
+# source is on the held node, and a junction row has no channel, so neither has a VIN
+BLANK = {"v_in": ("mode", ("dummy", "junction_area", "junction_perimeter"))}
+
+# leakage tables, one file for each model mode of the kit's hv devices
+MODES = {
+    "pre":  ("leakage.csv", "# model mode: pre-layout (pre_layout=1)"),
+    "post": ("leakage_post.csv", "# model mode: post-layout (pre_layout=0)"),
+}
+MODE_MARK = "# model mode:"
 
 
 class TableError(ValueError):
@@ -32,16 +39,34 @@ def corners(root=ROOT) -> list[str]:
     return sorted(path.name for path in root.iterdir() if path.is_dir())
 
 
-def load(corner: str, kind: str, root=ROOT) -> "Table":
+def load(corner: str, kind: str, root=ROOT, mode: str | None = None) -> "Table":
+    """One table of a corner; a leakage table in the model mode asked for, pre or post."""
     if kind not in KINDS:
         raise TableError(f"table kind {kind!r} is not one of {', '.join(KINDS)}")
+    if kind == "leakage" and mode not in MODES:
+        raise TableError(f"a leakage table is read in model mode {' or '.join(MODES)}, not {mode!r}")
+    if kind != "leakage" and mode is not None:
+        raise TableError(f"a {kind} table has no model mode, {mode!r} was asked for")
     held = corners(root)
     if corner not in held:
         raise TableError(f"the tables in {root} hold no corner {corner!r} (held: {', '.join(held)})")
-    path = Path(root) / corner / f"{kind}.csv"
+    name = MODES[mode][0] if kind == "leakage" else f"{kind}.csv"
+    path = Path(root) / corner / name
     if not path.is_file():
         raise TableError(f"table {path} not found")
+    if kind == "leakage":
+        check_mode(path, mode)
     return Table.read(path)
+
+
+def check_mode(path: Path, mode: str):
+    """The model mode line of a leakage table must be exactly the one of the mode asked for."""
+    wanted = MODES[mode][1]
+    found = [line.strip() for line in path.read_text().splitlines() if line.startswith(MODE_MARK)]
+    if not found:
+        raise TableError(f"table {path} has no model mode line, expected '{wanted}'")
+    if found != [wanted]:
+        raise TableError(f"table {path} holds '{' / '.join(found)}', expected '{wanted}'")
 
 
 class Table:
@@ -123,9 +148,9 @@ class Table:
     def _blank_allowed(columns: list, body: np.ndarray) -> np.ndarray:
         allowed = np.zeros(body.shape, dtype=bool)
         for index, name in enumerate(columns):
-            key, value = BLANK.get(name, (None, None))
+            key, values = BLANK.get(name, (None, ()))
             if key in columns:
-                allowed[:, index] = body[:, columns.index(key)] == value
+                allowed[:, index] = np.isin(body[:, columns.index(key)], values)
         return allowed
 
     @classmethod
@@ -138,7 +163,7 @@ class Table:
             if name not in TEXT:
                 cls._number(path, number, name, field)
         for name, field in row.items():
-            if field == "" and not (name in BLANK and row.get(BLANK[name][0]) == BLANK[name][1]):
+            if field == "" and not (name in BLANK and row.get(BLANK[name][0]) in BLANK[name][1]):
                 raise TableError(f"table {path} line {number}: {name} is empty")
         raise TableError(f"table {path} line {number}: a field is not a plain number")
 

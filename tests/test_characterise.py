@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from arasize import capacitor, characterise, cli, kit, spice, tables
+from arasize import capacitor, characterise, cli, kit, models, spice, tables
 
 ROOT   = Path(__file__).parents[1]
 CASES  = Path(__file__).parent / "cases"
@@ -39,7 +39,7 @@ def test_gm_id_is_the_slope_of_ln_id(device, vgs):
 
 def test_leakage_matches_transient_droop(tmp_path):
     # off PMOS, 1 um wide, node at 0.6 V and VIN at 2.4 V, ff and 85 C: I = C dV/dt on 1 pF
-    table = tables.load("ff_hot", "leakage", TABLES)
+    table = tables.load("ff_hot", "leakage", TABLES, mode="pre")
     current = table.at("i_node_a", device="pmos", mode="off", l_um=0.4, v_held=0.6, v_in=2.4)
     droop = _run("leak_transient.sp", "ff_hot", tmp_path / "run")
     assert current > 0
@@ -176,7 +176,7 @@ def test_body_bias_raises_vth(device):
 def test_off_switches_leak_towards_their_bodies():
     # at 85 C the off PMOS, well at VDD, charges the node up, most with a 0.6 V sample under
     # VIN at 2.4 V; the off NMOS, body at VSS, pulls it down, most at 2.4 V
-    table = tables.load("tt_85", "leakage", TABLES)
+    table = tables.load("tt_85", "leakage", TABLES, mode="pre")
     pmos = dict(device="pmos", mode="off", l_um=0.4)
     nmos = dict(device="nmos", mode="off", l_um=0.45)
     low = table.at("i_node_a", **pmos, v_held=0.6, v_in=2.4)
@@ -185,6 +185,93 @@ def test_off_switches_leak_towards_their_bodies():
     low = table.at("i_node_a", **nmos, v_held=0.6, v_in=2.4)
     high = table.at("i_node_a", **nmos, v_held=2.4, v_in=0.6)
     assert high < low < 0
+
+
+# ------------------------------------------------------------------------------
+# model modes and junctions
+# ------------------------------------------------------------------------------
+
+# one write gate of the cell, PMOS 0.6/0.4 um off, ST at 0.6 V and VIN at 2.4 V, ff at 85 C
+GATE_W = 0.6
+GATE   = dict(device="pmos", mode="off", l_um=0.4, v_held=0.6, v_in=2.4)
+# the same gate in either mode (design review, S7)
+GATE_PA = {"pre": 1.51, "post": 0.57}
+
+
+@pytest.mark.parametrize("mode", ["pre", "post"])
+def test_write_gate_leaks_its_review_figure_in_each_mode(mode):
+    table = tables.load("ff_hot", "leakage", TABLES, mode=mode)
+    current = GATE_W * table.at("i_node_a", **GATE)
+    assert current * 1e12 == pytest.approx(GATE_PA[mode], rel=0.05)
+
+
+def test_write_gate_in_each_mode_matches_a_second_run(tmp_path):
+    # op of one 0.6/0.4 um gate in each mode, with no areas written, against the 1 um table rows scaled
+    second = _run("leak_modes.sp", "ff_hot", tmp_path / "run")
+    for mode in ("pre", "post"):
+        table = tables.load("ff_hot", "leakage", TABLES, mode=mode)
+        assert second[f"i_{mode}_pa"] == pytest.approx(GATE_W * table.at("i_node_a", **GATE) * 1e12, rel=0.03)
+    assert second["i_pre_pa"] > 2 * second["i_post_pa"]
+
+
+def test_dummy_leaks_alike_in_both_modes():
+    point = dict(device="pmos", mode="dummy", l_um=0.4, v_held=0.6)
+    pre, post = (tables.load("ff_hot", "leakage", TABLES, mode=mode).at("i_node_a", **point)
+                 for mode in ("pre", "post"))
+    assert GATE_W / 2 * pre * 1e12 == pytest.approx(0.16, rel=0.05)
+    assert post == pytest.approx(pre, rel=0.01)
+
+
+def test_explicit_default_areas_match_the_kit_formula(tmp_path):
+    # the base instance of the junction rows against one with no areas written
+    second = _run("leak_modes.sp", "ff_hot", tmp_path / "run")
+    assert second["i_explicit_pa"] == pytest.approx(second["i_default_pa"], rel=1e-6)
+
+
+@pytest.mark.parametrize("corner", ["ff_hot", "tt_85", "ss_cold"])
+@pytest.mark.parametrize("mode", ["pre", "post"])
+def test_junctions_leak_towards_their_bodies(corner, mode):
+    # p+ in the n-well at VDD raises the node, n+ in the substrate lowers it, more at 85 C
+    table = tables.load(corner, "leakage", TABLES, mode=mode)
+    for held in characterise.LEVELS:
+        for kind in ("junction_area", "junction_perimeter"):
+            pmos = table.at("i_node_a", device="pmos", mode=kind, l_um=0.4, v_held=held)
+            nmos = table.at("i_node_a", device="nmos", mode=kind, l_um=0.45, v_held=held)
+            assert pmos > 0 > nmos, (held, kind)
+
+
+def test_junction_rows_do_not_depend_on_length():
+    table = tables.load("ff_hot", "leakage", TABLES, mode="pre")
+    for device in ("nmos", "pmos"):
+        for kind in ("junction_area", "junction_perimeter"):
+            values = [table.at("i_node_a", device=device, mode=kind, l_um=length, v_held=0.6)
+                      for length in characterise.LENGTHS[device]]
+            assert max(values) == pytest.approx(min(values), rel=1e-3), (device, kind)
+
+
+def test_junction_rows_are_differences_of_their_instances(tmp_path):
+    # instances of 0, 1 and 2 fA; with +1 um2 and +10 um the rows are 1 fA/um2 and 0.2 fA/um
+    job = characterise.Job(spice.corners(LIMITS)["tt"], "leakage", "pmos", 0.4, "pre")
+    per_level = [0.0] * len(characterise.LEVELS) + [0.0, 0.0, 1e-15, 2e-15]
+    rows = characterise._leakage_rows(job, [[0.0] + per_level * len(characterise.LEVELS)], tmp_path)
+    junctions = {row[1]: row[5] for row in rows if row[1].startswith("junction") and row[3] == 0.6}
+    assert junctions["junction_area"] == pytest.approx(1e-15)
+    assert junctions["junction_perimeter"] == pytest.approx(0.2e-15)
+
+
+def test_default_junction_is_the_kit_formula():
+    # z1 = 0.34 um: as = W z1, ps = 2 (W + z1), the width held at wmin 0.15 um
+    assert models.default_junction("pmos", 0.6) == pytest.approx((0.204, 1.88))
+    assert models.default_junction("nmos", 0.3) == pytest.approx((0.102, 1.28))
+    assert models.default_junction("nmos", 0.1) == pytest.approx((0.051, 0.98))
+    with pytest.raises(kit.KitError, match="device 'pfet'"):
+        models.default_junction("pfet", 0.6)
+
+
+def test_default_junction_without_the_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="not found"):
+        models.default_junction("pmos", 0.6)
 
 
 # ------------------------------------------------------------------------------
@@ -204,7 +291,7 @@ def test_committed_tables_hold_every_corner():
     assert len(expected) == 8
     for name, (corner, kinds) in expected.items():
         files = sorted(path.name for path in (TABLES / name).iterdir())
-        wanted = ["leakage.csv"] + (["cap.csv", "nmos.csv", "pmos.csv"] if "mos" in kinds else [])
+        wanted = ["leakage.csv", "leakage_post.csv"] + (["cap.csv", "nmos.csv", "pmos.csv"] if "mos" in kinds else [])
         assert files == sorted(wanted)
         if "mos" not in kinds:
             assert corner.temp == characterise.HOT_C
@@ -234,11 +321,14 @@ def test_one_corner_prints_a_line_per_run(tmp_path):
     lines = []
     written = characterise.characterise(tmp_path / "tables", tmp_path / "runs", 2, LIMITS,
                                         ["tt_85"], lines.append)
-    assert [path.name for path in written] == ["leakage.csv"]
-    assert len(lines) == 10
-    assert lines[-1].startswith("[10/10] tt_85 leakage_")
-    header = written[0].read_text().splitlines()[0]
-    assert header.startswith("# generated by `arasize characterise`")
+    assert [path.name for path in written] == ["leakage.csv", "leakage_post.csv"]
+    assert len(lines) == 20
+    assert lines[-1].startswith("[20/20] tt_85 leakage_")
+    for path, mode in zip(written, ("pre", "post")):
+        head = path.read_text().splitlines()
+        assert head[0].startswith("# generated by `arasize characterise`")
+        assert head[2] == tables.MODES[mode][1]
+        tables.load("tt_85", "leakage", tmp_path / "tables", mode=mode)
 
 
 # ------------------------------------------------------------------------------

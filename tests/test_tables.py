@@ -49,7 +49,7 @@ def test_solve_outside_the_range_fails():
 
 
 def test_text_keys_select_rows():
-    leak = tables.load("tt", "leakage", GOOD)
+    leak = tables.load("tt", "leakage", GOOD, mode="pre")
     # (v_in - v_held) pA per um at l 1, halved at l 2
     assert leak.at("i_node_a", device="pmos", mode="off", l_um=1, v_held=0.6, v_in=2.4) == pytest.approx(1.8e-12)
     assert leak.at("i_node_a", device="pmos", mode="off", l_um=2, v_held=2.4, v_in=0.6) == pytest.approx(-0.9e-12)
@@ -89,8 +89,8 @@ def test_garbled_value_fails():
 
 
 def test_short_line_fails():
-    with pytest.raises(tables.TableError, match="line 14 has 5 fields, expected 6"):
-        tables.load("tt", "leakage", BAD)
+    with pytest.raises(tables.TableError, match="line 15 has 5 fields, expected 6"):
+        tables.load("tt", "leakage", BAD, mode="pre")
 
 
 def test_missing_file_fails():
@@ -135,14 +135,91 @@ def test_empty_value_field_fails():
 
 
 def test_empty_input_of_an_off_switch_fails():
-    # the writer leaves v_in empty only in dummy rows
-    with pytest.raises(tables.TableError, match="line 4: v_in is empty"):
-        tables.load("tt", "leakage", BLANK)
+    # the writer leaves v_in empty only in dummy and junction rows
+    with pytest.raises(tables.TableError, match="line 5: v_in is empty"):
+        tables.load("tt", "leakage", BLANK, mode="pre")
 
 
 def test_empty_input_of_a_dummy_is_read():
-    leak = tables.load("tt", "leakage", GOOD)
+    leak = tables.load("tt", "leakage", GOOD, mode="pre")
     assert any(row["mode"] == "dummy" and row["v_in"] is None for row in leak.rows)
+
+
+def test_empty_input_of_a_junction_row_is_read():
+    leak = tables.load("tt", "leakage", GOOD, mode="pre")
+    assert leak.at("i_node_a", device="pmos", mode="junction_area", l_um=1, v_held=0.6) == pytest.approx(3e-15)
+    assert leak.at("i_node_a", device="pmos", mode="junction_perimeter", l_um=1, v_held=2.4) == \
+        pytest.approx(4e-15)
+
+
+# ------------------------------------------------------------------------------
+# model modes of the leakage tables
+# ------------------------------------------------------------------------------
+
+def test_each_mode_reads_its_own_file():
+    point = dict(device="pmos", mode="off", l_um=1, v_held=0.6, v_in=2.4)
+    pre = tables.load("tt", "leakage", GOOD, mode="pre")
+    post = tables.load("tt", "leakage", GOOD, mode="post")
+    assert pre.path.name == "leakage.csv" and post.path.name == "leakage_post.csv"
+    assert pre.at("i_node_a", **point) == pytest.approx(1.8e-12)
+    assert post.at("i_node_a", **point) == pytest.approx(0.9e-12)
+
+
+def _copy(tmp_path, source, name, change):
+    (tmp_path / "tt").mkdir(exist_ok=True)
+    text = (GOOD / "tt" / source).read_text()
+    (tmp_path / "tt" / name).write_text(change(text))
+
+
+@pytest.mark.parametrize("mode, name", [("pre", "leakage.csv"), ("post", "leakage_post.csv")])
+def test_table_without_its_mode_line_fails(tmp_path, mode, name):
+    lines = [line for line in (GOOD / "tt" / name).read_text().splitlines() if "model mode" not in line]
+    _copy(tmp_path, name, name, lambda text: "\n".join(lines) + "\n")
+    with pytest.raises(tables.TableError, match=f"{name} has no model mode line"):
+        tables.load("tt", "leakage", tmp_path, mode=mode)
+
+
+def test_pre_layout_table_under_the_post_layout_name_fails(tmp_path):
+    _copy(tmp_path, "leakage.csv", "leakage_post.csv", lambda text: text)
+    with pytest.raises(tables.TableError, match=r"leakage_post.csv holds '# model mode: pre-layout \(pre_layout=1\)', "
+                                                r"expected '# model mode: post-layout"):
+        tables.load("tt", "leakage", tmp_path, mode="post")
+
+
+def test_post_layout_table_under_the_pre_layout_name_fails(tmp_path):
+    _copy(tmp_path, "leakage_post.csv", "leakage.csv", lambda text: text)
+    with pytest.raises(tables.TableError, match=r"leakage.csv holds '# model mode: post-layout"):
+        tables.load("tt", "leakage", tmp_path, mode="pre")
+
+
+def test_garbled_mode_line_fails(tmp_path):
+    _copy(tmp_path, "leakage.csv", "leakage.csv", lambda text: text.replace("pre_layout=1", "pre_layout=0.5"))
+    with pytest.raises(tables.TableError, match="leakage.csv holds .*pre_layout=0.5"):
+        tables.load("tt", "leakage", tmp_path, mode="pre")
+
+
+def test_two_mode_lines_fail(tmp_path):
+    post = "# model mode: post-layout (pre_layout=0)\n"
+    _copy(tmp_path, "leakage.csv", "leakage.csv", lambda text: post + text)
+    with pytest.raises(tables.TableError, match="leakage.csv holds .* / "):
+        tables.load("tt", "leakage", tmp_path, mode="pre")
+
+
+def test_missing_post_layout_table_fails(tmp_path):
+    _copy(tmp_path, "leakage.csv", "leakage.csv", lambda text: text)
+    with pytest.raises(tables.TableError, match="leakage_post.csv not found"):
+        tables.load("tt", "leakage", tmp_path, mode="post")
+
+
+@pytest.mark.parametrize("mode", [None, "physical", ""])
+def test_leakage_without_a_known_mode_fails(mode):
+    with pytest.raises(tables.TableError, match="model mode pre or post"):
+        tables.load("tt", "leakage", GOOD, mode=mode)
+
+
+def test_mode_of_a_device_table_fails():
+    with pytest.raises(tables.TableError, match="a nmos table has no model mode"):
+        tables.load("tt", "nmos", GOOD, mode="pre")
 
 
 # ------------------------------------------------------------------------------
@@ -200,7 +277,7 @@ def test_committed_half_way_is_the_mean_of_its_neighbours(axis, low, high, point
 
 
 def test_committed_leakage_is_read_by_its_text_keys():
-    table = tables.load("tt", "leakage", COMMITTED.parent)
+    table = tables.load("tt", "leakage", COMMITTED.parent, mode="pre")
     rows = _written("leakage")
     keys = dict(device="nmos", mode="off", l_um=0.45, v_held=2.4)
     below, above = _line(rows, **keys, v_in=1.0), _line(rows, **keys, v_in=1.5)
@@ -227,7 +304,7 @@ def test_body_point_off_its_low_vds_fails():
 
 
 def test_text_column_is_not_interpolated():
-    leak = tables.load("tt", "leakage", GOOD)
+    leak = tables.load("tt", "leakage", GOOD, mode="pre")
     with pytest.raises(tables.TableError, match="mode is text"):
         leak.at("mode", device="pmos", l_um=1, v_held=0.6, v_in=2.4)
 

@@ -2,6 +2,7 @@
 # physics.py   per-corner closed forms of ARAM8 on the tables
 # ==============================================================================
 
+import functools
 import math
 import numbers
 from dataclasses import dataclass, replace
@@ -12,6 +13,7 @@ from scipy.interpolate import RectBivariateSpline
 
 from arasize import capacitor, equations, models, spice, tables
 from arasize.characterise import VSB_VDS, WIDTH_UM, hot_name
+from arasize.tables import MODES
 from arasize.equations import worst
 
 # ------------------------------------------------------------------------------
@@ -32,6 +34,10 @@ MARGIN       = 1.25
 HEADROOM     = 0.02
 HEADROOM_AT  = ("ss_cold", "fs_cold")
 MS_DROP_V    = 0.05        # select switch on-voltage at the follower current
+
+# droop cases, (held, VIN), and their names in the detail
+DROOP_CASES  = ((INPUT_V[0], INPUT_V[1]), (INPUT_V[1], INPUT_V[0]))
+CASE_NAMES   = {INPUT_V[0]: "06", INPUT_V[1]: "24"}
 
 # The share of a switch's channel charge that enters ST lies between one half
 # for a fast edge and less for a slower one, where more leaves through VIN.
@@ -353,11 +359,11 @@ class Corner:
         self.vdd = corner.vdd
         self.tables = {kind: tables.load(corner.name, kind, root) for kind in ("nmos", "pmos", "cap")}
         capacitor.check_table(self.tables["cap"].rows, corner.cap)
-        self.leakage = tables.load(corner.name, "leakage", root)
-        self.hot = tables.load(hot_name(corner), "leakage", root)
+        self.leakage = {mode: tables.load(corner.name, "leakage", root, mode=mode) for mode in MODES}
+        self.hot = {mode: tables.load(hot_name(corner), "leakage", root, mode=mode) for mode in MODES}
         # lookups kept across designs, each keyed by the sizes it depends on
         self.devices, self.references, self.channels, self.leaks, self.drops = {}, {}, {}, {}, {}
-        self.capacitors = {}
+        self.capacitors, self.junctions = {}, {}
         self.well = models.nwell_junction()
         self.drain = models.drain_junction("pmos", corner.process)
         self.mismatch = {device: models.mismatch(device) for device in ("nmos", "pmos")}
@@ -538,6 +544,30 @@ class Corner:
             total += sizes.dummy_w * current
         return total
 
+    def junction_current(self, table: tables.Table, measured: dict, held: float) -> float:
+        """Current into ST from the drawn junction area and perimeter on ST beyond the kit's
+        default for each terminal, A, positive raises ST."""
+        total = 0.0
+        for device, area, perimeter in excess_junctions(measured):
+            key = (table.path, device, held)
+            if key not in self.junctions:
+                self.junctions[key] = tuple(
+                    table.at("i_node_a", device=device, mode=mode, l_um=SWITCH_L[device], v_held=held)
+                    for mode in ("junction_area", "junction_perimeter"))
+            per_area, per_length = self.junctions[key]
+            total += area * per_area + perimeter * per_length
+        return total
+
+    def hold_currents(self, leakage: dict, sizes: Sizes, measured: dict) -> dict:
+        """Signed current into ST in each model mode at each droop case, the drawn junctions'
+        own leakage added to both, A."""
+        found = {}
+        for held, vin in DROOP_CASES:
+            junction = self.junction_current(leakage["pre"], measured, held)
+            for mode, table in leakage.items():
+                found[(mode, held)] = self.leakage_current(table, sizes, held, vin) + junction
+        return found
+
     # ---------------------------------------------------------------- all rows
     def evaluate(self, sizes: Sizes, measured: dict) -> tuple[dict, dict]:
         """Figures of every row in the row's own unit, and the quantities behind them."""
@@ -578,14 +608,27 @@ class Corner:
         detail["pedestal_slow_mv"] = [value * 1e3 for value in with_dummies[0]]
         detail["pedestal_fast_mv"] = [value * 1e3 for value in with_dummies[1]]
 
-        # droop at 85 C with the held cell selected, ST at its own level
-        cases = {(INPUT_V[0], INPUT_V[1]), (INPUT_V[1], INPUT_V[0])}
-        leaks = {case: self.leakage_current(self.hot, sizes, *case) for case in sorted(cases)}
-        droops = {case: equations.droop(leak, HOLD_S, cs) for case, leak in leaks.items()}
-        figures["droop"] = greatest({case: abs(value) for case, value in droops.items()})
-        detail["droop_06_mv"] = droops[(INPUT_V[0], INPUT_V[1])] * 1e3
-        detail["droop_24_mv"] = droops[(INPUT_V[1], INPUT_V[0])] * 1e3
-        detail["leak_pa"] = greatest({case: abs(value) for case, value in leaks.items()}) * 1e12
+        # droop at 85 C with the held cell selected, ST at its own level, in both model modes;
+        # the silicon is one, so the row takes the larger
+        leaks = self.hold_currents(self.hot, sizes, measured)
+        droops = {key: equations.droop(leak, HOLD_S, cs) for key, leak in leaks.items()}
+        largest = worst({key: abs(value) for key, value in droops.items()}, "max")
+        figures["droop"] = abs(droops[largest])
+        detail["leak_pa"] = abs(leaks[largest]) * 1e12
+        for mode in MODES:
+            held = worst({held: abs(droops[(mode, held)]) for held, _ in DROOP_CASES}, "max")
+            detail[f"droop_{mode}_mv"] = droops[(mode, held)] * 1e3
+        for held, vin in DROOP_CASES:
+            case = CASE_NAMES[held]
+            larger = worst({mode: abs(droops[(mode, held)]) for mode in MODES}, "max")
+            detail[f"droop_{case}_mv"] = droops[(larger, held)] * 1e3
+            for mode in MODES:
+                detail[f"droop_{mode}_{case}_mv"] = droops[(mode, held)] * 1e3
+            detail[f"junction_{case}_pa"] = self.junction_current(self.hot["pre"], measured, held) * 1e12
+            # as the schematic benches see it: pre-layout mode, the kit's default areas
+            detail[f"droop_schematic_{case}_mv"] = equations.droop(
+                self.leakage_current(self.hot["pre"], sizes, held, vin), HOLD_S, cs) * 1e3
+        detail["junction_pa"] = detail[f"junction_{CASE_NAMES[largest[1]]}_pa"]
 
         # offset of a cell pair
         figures["offset"] = self.offset(sizes, middle, self.sigma_pedestal(sizes, c_st), detail)
@@ -611,7 +654,7 @@ class Corner:
         currents = {level: point["current"] for level, point in zip(LEVELS, points)}
         figures["current"] = IBIAS_A + greatest(currents)
         figures["noise"] = equations.sampled_noise(c_st, LOAD_F, self.corner.temp)
-        own = greatest({case: abs(self.leakage_current(self.leakage, sizes, *case)) for case in sorted(cases)})
+        own = greatest({key: abs(value) for key, value in self.hold_currents(self.leakage, sizes, measured).items()})
         figures["writeread"] = (figures["inl"] + figures["pedestal"]
                                 + abs(equations.droop(own, PATTERN_S, cs)))
         figures["area"] = area_um2(sizes, measured)
@@ -753,6 +796,40 @@ class Corner:
         if detail is not None:
             detail.update(kick_fall_mv=float(offset) * 1e3)
         return float(time), float(distance(SETTLE_S))
+
+
+# ------------------------------------------------------------------------------
+# junctions on ST
+# ------------------------------------------------------------------------------
+
+@functools.lru_cache(maxsize=None)
+def _default_junction(device: str, width_um: float) -> tuple[float, float]:
+    return models.default_junction(device, width_um)
+
+
+def excess_junctions(measured: dict) -> list[tuple[str, float, float]]:
+    """(device, area um2, perimeter um) of each drawn terminal on ST beyond the kit's default
+    for its width; nothing is taken off where the drawing is smaller."""
+    entries = measured.get("st_junctions")
+    if entries is None:
+        raise SizingError("the measured cell gives no st_junctions, the drawn junctions on ST")
+    if not isinstance(entries, list) or not entries:
+        raise SizingError(f"the measured st_junctions are {entries!r}, not a list of terminals")
+    found = []
+    for number, entry in enumerate(entries, start=1):
+        if not isinstance(entry, dict) or entry.get("device") not in models.DEVICES:
+            raise SizingError(f"st_junctions entry {number} is {entry!r}, not a terminal of nmos or pmos")
+        values = {}
+        for key in ("width_um", "area_um2", "perimeter_um"):
+            value = entry.get(key)
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) \
+                    or value <= 0:
+                raise SizingError(f"st_junctions entry {number}: {key} is {value!r}, not a positive number")
+            values[key] = float(value)
+        area, perimeter = _default_junction(entry["device"], values["width_um"])
+        found.append((entry["device"], max(0.0, values["area_um2"] - area),
+                      max(0.0, values["perimeter_um"] - perimeter)))
+    return found
 
 
 # ------------------------------------------------------------------------------

@@ -235,10 +235,12 @@ def predict(name: str, figures: dict, detail: dict) -> float:
         return detail["pedestal_slow_mv"][0]
     if name == "pedestal_24":
         return detail["pedestal_slow_mv"][-1]
+    # The schematic benches run the pre-layout mode at the kit's default areas, so the droop is
+    # compared in that view; its ratio then scales the design figure, the larger mode with the drawn junctions.
     if name == "droop_06":
-        return detail["droop_06_mv"]
+        return detail["droop_schematic_06_mv"]
     if name == "droop_24":
-        return detail["droop_24_mv"]
+        return detail["droop_schematic_24_mv"]
     if name == "gain":
         return figures["gain"]
     if name == "offset":

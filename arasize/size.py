@@ -282,7 +282,8 @@ def report(sizer: Sizer, sizes: Sizes) -> dict:
                              note="margin on the time to 1 mV against 1 us; the residue at 1 us "
                                   "lies too close to zero to size by")
             if name == "droop":
-                entry["note"] = "at 85 C at each process corner, the held cell selected"
+                entry["note"] = ("at 85 C at each process corner, the held cell selected; the larger of the "
+                                 "pre-layout and post-layout model modes, with the drawn junctions on ST")
         found[name] = entry
     # per-level pedestal lists stay out of the file
     corners = {corner: {key: _round(value) for key, value in detail.items() if not isinstance(value, list)}
@@ -321,7 +322,23 @@ def table_text(data: dict) -> str:
             continue
         lines.append(f"{name:<12} {' '.join(bounds):>14} {value:>12.4g} {entry['unit']:<5} "
                      f"{entry['worst']:<8} {entry['margin']:>7.2f}{note}")
+        if name == "droop":
+            lines += mode_lines(data, entry)
     return "\n".join(lines)
+
+
+def mode_lines(data: dict, entry: dict) -> list[str]:
+    """The droop of each model mode at its own worst corner, under the row, which takes the larger."""
+    lines = []
+    for mode, label in (("pre", "  pre-layout"), ("post", "  post-layout")):
+        key = f"droop_{mode}_mv"
+        values = {corner: data["corners"][corner].get(key) for corner in entry["corners"]}
+        missing = [corner for corner, value in values.items() if value is None]
+        if missing:
+            raise SizingError(f"the sizes give no {key} at {missing[0]}")
+        corner = worst({name: abs(value) for name, value in values.items()}, "max")
+        lines.append(f"{label:<27} {abs(values[corner]):>12.4g} {entry['unit']:<5} {corner:<8} {'-':>7}")
+    return lines
 
 
 def size(out=OUT, limits=spice.LIMITS, root=tables.ROOT, echo=print) -> Path:

@@ -3,13 +3,14 @@
 # ==============================================================================
 
 import json
+import shutil
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from arasize import physics, size, spice, tables
+from arasize import models, physics, size, spice, tables
 from arasize.physics import Sizes, SizingError
 
 ROOT   = Path(__file__).parents[1]
@@ -225,3 +226,145 @@ def test_channel_charge_scales_with_width(corner):
     two = corner.channel("nmos", 2.0, physics.SWITCH_L["nmos"], 1.5, 1.8)
     assert two == (2.0 * one[0], 2.0 * one[1])
     assert one[0] > 0 and one[1] > 0
+
+
+# ------------------------------------------------------------------------------
+# droop in both model modes, with the drawn junctions on ST
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def measured(committed):
+    from arasize.layout.aram_cell import measure
+    return measure(size.to_json(committed, {}, {}))
+
+
+@pytest.fixture(scope="module")
+def hot():
+    return physics.Corner(spice.corners(LIMITS)["ff_hot"], TABLES)
+
+
+def _at_default(measured):
+    """The measured cell with every terminal on ST drawn at the kit's default size."""
+    terminals = []
+    for entry in measured["st_junctions"]:
+        area, perimeter = models.default_junction(entry["device"], entry["width_um"])
+        terminals.append(dict(entry, area_um2=area, perimeter_um=perimeter))
+    return dict(measured, st_junctions=terminals)
+
+
+def _grown(measured, device, area=0.0, perimeter=0.0):
+    """The first terminal of a device kind grown by area um2 and perimeter um over its default."""
+    cell = _at_default(measured)
+    terminals = [dict(entry) for entry in cell["st_junctions"]]
+    first = next(entry for entry in terminals if entry["device"] == device)
+    first["area_um2"] += area
+    first["perimeter_um"] += perimeter
+    return dict(cell, st_junctions=terminals)
+
+
+def test_measured_cell_gives_a_terminal_on_st_for_each_gate_and_two_for_each_dummy(measured, committed):
+    widths = sorted((entry["device"], entry["width_um"]) for entry in measured["st_junctions"])
+    gate, dummy = committed.switch_w, committed.dummy_w
+    assert widths == sorted([("nmos", gate), ("pmos", gate)] + [("nmos", dummy), ("pmos", dummy)] * 2)
+
+
+def test_junctions_at_the_default_add_nothing(hot, measured):
+    cell = _at_default(measured)
+    assert all(area == 0 and perimeter == 0 for _, area, perimeter in physics.excess_junctions(cell))
+    for held in physics.INPUT_V:
+        assert hot.junction_current(hot.hot["pre"], cell, held) == 0
+
+
+def test_junctions_drawn_under_the_default_are_not_credited(hot, measured):
+    cell = _grown(measured, "pmos", area=-0.05, perimeter=-0.2)
+    assert hot.junction_current(hot.hot["pre"], cell, 0.6) == 0
+
+
+@pytest.mark.parametrize("device, sign", [("pmos", 1), ("nmos", -1)])
+@pytest.mark.parametrize("held", physics.INPUT_V)
+def test_junction_beyond_the_default_adds_its_rows(hot, measured, device, sign, held):
+    # 1 um2 and 10 um more on one terminal: the table's rows at the held level, p+ up, n+ down
+    table = hot.hot["pre"]
+    point = dict(device=device, l_um=physics.SWITCH_L[device], v_held=held)
+    per_area = table.at("i_node_a", mode="junction_area", **point)
+    per_length = table.at("i_node_a", mode="junction_perimeter", **point)
+    assert sign * per_area > 0 and sign * per_length > 0
+    area = hot.junction_current(table, _grown(measured, device, area=1.0), held)
+    length = hot.junction_current(table, _grown(measured, device, perimeter=10.0), held)
+    assert area == pytest.approx(per_area, rel=1e-9)
+    assert length == pytest.approx(10 * per_length, rel=1e-9)
+
+
+def test_grown_p_junction_raises_the_droop_of_a_low_sample(hot, measured, committed):
+    # ST at 0.6 V rises; the p+ junction in the n-well at VDD adds to that rise in both modes
+    _, plain = hot.evaluate(committed, _at_default(measured))
+    _, grown = hot.evaluate(committed, _grown(measured, "pmos", area=20.0, perimeter=40.0))
+    cs = plain["cs_pf"] * 1e-12
+    for mode in ("pre", "post"):
+        added = grown[f"droop_{mode}_06_mv"] - plain[f"droop_{mode}_06_mv"]
+        assert added == pytest.approx(grown["junction_06_pa"] * 1e-12 * physics.HOLD_S / cs * 1e3, rel=1e-6)
+        assert added > 0
+    assert grown["droop_schematic_06_mv"] == plain["droop_schematic_06_mv"]
+
+
+def test_measured_cell_without_junctions_fails(hot, measured, committed):
+    cell = {key: value for key, value in measured.items() if key != "st_junctions"}
+    with pytest.raises(SizingError, match="no st_junctions"):
+        hot.evaluate(committed, cell)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda entry: dict(entry, device="pfet"), "not a terminal of nmos or pmos"),
+    (lambda entry: dict(entry, area_um2="0.2"), "area_um2 is '0.2'"),
+    (lambda entry: dict(entry, perimeter_um=float("nan")), "perimeter_um is nan"),
+    (lambda entry: {key: value for key, value in entry.items() if key != "width_um"}, "width_um is None"),
+])
+def test_garbled_junction_entry_fails(hot, measured, committed, change, message):
+    terminals = [change(measured["st_junctions"][0])] + measured["st_junctions"][1:]
+    with pytest.raises(SizingError, match=message):
+        hot.evaluate(committed, dict(measured, st_junctions=terminals))
+
+
+def test_empty_junction_list_fails(hot, measured, committed):
+    with pytest.raises(SizingError, match="not a list of terminals"):
+        hot.evaluate(committed, dict(measured, st_junctions=[]))
+
+
+def _mode_pair(tmp_path, post_scale):
+    """ff_hot tables whose post-layout file is the pre-layout one scaled by post_scale."""
+    folder = tmp_path / "tables" / "ff_hot"
+    shutil.copytree(TABLES / "ff_hot", folder)
+    pre_mark, post_mark = (tables.MODES[mode][1] for mode in ("pre", "post"))
+    lines = []
+    for line in (folder / "leakage.csv").read_text().splitlines():
+        fields = line.split(",")
+        if line.startswith("#") or fields[-1] == "i_node_a":
+            lines.append(post_mark if line == pre_mark else line)
+        else:
+            lines.append(",".join(fields[:-1] + [f"{float(fields[-1]) * post_scale:.6g}"]))
+    (folder / "leakage_post.csv").write_text("\n".join(lines) + "\n")
+    return physics.Corner(spice.corners(LIMITS)["ff_hot"], tmp_path / "tables")
+
+
+@pytest.mark.parametrize("post_scale, larger", [(0.5, "pre"), (2.0, "post")])
+def test_droop_takes_the_larger_mode(tmp_path, measured, committed, post_scale, larger):
+    corner = _mode_pair(tmp_path, post_scale)
+    figures, detail = corner.evaluate(committed, measured)
+    pre, post = abs(detail["droop_pre_mv"]), abs(detail["droop_post_mv"])
+    assert figures["droop"] == pytest.approx(max(pre, post), rel=1e-12)
+    assert figures["droop"] == pytest.approx(abs(detail[f"droop_{larger}_mv"]), rel=1e-12)
+    assert (post > pre) == (larger == "post")
+    # the junctions come from the pre-layout rows in both modes, so the ratio is that of the scale
+    junction = detail["junction_06_pa"] * 1e-12 * physics.HOLD_S / (detail["cs_pf"] * 1e-12) * 1e3
+    assert (detail["droop_post_06_mv"] - junction) == pytest.approx(
+        post_scale * (detail["droop_pre_06_mv"] - junction), rel=1e-4)
+    assert detail["droop_06_mv"] == detail[f"droop_{larger}_06_mv"]
+
+
+def test_writeread_takes_the_larger_mode(tmp_path, measured, committed, hot):
+    figures, _ = hot.evaluate(committed, measured)
+    lower, _ = _mode_pair(tmp_path / "lower", 0.5).evaluate(committed, measured)
+    higher, _ = _mode_pair(tmp_path / "higher", 3.0).evaluate(committed, measured)
+    assert lower["writeread"] == pytest.approx(figures["writeread"], rel=1e-9)
+    assert higher["writeread"] > figures["writeread"]
+    assert higher["droop"] > 2.9 * figures["droop"]

@@ -308,3 +308,11 @@ def test_committed_corrected_margins_are_the_benches_margins():
     assert data["refine"]["rounds"][-1]["sizes"] == data["refine"]["sizes"]
     for row, entry in last.items():
         assert entry["margin"] >= size.MARGIN, row
+
+
+def test_droop_is_compared_in_the_schematic_view():
+    # the benches run the schematic, pre-layout at the kit's default areas; the design figure
+    # with the larger mode and the drawn junctions is what the ratio then scales
+    detail = {"droop_06_mv": 3.7, "droop_24_mv": 0.3, "droop_schematic_06_mv": 3.6, "droop_schematic_24_mv": 0.2}
+    assert refine.predict("droop_06", {}, detail) == 3.6
+    assert refine.predict("droop_24", {}, detail) == 0.2

@@ -369,6 +369,30 @@ def test_printed_settle_row_keeps_each_figure_with_its_own_corner():
     assert "0.769" in lines[2] and "ff_hot" in lines[2] and "1.30" in lines[2]
 
 
+def _droop_data(pre, post):
+    entry = {"unit": "mV", "min": None, "max": 5, "stretch": False,
+             "corners": {corner: max(abs(pre[corner]), abs(post[corner])) for corner in pre},
+             "worst": "ff_hot", "margin": 1.3}
+    corners = {corner: {"droop_pre_mv": pre[corner], "droop_post_mv": post[corner]} for corner in pre}
+    return {"rows": {"droop": entry}, "corners": corners}
+
+
+def test_printed_droop_row_gives_each_mode_at_its_own_worst_corner():
+    # pre-layout worst at ff_hot, post-layout at sf_hot, with a negative droop the larger there
+    data = _droop_data({"ff_hot": 3.6, "sf_hot": 1.5}, {"ff_hot": 1.2, "sf_hot": -1.4})
+    lines = size.table_text(data).splitlines()
+    assert lines[1].split()[:5] == ["droop", "<=", "5", "3.6", "mV"]
+    assert lines[2].split() == ["pre-layout", "3.6", "mV", "ff_hot", "-"]
+    assert lines[3].split() == ["post-layout", "1.4", "mV", "sf_hot", "-"]
+
+
+def test_printed_droop_row_without_a_mode_figure_fails():
+    data = _droop_data({"ff_hot": 3.6}, {"ff_hot": 1.2})
+    del data["corners"]["ff_hot"]["droop_post_mv"]
+    with pytest.raises(SizingError, match="no droop_post_mv at ff_hot"):
+        size.table_text(data)
+
+
 def test_typical_cap_table_at_the_slow_corner_stops_the_sizer(tmp_path):
     shutil.copytree(TABLES, tmp_path / "tables")
     shutil.copy(TABLES / "tt" / "cap.csv", tmp_path / "tables" / "ss_cold" / "cap.csv")

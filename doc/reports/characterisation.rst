@@ -21,8 +21,8 @@ its folder is kept.
 The table folders are the five corners of the limits file, each at its own
 temperature, and the 85 °C leakage corners. ff_hot and sf_hot are at 85 °C
 already. tt, ss_cold and fs_cold gain tt_85, ss_85 and fs_85, which keep
-their process and cap corner at 85 °C. The 85 °C folders hold only
-leakage.csv.
+their process and cap corner at 85 °C. The 85 °C folders hold only the two
+leakage tables.
 
 The grid is set by the counts below.
 
@@ -41,25 +41,30 @@ body at its rail      VDS 0.1 V; NMOS source at 0.6, 1.5 and 2.4 V over VSS
 length and width      3 nm either side of each length and of the 1 um
 steps                 width, at every bias point
 leakage levels        held node and VIN at 0.6, 1.0, 1.5, 2.0 and 2.4 V
+junction steps        +1 um2 of area and +10 um of perimeter on one
+                      terminal, over the kit's default for W = 1 um
 cap_cmim              10 um and 20 um squares, AC at 1 MHz
 ====================  ====================================================
 
 Each table folder holds the files below. Every file starts with a comment
 line that names its generator and command, then lines with the corner, the
-options and the units.
+options and the units. The two leakage tables have one more line, which
+names their model mode (section 2).
 
-==============  ===========================================================
-file            contents
-==============  ===========================================================
-nmos.csv        id_w, gm_id, gds_id, vth, cgg_w, cgd_w, dlnid_dl and
-                dlnid_dw over length, vsb, VDS and VGS
-pmos.csv        the same for the PMOS, as magnitudes
-leakage.csv     signed current into a held node of a 1 um switch, off (drain
-                on the node, source on VIN) and as an on dummy (source and
-                drain on the node)
-cap.csv         cap_cmim area and perimeter capacitance of the corner's cap
-                corner
-==============  ===========================================================
+=================  ========================================================
+file               contents
+=================  ========================================================
+nmos.csv           id_w, gm_id, gds_id, vth, cgg_w, cgd_w, dlnid_dl and
+                   dlnid_dw over length, vsb, VDS and VGS
+pmos.csv           the same for the PMOS, as magnitudes
+leakage.csv        signed current into a held node of a 1 um switch, off
+                   (drain on the node, source on VIN) and as an on dummy
+                   (source and drain on the node), and the junction rows,
+                   in the pre-layout mode (pre_layout=1)
+leakage_post.csv   the same in the post-layout mode (pre_layout=0)
+cap.csv            cap_cmim area and perimeter capacitance of the corner's
+                   cap corner
+=================  ========================================================
 
 Some columns need a note:
 
@@ -99,14 +104,79 @@ order given, with id_w in log, and it can invert a column along one axis,
 for example the VGS of a given current density. A missing file or column, a
 garbled or short line, a value outside the grid and a corner that the tables
 do not hold are each an error. So is an empty field, except v_in in a
-dummy row of leakage.csv, which the writer leaves empty because a dummy's
-source is on the held node (tests/cases/tables_blank holds the cases).
+dummy or junction row of a leakage table, which the writer leaves empty
+because a dummy's source is on the held node and a junction has no channel
+(tests/cases/tables_blank holds the cases). A leakage table is read in one
+model mode, ``mode="pre"`` or ``mode="post"``, and one whose mode line is
+missing or names the other mode is an error that names the file.
 
-2 Run time
+2 Model modes and junctions
+---------------------------
+
+The kit's sg13_hv subcircuits take an instance parameter pre_layout, 1 by
+default. Extracted netlists carry pre_layout=0, and in that mode the hv PMOS
+model shortens its gate overlap so that the extracted overlap capacitance is
+not counted twice. Its gate-induced drain leakage scales with the same
+length, so the off write gate leaks far less in the post-layout mode,
+although the silicon is the same (design review, S7). Every leakage run is
+therefore made twice, once with pre_layout=1 and once with pre_layout=0
+written on every instance, and each mode has its own file. The mode line
+reads ``# model mode: pre-layout (pre_layout=1)`` or
+``# model mode: post-layout (pre_layout=0)``.
+
+The junction rows give the leakage into the held node of source and drain
+area and perimeter beyond the kit's default, so that the sizer can add the
+junctions that the layout draws on ST (design review, S3). Each run holds,
+at each held level, three devices with source and drain on the node, the
+gate off and the body at its rail (p+ in an n-well at VDD, n+ in the
+substrate at 0 V). All three have their areas written out. The first has
+the kit's default (as = ad = W x z1, ps = pd = 2 (W + z1), z1 = 0.34 um),
+the second 1 um2 more source area and the third 10 um more source perimeter.
+The areas must be written even for the first, because the kit's subcircuit
+replaces all four by its formula whenever as is at or under 1e-50. The
+differences are written as rows of mode junction_area (A/um2) and
+junction_perimeter (A/um), with the channel's length in l_um and v_in left
+empty. The table below gives them at 85 °C for the pre-layout mode; the
+post-layout rows agree to the last written digit or one short of it.
+
+=========  ===========  ==================  ==================  ==================  ==================
+corner     held level   p+ area (fA/um2)    p+ edge (fA/um)     n+ area (fA/um2)    n+ edge (fA/um)
+=========  ===========  ==================  ==================  ==================  ==================
+ff_hot     0.6 V        +2.95               +8.33               -1.86               -0.66
+ff_hot     2.4 V        +1.25               +3.55               -4.42               -4.09
+ss_85      0.6 V        +2.91               +8.31               -1.78               -0.76
+ss_85      2.4 V        +1.19               +3.34               -4.38               -6.54
+=========  ===========  ==================  ==================  ==================  ==================
+
+The p+ junction raises the node and the n+ junction lowers it. The write
+gate's off current differs between the modes at every 85 °C corner, and the
+dummies' currents and the NMOS rows do not. The table below gives the off
+PMOS at L 0.4 um with a 0.6 V sample under VIN at 2.4 V.
+
+=========  ======================  ======================
+corner     pre-layout (pA/um)      post-layout (pA/um)
+=========  ======================  ======================
+ff_hot     +2.506                  +0.951
+sf_hot     +0.941                  +0.462
+tt_85      +0.444                  +0.303
+fs_85      +0.264                  +0.242
+ss_85      +0.230                  +0.227
+=========  ======================  ======================
+
+For the 0.6/0.4 um write gate at ff_hot that is 1.504 pA and 0.571 pA. The
+figures come from ``make tables`` of 2026-12-23.
+
+3 Run time
 ----------
 
-The whole characterisation is 135 ngspice runs, which give 23 files,
-26 297 lines and 2.29 MB. On 2026-12-22, after the gate capacitance repair
+The whole characterisation is 215 ngspice runs, which give 31 files,
+30 345 lines and 2.44 MB. On 2026-12-23 ``taskset -c 2,3 make tables`` made
+them in 31.3 s of wall time and 59 s of CPU time, with the workers at their
+default of one for each of the machine's 8 cores, sharing the two. The MOS and
+cap tables came out byte-identical to those before, and one dummy row of the
+tt table moved in its sixth digit. The earlier runs are below.
+
+On 2026-12-22, after the gate capacitance repair
 that added the cgd_w column, the runs below were made on the development
 machine (``nproc`` reports 8), with ``taskset -c 0,1`` to stand in for CI's
 two cores. Both runs wrote tables byte-identical to the committed ones.
@@ -128,7 +198,7 @@ CI runs ``make characterise``, which writes build/tables. signoff's rebuilt
 check then compares every committed table with the rebuilt one, byte for
 byte.
 
-3 Figures
+4 Figures
 ---------
 
 The table below gives the tt figures at 1 uA/um, read from the committed
@@ -195,7 +265,7 @@ by 1 fA/um per volt of VIN. That slope equals the gmin of 1e-15 S that the
 limits file sets. These tables therefore show the simulator's floor, not
 the device's leakage, below 85 °C.
 
-4 Cross-checks
+5 Cross-checks
 --------------
 
 tests/test_characterise.py compares one point of each kind of figure with a
@@ -252,3 +322,19 @@ tables:
 The same file checks the sense of the body-bias grid, with vth raised by
 more than 0.1 V at the largest vsb. It also checks the sign of the leakage:
 the off PMOS raises the node and the off NMOS pulls it down.
+
+The model modes and junctions have their own checks, with the figures of
+their runs of 2026-12-23:
+
+- The write gate (PMOS 0.6/0.4 um, off, 0.6 V under 2.4 V, ff_hot) from the
+  committed tables, scaled to 0.6 um: 1.504 pA in the pre-layout mode and
+  0.571 pA in the post-layout mode, within 5 % of the 1.51 pA and 0.57 pA of
+  the design review (S7).
+- The same gate as one instance in each mode in an op run
+  (tests/cases/leak_modes.sp): 1.5067 pA and 0.5736 pA, within 0.2 % and
+  0.5 % of the scaled table. The bound is 3 %.
+- The p-type dummy, 0.3 um at 0.6 V, gives 0.153 pA in both modes.
+- An instance with the default areas written out leaks the same as one with
+  none written, to six digits.
+- The junction rows have their sign at every level of ff_hot, tt_85 and
+  ss_cold in both modes, and they do not change with the channel's length.

@@ -78,7 +78,7 @@ across the source. The first sizing of 2026-12-22 took 60/4 um units, which
 lose 1.93 % of their current there. With the mirror's gate kick in the
 settling forms (section 5) those units settle the rise at ff_hot in 0.889 us,
 a margin of 1.12: their 3.3 pF gate returns from each edge with a time
-constant of 127 ns. A transient of that block gave 0.903 us (section 6). At
+constant of 127 ns. A transient of that block gave 0.903 us (section 7). At
 4 um no unit both keeps 2 % of headroom and settles with a margin of 1.25, and
 at 1 um no unit keeps the headroom, so the search over the unit's length
 takes 50/2 um: 1.99 % at ss_cold, a gate time constant of 34 to 44 ns, and
@@ -89,11 +89,12 @@ The sizes do not change the topology of the plan.
 3 Predicted figures
 -------------------
 
-The table below gives each row's prediction at its worst corner. The worst
-corner is the one with the greatest figure, or the least for a lower bound.
-The droop row is evaluated at 85 °C at every process corner, with the
-leakage tables of tt_85, ss_85, fs_85, ff_hot and sf_hot. The writeread row
-is evaluated at tt, ss_cold and ff_hot only, as the limits file says.
+The table below gives each row's prediction at its worst corner, from
+``make design`` of 2026-12-23. The worst corner is the one with the greatest
+figure, or the least for a lower bound. The droop row is evaluated at 85 °C
+at every process corner, with the leakage tables of tt_85, ss_85, fs_85,
+ff_hot and sf_hot in both model modes (section 6). The writeread row is
+evaluated at tt, ss_cold and ff_hot only, as the limits file says.
 
 =============  ============  ================  ========  ======
 row            limit         prediction        worst     margin
@@ -101,12 +102,12 @@ row            limit         prediction        worst     margin
 inl            <= 4 mV       0.608 mV          ss_cold   6.58
 gain           0.95 to 1.01  0.9973            fs_cold   18.3
 pedestal       <= 3 mV       0.758 mV          ff_hot    3.96
-droop          <= 5 mV       3.674 mV          ff_hot    1.36
+droop          <= 5 mV       3.677 mV          ff_hot    1.36
 offset         <= 2 mV       1.553 mV          ff_hot    1.29
 settle_rise    <= 1 mV       0.786 us to 1 mV  ff_hot    1.27
 settle_fall    <= 1 mV       0.255 us to 1 mV  sf_hot    3.92
 current        <= 20 uA      10.08 uA          ff_hot    1.98
-writeread      <= 4 mV       2.085 mV          ff_hot    1.92
+writeread      <= 4 mV       2.086 mV          ff_hot    1.92
 area           <= 10000 um2  8096 um2          all       1.24
 noise          <= 300 uV     109.1 uV          sf_hot    2.75
 crosstalk      >= 60 dB      not predicted
@@ -155,7 +156,8 @@ them on the tables. The points below are not obvious from the architecture.
   3 mV at every corner, so the fault's catch rests on the pedestal bench.
 - The droop takes the leakage tables at the held cell's own level, with VIN
   at the other end of the range, scaled by width. It divides by CS alone,
-  because MF's gate capacitance follows ST when the cell is selected.
+  because MF's gate capacitance follows ST when the cell is selected. Its
+  formation is given in section 6.
 - C_OUT holds each unselected cell's MF gate capacitance, taken at strong
   inversion, in series with its CS. The follower well is measured on the
   aram_cell layout that the chosen sizes would draw, eight times over, with
@@ -184,7 +186,8 @@ them on the tables. The points below are not obvious from the architecture.
   0.392 us. The gate's tail, not C_OUT / gm, set both.
 - The writeread figure is the INL plus the pedestal variation plus the droop
   over the 330 us from the first write to the last read, at the corner's own
-  temperature.
+  temperature. Its current into ST is formed as the droop's is (section 6),
+  from the corner's own leakage tables.
 - The offset of a cell pair adds, for each device, the threshold term
   A_VT / sqrt(WL), the mobility term A_u / sqrt(WL) / (gm/ID), and the drawn
   length and width terms, dVGS/dL times sigma_L and dVGS/dW times sigma_W,
@@ -199,7 +202,60 @@ them on the tables. The points below are not obvious from the architecture.
 - The area is an estimate: eight cells as drawn, a 4 x 4 array of units with
   1.6 um gaps and a 3 um dummy ring, the mirror, and 20 % for routing.
 
-6 Cross-checks
+6 Droop in both model modes
+---------------------------
+
+The droop row is sized against the leakage that the silicon has. The kit's
+hv PMOS model gives the off write gate far less gate-induced drain leakage
+in its post-layout mode (pre_layout=0, which extracted netlists carry) than
+in its pre-layout mode, although the device is the same (design review, S7).
+The droop is therefore formed in both modes, and the row takes the larger.
+CS is never reduced so that a netlist in one mode meets the row or a fault
+fails it.
+
+At each case (a 0.6 V sample under VIN at 2.4 V, and a 2.4 V sample under
+VIN at 0.6 V, both at 85 °C) the current into ST is formed in each mode from
+that mode's leakage table (characterisation report, section 2): the two
+write gates off and the two dummies, scaled by width, plus the leakage of the
+drawn junctions on ST. The junction term takes every source or drain on ST
+that the layout measures for the chosen sizes (one for each write gate, two
+for each dummy) and the part of its area and perimeter that exceeds the
+kit's default for one terminal of its width, as = W x z1 and
+ps = 2 (W + z1) with z1 = 0.34 um from the kit's model file. Each excess is
+multiplied by the junction row of its device at the held level. A terminal
+drawn smaller than the default is taken at the default. The droop in each
+mode and case is that current times 1 ms over CS, with its sign, and the row
+figure is the greatest magnitude of the four. The measured cell must give
+its junctions on ST, and sizing stops with an error if it does not
+(design review, S3).
+
+design/aram8.json gives, at each corner, droop_pre_mv and droop_post_mv
+(each mode's signed droop at its worse case), the four droops by mode and
+case, junction_06_pa and junction_24_pa, and the droop in the schematic's
+own view (pre-layout, default areas), which ``arasize refine`` compares with
+the bench. ``arasize size`` prints each mode's droop at its own worst corner
+under the row. The table below gives the droops of ``make design`` of
+2026-12-23 at CS = 0.5 pF.
+
+=========  ===============  ===============  ===============  ===============  ==========
+corner     pre-layout,      post-layout,     pre-layout,      post-layout,     row
+           0.6 V (mV)       0.6 V (mV)       2.4 V (mV)       2.4 V (mV)       (mV)
+=========  ===============  ===============  ===============  ===============  ==========
+tt         +0.818           +0.648           +0.214           +0.214           0.818
+ss_cold    +0.494           +0.491           +0.175           +0.175           0.494
+ff_hot     +3.677           +1.605           +0.263           +0.262           3.677
+fs_cold    +0.539           +0.515           +0.189           +0.189           0.539
+sf_hot     +1.579           +0.942           +0.244           +0.244           1.579
+=========  ===============  ===============  ===============  ===============  ==========
+
+The pre-layout mode is the larger at every corner, so the row and CS are
+those of the earlier sizing. The drawn junctions on ST exceed the default
+by 0.015 um2 and 0.05 um on the PMOS write gate and by 0.0075 um2 and
+0.05 um on each side of the PMOS dummy. The NMOS terminals are drawn at the
+default. The excess adds 1.34 fA at a 0.6 V sample and 0.57 fA at 2.4 V,
+0.003 mV of droop at ff_hot.
+
+7 Cross-checks
 --------------
 
 tests/test_equations.py compares each closed form at one point with a hand
@@ -315,7 +371,7 @@ subcircuit's own nodes start at 0 V and pull ST to 23 mV at once.
 The pedestal prediction is not yet compared with a simulation of the cell.
 That comparison stays in the row arasize:agreement of signoff/pending.
 
-7 Run time
+8 Run time
 ----------
 
 ``arasize size`` took 16 s on the development machine on 2026-12-22 under
@@ -324,7 +380,7 @@ lengths and widths and over MF's lengths and widths. It was 11 s before the
 mirror's length joined the search. ``make study-offset``, sixteen
 runs of ``arasize offset`` with 40 or 400 pairs, took 68 s.
 
-8 Open points
+9 Open points
 -------------
 
 - The crosstalk row has no closed form in the tables. The schematic's models
@@ -332,30 +388,33 @@ runs of ``arasize offset`` with 40 or 400 pairs, took 68 s.
   bench on the extracted netlist.
 - The share of channel charge into ST (0.35 to 0.5) is an assumption for a
   1 ns edge. ``arasize refine`` compares the signed pedestal with the bench,
-  and the form misses it with and without dummies (section 9).
+  and the form misses it with and without dummies (section 10).
 - The leakage of the 0.3 um dummies and 0.6 um switches is scaled from 1 um
   devices. The junction perimeter that does not scale with width is left
-  out, which makes the droop somewhat optimistic for narrow devices.
+  out, which makes the droop somewhat optimistic for narrow devices. For the
+  0.6/0.4 um write gate at ff_hot an op run of the gate itself gave 1.507 pA
+  in the pre-layout mode against 1.504 pA scaled from the table, 0.2 % apart
+  (tests/test_characterise.py, 2026-12-23).
 
-9 Refinement
-------------
+10 Refinement
+-------------
 
 ``arasize refine`` starts from the sizes of section 2, simulates the
 schematic benches at each row's worst corner, corrects the forms by the
 ratio of simulated to predicted value and minimises the block's area again
-with COBYQA. The run of ``make refined`` on 2026-12-22 stopped after two
-rounds, when no size moved, with 20 ngspice runs. The table below gives both
-sets of sizes; the netlist and layout stages read the refined ones from
-design/aram8.refined.json.
+with COBYQA. The run of ``make refined`` on 2026-12-23 stopped after two
+rounds, when no size moved, with 20 ngspice runs in 280 s on two cores. The
+table below gives both sets of sizes; the netlist and layout stages read the
+refined ones from design/aram8.refined.json.
 
 =============  ==================  ==================
 size           closed form         refined
 =============  ==================  ==================
 storage unit   0.25 pF             0.227 pF
 write gate     0.6 um              0.6 um
-select switch  0.6 um              0.6 um
-MF             7 x 5/0.7 um        7 x 6.705/0.7 um
-mirror unit    50/2 um, 5 fingers  31.53/2 um, 3 fingers
+select switch  0.6 um              0.605 um
+MF             7 x 5/0.7 um        7 x 6.665/0.7 um
+mirror unit    50/2 um, 5 fingers  31.695/2 um, 3 fingers
 mirror units   4                   5
 =============  ==================  ==================
 
@@ -363,28 +422,41 @@ The simulated rise to 1 mV at ff_hot was 0.839 us at the closed-form sizes,
 7 % above its form, so the rows held a margin of only 1.19 on the bench. The
 fifth mirror unit raises the read current to 10 uA and the rise takes
 0.714 us at the refined sizes, a margin of 1.40. The wider MF brings the
-sigma of 400 follower pairs at ff_hot from 1.595 mV to 1.426 mV, below the
+sigma of 400 follower pairs at ff_hot from 1.595 mV to 1.43 mV, below the
 1.5 mV that the refinement holds. The droop form reads 3 % above the bench,
 so the storage unit shrinks until the bench's droop at ff_hot is 3.94 mV, a
 margin of 1.27. doc/reports/agreement.rst gives every prediction beside its
 simulated value.
 
+The bench runs the schematic, in the pre-layout mode at the kit's default
+areas, so the droop is compared in that view (droop_schematic_06_mv and
+droop_schematic_24_mv), and its ratio then scales the design figure of
+section 6. At the refined sizes the design figure at ff_hot is 4.047 mV in
+the pre-layout mode and 1.767 mV in the post-layout mode, and the form in
+the schematic's view gives 4.044 mV. The run before the model modes entered
+the droop, on 2026-12-22, ended at MS 0.6 um, MF 7 x 6.705/0.7 um and
+mirror units of 31.53/2 um from the same first round of runs. The
+optimiser's path moves with the droop and writeread terms, 0.1 % larger, so
+these three sizes moved by one or a few grid steps and the storage unit did
+not.
+
 The signed pedestal misses the band. With half-size dummies the form cancels
 the channel charge exactly at the fast-edge share, and at the slow-edge share
 it predicts +0.48 mV at 0.6 V and -0.31 mV at 2.4 V at ff_hot, where the bench
-reads -0.33 mV and -0.42 mV. Without dummies the form gives -2.10 mV and
-+0.08 mV at tt and the bench -3.59 mV and +0.67 mV. Taking the overlap terms
-as they are, the bench would need a share of 1.06 of the NMOS channel charge
-at 0.6 V and 0.85 of the PMOS charge at 2.4 V, which no split of the charge
-between VIN and ST can give. The charge split alone is therefore not the
+reads -0.35 mV and -0.46 mV. Without dummies the form gives -2.10 mV and
++0.08 mV at tt and the bench -3.60 mV and +0.68 mV. Taking the overlap terms
+as they are, the bench figures of the run of 2026-12-22 (0.01 to 0.04 mV
+from these) needed a share of 1.06 of the NMOS channel charge at 0.6 V and
+0.85 of the PMOS charge at 2.4 V, which no split of the charge between VIN
+and ST can give. The charge split alone is therefore not the
 missing term. WRB rises before WRD falls, so the PMOS overlap kick lands while
 the NMOS still holds ST; that moves the 0.6 V step by about -0.6 mV but not
 the 2.4 V step.
 
 ``make study-pedestal`` reads ST of cell 0 80 ns after WR falls, before the
 write slot's select ends, and again at the read. The table below gives its
-run of 2026-12-22 at the refined sizes: the write gate's own step, and the
-residue that the select cycle between the two leaves on ST. While the cell
+run of 2026-12-22 at the refined sizes of that day: the write gate's own
+step, and the residue that the select cycle between the two leaves on ST. While the cell
 is deselected OUT rises, and ST follows it by 54 to 76 mV through the
 follower's gate before it comes back at the read.
 

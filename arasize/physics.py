@@ -13,8 +13,8 @@ from scipy.interpolate import RectBivariateSpline
 
 from arasize import capacitor, equations, models, spice, tables
 from arasize.characterise import VSB_VDS, WIDTH_UM, hot_name
-from arasize.tables import MODES
 from arasize.equations import worst
+from arasize.tables import MODES
 
 # ------------------------------------------------------------------------------
 # specification and operation
@@ -654,7 +654,8 @@ class Corner:
         currents = {level: point["current"] for level, point in zip(LEVELS, points)}
         figures["current"] = IBIAS_A + greatest(currents)
         figures["noise"] = equations.sampled_noise(c_st, LOAD_F, self.corner.temp)
-        own = greatest({key: abs(value) for key, value in self.hold_currents(self.leakage, sizes, measured).items()})
+        own = self.hold_currents(self.leakage, sizes, measured)
+        own = greatest({key: abs(value) for key, value in own.items()})
         figures["writeread"] = (figures["inl"] + figures["pedestal"]
                                 + abs(equations.droop(own, PATTERN_S, cs)))
         figures["area"] = area_um2(sizes, measured)

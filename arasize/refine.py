@@ -236,7 +236,7 @@ def predict(name: str, figures: dict, detail: dict) -> float:
     if name == "pedestal_24":
         return detail["pedestal_slow_mv"][-1]
     # The schematic benches run the pre-layout mode at the kit's default areas, so the droop is
-    # compared in that view; its ratio then scales the design figure, the larger mode with the drawn junctions.
+    # compared in that view. Its ratio then scales the design figure (corrected, below).
     if name == "droop_06":
         return detail["droop_schematic_06_mv"]
     if name == "droop_24":

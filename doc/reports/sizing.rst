@@ -380,6 +380,13 @@ lengths and widths and over MF's lengths and widths. It was 11 s before the
 mirror's length joined the search. ``make study-offset``, sixteen
 runs of ``arasize offset`` with 40 or 400 pairs, took 68 s.
 
+On 2026-12-23, with the model modes and junctions in the droop, ``arasize
+size`` took 36 s under ``taskset -c 2,3`` and ``make design`` 40 s. A
+profile of the same run put 8 s in the 77 measurements of the cell, which
+now draw it to find its junctions on ST, and about 1.4 s in the droop's
+junction terms. The rest is the same search. ``make refined`` took 280 s,
+and ``make characterise size refine`` for signoff's rebuilt check 304 s.
+
 9 Open points
 -------------
 

@@ -4,7 +4,7 @@
 VDD   vdd   0 {vdd}
 IBIAS ibias 0 2u
 CL    out   0 2p
-CWELL out   0 127f
+CWELL out   0 126.7f
 
 XDUT vin out 0 0 0 0 0 0 0 wr0 0 0 0 0 0 0 0 sel0 ibias vdd 0 aram8
 

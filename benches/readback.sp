@@ -6,7 +6,7 @@
 VDD   vdd   0 {vdd}
 IBIAS ibias 0 2u
 CL    out   0 2p
-CWELL out   0 127f
+CWELL out   0 126.7f
 
 * every cell written with VIN's first level while the operating point is found, so
 * that no storage node floats

@@ -16,7 +16,7 @@ C {devices/iopin.sym} -1160 30 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -1160 60 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} -700 -440 0 0 {name=MBR
 l=2u
-w=31.53u
+w=31.695u
 ng=3
 m=1
 model=sg13_hv_pmos
@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} -680 -410 0 1 {name=l3 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} -680 -440 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} -500 -440 0 0 {name=MBO1
 l=2u
-w=31.53u
+w=31.695u
 ng=3
 m=1
 model=sg13_hv_pmos
@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} -480 -410 0 1 {name=l7 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -480 -440 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} -320 -440 0 0 {name=MBO2
 l=2u
-w=31.53u
+w=31.695u
 ng=3
 m=1
 model=sg13_hv_pmos
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} -300 -410 0 1 {name=l11 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -300 -440 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} -140 -440 0 0 {name=MBO3
 l=2u
-w=31.53u
+w=31.695u
 ng=3
 m=1
 model=sg13_hv_pmos
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} -120 -410 0 1 {name=l15 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -120 -440 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 -440 0 0 {name=MBO4
 l=2u
-w=31.53u
+w=31.695u
 ng=3
 m=1
 model=sg13_hv_pmos
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 60 -410 0 1 {name=l19 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 60 -440 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 -440 0 0 {name=MBO5
 l=2u
-w=31.53u
+w=31.695u
 ng=3
 m=1
 model=sg13_hv_pmos

@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 50 80 0 0 {name=l26 sig_type=std_logic lab=WRB}
 C {devices/lab_pin.sym} 200 80 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 -80 0 0 {name=MF
 l=0.7u
-w=46.935u
+w=46.655u
 ng=7
 m=1
 model=sg13_hv_pmos
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 310 -80 0 0 {name=l29 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 460 -80 0 1 {name=l30 sig_type=std_logic lab=OUT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 80 0 0 {name=MS
 l=0.45u
-w=0.6u
+w=0.605u
 ng=1
 m=1
 model=sg13_hv_nmos

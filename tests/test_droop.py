@@ -8,7 +8,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from arasize import droop, tables
+from arasize import droop, spice, tables
+from arasize.characterise import hot_name
 from arasize.layout import aram_cell, primitives
 
 ROOT     = Path(__file__).parents[1]
@@ -212,9 +213,12 @@ def _hand_droop_mv(corner: str, mode: str) -> float:
 def test_standin_droop_against_the_tables_in_both_modes(drawn, tmp_path):
     study = droop.run(STANDIN, drawn, ROOT / "benches" / "droop.sp", tmp_path, 2, LIMITS)
     by = {(result.corner, result.mode): result for result in study.results}
-    for mode in ("pre", "post"):
-        simulated = by[("ff_hot", mode)].figures["droop_low_mv"]
-        assert simulated == pytest.approx(_hand_droop_mv("ff_hot", mode), rel=0.1)
+    # each corner's process at 85 C, as the row runs it
+    known = spice.corners(LIMITS)
+    for corner in droop.row(LIMITS)[1]:
+        for mode in ("pre", "post"):
+            simulated = by[(corner.name, mode)].figures["droop_low_mv"]
+            assert simulated == pytest.approx(_hand_droop_mv(hot_name(known[corner.name]), mode), rel=0.1)
     assert by[("ff_hot", "pre")].droop_mv > 1.5 * by[("ff_hot", "post")].droop_mv
     assert study.areas == "drawn"
 

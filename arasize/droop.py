@@ -5,6 +5,7 @@
 import datetime
 import math
 import re
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -399,6 +400,10 @@ def _junction_rows(study: Study) -> tuple[str, list[tuple]]:
     return net, rows
 
 
+def _wrap(text: str) -> list[str]:
+    return textwrap.wrap(text, 78, break_on_hyphens=False)
+
+
 def report(study: Study, when: str) -> str:
     by = {(result.corner, result.mode): result for result in study.results}
     rows = []
@@ -414,8 +419,8 @@ def report(study: Study, when: str) -> str:
              "the drawn one was written in its place on every storage net." if study.areas == "drawn" else
              "The extracted areas were simulated as written.")
     junction_text = [] if not study.terminals else [
-        f"The table below pairs each source or drain on {net} with the island drawn in",
-        "aram_cell, areas in um2 and perimeters in um. " + areas,
+        *_wrap(f"The table below pairs each source or drain on {net} with the island drawn in "
+               f"aram_cell, areas in um2 and perimeters in um. {areas}"),
         "",
         *_table(("device", "side", "kind", "W (um)", "drawn A", "extracted A", "drawn P", "extracted P",
                  "simulated"), junction_rows),
@@ -448,7 +453,7 @@ def report(study: Study, when: str) -> str:
         "",
         *_table(("corner", "temp (C)", "post low", "post high", "pre low", "pre high"), rows),
         "",
-        verdict,
+        *_wrap(verdict),
         "",
         "2 Junctions on the storage nodes",
         "--------------------------------",
@@ -459,8 +464,8 @@ def report(study: Study, when: str) -> str:
         "3 Run",
         "-----",
         "",
-        f"The figures come from make check-droop of {when} at {revision()}, on",
-        f"{study.netlist} with the limits file's simulator options.",
+        *_wrap(f"The figures come from make check-droop of {when} at {revision()}, on "
+               f"{study.netlist} with the limits file's simulator options."),
         "",
     ]
     return "\n".join(text)

@@ -155,7 +155,10 @@ areas of S3 were read from the extracted aram_cell of ``make signoff`` of
 section 1, and were not rerun here. The cell-pair figure of S4 and the
 klayout-pex run of S5 also come from that review and were not rerun. The
 follower-pair figures that cover S4 come from ``arasize offset`` of
-2026-12-22, reported in *Closed-form sizing of ARAM8*, section 6.
+2026-12-22, reported in *Closed-form sizing of ARAM8*, section 6. The
+figures of S7 come from finding S7 of the ARAM8 design review, section 1, and
+were not rerun here. The figures of its cover are given in *ARAM8 layouts*,
+section 4.7.
 
 .. list-table::
    :header-rows: 1
@@ -206,8 +209,10 @@ follower-pair figures that cover S4 come from ``arasize offset`` of
        pending row and the drawn figure if Magic's is wrong. CS is sized from
        the droop with the leakage of the drawn junctions, and is never made
        weaker for the fault.
-     - droop row on the extracted netlist; cap_halved fault; the area
-       comparison in the klayout-pex step (not built yet)
+     - droop row on the extracted netlist; cap_halved fault; the pairing of
+       every junction on ST with the drawn island in ``make check-droop``,
+       and the areas from the drawing, Magic and klayout-pex in *ARAM8
+       layouts*, section 4.7
    * - S4
      - high
      - The sizer chose MF at 40/0.4 um with 8 fingers and predicted an offset
@@ -238,8 +243,8 @@ follower-pair figures that cover S4 come from ``arasize offset`` of
        terminal (S3).
      - klayout-pex runs as a step of its own in a Python 3.12 or later
        virtual environment that .ci/run creates.
-     - the klayout-pex step, its report and the S3 area comparison (not built
-       yet)
+     - the klayout-pex step and its report (not built yet); the S3 area
+       comparison of *ARAM8 layouts*, section 4.7
    * - S6
      - high
      - The kit's KLayout LVS deck excludes every gate under drawn nSD, and the
@@ -254,6 +259,28 @@ follower-pair figures that cover S4 come from ``arasize offset`` of
      - ``make lvs-klayout`` on aram_cell and aram_capunit; the fault
        width_drawn; tests/test_lvs.py; the nSD tests of tests/test_layout.py;
        ARAM8 once drawn (not built yet)
+
+   * - S7
+     - high
+     - Extracted devices carry pre_layout=0, and in that mode the kit's hv
+       PMOS model shortens its overlap length from 34.7 nm to 10.7 nm, and
+       with it the gate-induced drain leakage of the write gate. One write
+       gate off at ff and 85 C leaks 1.51 pA in the pre-layout mode and
+       0.57 pA in the post-layout mode. The droop bench at ff_hot reads
+       3.62 mV on the schematic and 1.61 mV on the schematic with
+       pre_layout=0, so a halved CS meets the 5 mV row on the netlist that
+       signoff judges and cap_halved is missed there.
+     - The silicon is the same in both modes, so CS stays sized against the
+       larger leakage of the two (P6). ``arasize characterise`` writes the
+       leakage tables in both modes, and ``arasize size`` takes the larger at
+       each point with the drawn junctions on ST added. ``make check-droop``
+       runs the droop bench on signoff's extraction of aram8 with
+       pre_layout=1 restored on every MOS, beside the extraction as it is,
+       and fails when the larger figure exceeds 5 mV. cap_halved keeps its
+       spec:droop entry, listed as a tool row where it is missed.
+     - ``make check-droop`` in CI; the fault cap_halved_physical; the write
+       gate's leakage in both modes against the tables and a second ngspice
+       run; the stand-in test of tests/test_droop.py against the tables
 
 3 Layout review
 ---------------
@@ -381,8 +408,9 @@ writeread              R1 (1 us strobe), R6 (solver tolerances), R7
 crosstalk              R8 (transient, not .ac)
 noise                  noise stretch row, kT/C of ST in track mode and
                        the follower at OUT in read mode
-cap_halved             R3, and S3 on the schematic only, because the
-                       layout part waits for the drawn block
+cap_halved             R3, S3 (spec:droop, missed on the extraction and
+                       listed as a tool row)
+cap_halved_physical    S3 and S7 (make check-droop)
 no_dummies             R4
 body_to_ground         S1 (inl row)
 body_to_ground_gain    S1 (gain row)

@@ -255,7 +255,8 @@ The droop and the pedestal fall on the extracted netlist because Magic
 writes pre_layout=0 on every device, and in that mode the kit's hv PMOS
 model shortens the overlap length, which lowers both the overlap charge and
 the gate-induced drain leakage of the write gate. The pre-layout droop is the
-physical one (design review S7). The write-and-read error rises from 0.50
+physical one (design review, S7), and section 4.7 gives it on the same
+extraction. The write-and-read error rises from 0.50
 to 1.33 mV. The 0.24 fF from VIN onto each ST over 0.508 pF moves a held
 cell by 0.47 mV for each volt that VIN lies from its written level, so by
 0.85 mV across the alternating pattern's 1.8 V, and 0.50 mV plus 0.85 mV
@@ -294,3 +295,72 @@ the one of the post-layout model mode (1.63 mV with the full CS, 2.98 mV
 with half of it), where the schematic gives 3.94 and 7.39 mV. The storage
 capacitor is not shrunk to make it fail. The droop check with the physical
 leakage is its own issue, and the miss is listed in signoff/pending.
+
+4.7 Droop in both model modes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff's extraction writes pre_layout=0 on every MOS. In that mode the kit's
+hv PMOS model shortens its overlap length from 34.7 nm to 10.7 nm, and the
+gate-induced drain leakage of the write gate falls with it. One write gate
+off at ff and 85 C, ST at 0.6 V and VIN at 2.4 V, leaks 1.504 pA in the
+pre-layout mode and 0.571 pA in the post-layout mode (the leakage tables of
+``make tables`` of 2026-12-23). The silicon is the same in both modes, so the
+pre-layout figure is the physical one (design review, S7).
+``make check-droop`` therefore runs the droop bench on signoff's extraction
+of aram8 with pre_layout=1 written on every MOS, beside the extraction as it
+is, and holds the larger of the two to the row.
+
+The table below gives the junctions on one storage node, area in um2 and
+perimeter in um: as drawn in aram_cell (``arasize.junctions`` on
+build/gds/aram_cell.gds), as klayout-pex 0.6.12 (2.5D engine) extracts them
+on every ST of aram8, and as signoff's Magic extraction writes them.
+
+====================  ============  ============  ==============================
+terminal on ST        drawn         klayout-pex   Magic
+====================  ============  ============  ==============================
+MWP drain, p+         0.219, 1.93   0.219, 1.93   0.219, 1.93
+MDP, both sides, p+   0.1095, 1.33  0.1095, 1.33  0.1095, 1.33 and 3.575, 28.79
+                                                  or 0, 0
+MWN drain, n+         0.204, 1.88   0.204, 1.88   0.204, 1.88
+MDN, both sides, n+   0.102, 1.28   0.102, 1.28   0.102, 1.28 and 3.575, 28.79
+                                                  or 0, 0
+====================  ============  ============  ==============================
+
+Magic writes 3.575 um2 and 28.79 um on one side of one dummy on every
+storage node, and as=0 on one side of the other dummy, for which the kit's
+subcircuit takes its default areas. The six drawn islands on ST hold
+0.846 um2 together, so no drawn junction matches that figure. The dummy that
+carries it changes between extractions. The block of commit 6dd67a1 had it on
+the n-type dummy of ST[0], and the block of commit e39cc0d on the p-type
+dummy of ST[0], ST[4] and ST[5] and the n-type dummy of the other five. Every
+such terminal lies more than 10 % from its island, so ``make check-droop``
+writes the drawn area and perimeter in its place.
+
+The table below gives the worst droop of the bench at each corner of the row
+at 85 C, in mV, in the post-layout and the pre-layout mode. The figures come
+from runs of ``arasize droop`` outside CI on 2026-12-23, on the sources of
+commit e39cc0d: the schematic netlist, signoff's extraction with Magic's
+areas as written (``--areas written``), the same extraction with the drawn
+areas (``make check-droop``), and a copy with cap_halved applied, checked by
+``make check-droop``.
+
+=======  ===========  ============  ============  ============
+corner   schematic    Magic areas   drawn areas   cap_halved
+=======  ===========  ============  ============  ============
+tt       0.72 / 0.89  1.17 / 1.33   0.68 / 0.85   1.30 / 1.53
+ss_cold  0.54 / 0.54  0.96 / 0.96   0.51 / 0.51   0.98 / 0.97
+ff_hot   1.76 / 3.94  2.22 / 4.29   1.68 / 3.77   3.07 / 6.78
+fs_cold  0.56 / 0.59  0.98 / 1.00   0.53 / 0.55   1.03 / 1.03
+sf_hot   1.04 / 1.70  1.52 / 2.16   0.98 / 1.63   1.85 / 2.88
+=======  ===========  ============  ============  ============
+
+Every worst figure is the 0.6 V sample under VIN at 2.4 V. The lumped p+
+junction on ST[0] raises that sample by about 0.5 mV at every corner, about
+0.25 pA, and the drawn areas remove it. The design figure is the
+pre-layout droop with the drawn areas, 3.77 mV at ff_hot, a margin of 1.33.
+The sizer predicts 4.05 mV in the pre-layout mode and 1.77 mV in the
+post-layout mode at ff_hot for the refined sizes (0.454 pF), against 3.94
+and 1.76 mV from the schematic bench. A halved CS reads 6.78 mV in the
+pre-layout mode, so ``make check-droop`` catches cap_halved as the fault
+cap_halved_physical, while the post-layout mode, which signoff's droop row
+judges, reads only 3.07 mV.

@@ -46,11 +46,11 @@ install:
 
 # the committed tables, from the kit's models at every corner
 tables:
-	$(ARASIZE) characterise --out tables
+	$(ARASIZE) characterise --out tables --workers $(WORKERS)
 
 # the same tables rebuilt, which signoff's rebuilt check compares with the committed ones
 characterise:
-	$(ARASIZE) characterise --out build/tables
+	$(ARASIZE) characterise --out build/tables --workers $(WORKERS)
 
 # the committed sizes, from the committed tables
 design:

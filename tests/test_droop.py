@@ -173,6 +173,17 @@ def test_design_figure_is_the_larger_mode_in_either_order(pre, post, mode):
     assert study.worst("pre").droop_mv == pytest.approx(pre)
 
 
+@pytest.mark.parametrize("log, holds", [("past_limit.log", False), ("past_limit_high.log", False),
+                                        ("within_limit.log", True)])
+def test_a_droop_log_just_past_the_limit_fails(tmp_path, log, holds):
+    values = spice.figures((CASES / log).read_text())
+    pre = droop.result("ff_hot", 85.0, "pre", values, tmp_path)
+    post = droop.result("ff_hot", 85.0, "post", {**values, "end_low": 0.6017, "end_high": 2.3999}, tmp_path)
+    study = droop.Study(Path("netlist.spice"), 5.0, [pre, post], {}, "written")
+    assert study.holds is holds
+    assert droop.log_lines(study)[-1] == ("DROOP PASS" if holds else "DROOP FAIL")
+
+
 def test_a_droop_log_without_its_reads_fails(tmp_path):
     with pytest.raises(droop.DroopError, match="end_low"):
         droop.result("ff_hot", 85.0, "pre", {"start_low": 0.6, "start_high": 2.4, "end_high": 2.4}, tmp_path)

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from arasize import junctions, measure, spice
+from arasize import coupling, junctions, measure, spice
 from arasize.kit import KitError
 from arasize.writeread import _table, revision
 
@@ -28,11 +28,8 @@ MODES   = {"pre": 1, "post": 0}
 TITLES  = {"pre": "pre-layout", "post": "post-layout"}
 MOS     = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 STORAGE = re.compile(r"st(\[\d+\])?", re.IGNORECASE)
-NUMBER  = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
-SCALE   = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3,
-           "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 TERMINALS = {"d": ("ad", "pd"), "s": ("as", "ps")}
-AREAS = ("drawn", "written")
+AREAS     = ("drawn", "written")
 # a drawn area replaces the extracted one where the two differ by more than this
 AREA_TOLERANCE = 0.10
 
@@ -55,11 +52,10 @@ class Card:
 
 
 def _value(text: str, where: str) -> float:
-    match = NUMBER.fullmatch(text)
-    if match is None:
+    value = coupling._value(text)
+    if value is None:
         raise DroopError(f"{where}: {text!r} is not a number")
-    scale = match.group(2).lower() if match.group(2) else None
-    return float(match.group(1)) * SCALE[scale]
+    return value
 
 
 def cards(lines: list[str], path) -> list[Card]:

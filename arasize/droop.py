@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import datetime
-import math
 import re
 import textwrap
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,7 @@ from pathlib import Path
 
 from arasize import coupling, junctions, measure, spice
 from arasize.kit import KitError
-from arasize.writeread import _table, revision
+from arasize.writeread import _table, revision, spec_row
 
 DECK    = Path("benches/droop.sp")
 NETLIST = Path("build/extracted/aram8.spice")
@@ -224,21 +223,11 @@ def rewrite(lines: list[str], devices: list[Card], mode: str, drawn: list[Termin
 
 def row(limits=spice.LIMITS) -> tuple[float, list[spice.Corner]]:
     """Limit of the droop row and its corners at the row's temperatures."""
-    table = spice.limits_file(limits).get("spec")
-    rows = [entry for entry in table or [] if isinstance(entry, dict) and entry.get("name") == ROW]
-    if not rows:
-        raise DroopError(f"limits file {limits} has no [[spec]] row {ROW}")
-    limit = rows[0].get("max")
-    if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit) or limit <= 0:
-        raise DroopError(f"limits file {limits}: row {ROW} has no positive numeric max")
+    entry, limit, names = spec_row(limits, ROW, DroopError)
     known = spice.corners(limits)
-    names = rows[0].get("corners", list(known))
-    unknown = [name for name in names if name not in known]
-    if unknown:
-        raise DroopError(f"limits file {limits}: row {ROW} names corner {unknown[0]}, which is not a [[corner]]")
-    temps = (rows[0].get("at") or {}).get("temp")
+    temps = (entry.get("at") or {}).get("temp")
     if temps is None:
-        return float(limit), [known[name] for name in names]
+        return limit, [known[name] for name in names]
     if not isinstance(temps, list) or not temps or not all(
             isinstance(temp, (int, float)) and not isinstance(temp, bool) for temp in temps):
         raise DroopError(f"limits file {limits}: row {ROW} has a temperature list that is not numbers")
@@ -248,7 +237,7 @@ def row(limits=spice.LIMITS) -> tuple[float, list[spice.Corner]]:
             corner = known[name]
             found.append(spice.Corner(corner.name if len(temps) == 1 else f"{corner.name}_{temp:g}",
                                       corner.process, corner.cap, float(temp), corner.vdd))
-    return float(limit), found
+    return limit, found
 
 
 # ------------------------------------------------------------------------------

@@ -43,25 +43,31 @@ class Result:
 # limits row
 # ------------------------------------------------------------------------------
 
-def row(limits=spice.LIMITS) -> tuple[float, list[str]]:
-    """Limit and corners of the write-and-read row."""
+def spec_row(limits, name: str, error=WriteReadError) -> tuple[dict, float, list[str]]:
+    """A [[spec]] row of the limits file, its positive max and its corners."""
     table = spice.limits_file(limits).get("spec")
-    rows = [entry for entry in table or [] if isinstance(entry, dict) and entry.get("name") == ROW]
+    rows = [entry for entry in table or [] if isinstance(entry, dict) and entry.get("name") == name]
     if not rows:
-        raise WriteReadError(f"limits file {limits} has no [[spec]] row {ROW}")
+        raise error(f"limits file {limits} has no [[spec]] row {name}")
     limit = rows[0].get("max")
     if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit) or limit <= 0:
-        raise WriteReadError(f"limits file {limits}: row {ROW} has no positive numeric max")
+        raise error(f"limits file {limits}: row {name} has no positive numeric max")
     names = rows[0].get("corners")
     known = spice.corners(limits)
     if names is None:
         names = list(known)
     if not isinstance(names, list) or not names:
-        raise WriteReadError(f"limits file {limits}: row {ROW} has no list of corners")
-    unknown = [name for name in names if name not in known]
+        raise error(f"limits file {limits}: row {name} has no list of corners")
+    unknown = [corner for corner in names if corner not in known]
     if unknown:
-        raise WriteReadError(f"limits file {limits}: row {ROW} names corner {unknown[0]}, which is not a [[corner]]")
-    return float(limit), names
+        raise error(f"limits file {limits}: row {name} names corner {unknown[0]}, which is not a [[corner]]")
+    return rows[0], float(limit), names
+
+
+def row(limits=spice.LIMITS) -> tuple[float, list[str]]:
+    """Limit and corners of the write-and-read row."""
+    _, limit, names = spec_row(limits, ROW)
+    return limit, names
 
 
 # ------------------------------------------------------------------------------

@@ -50,9 +50,9 @@ The table below lists the stages that exist today.
 | arasize droop NETLIST | an extracted or schematic aram8, build/gds/aram_cell.gds, benches/droop.sp, signoff/aram8.limits.toml | build/droop/, the netlist in both model modes and a run of each at every corner of the droop row, and with `--report` and `--figures` doc/reports/droop.rst and doc/reports/droop.csv |
 | arasize writeread | benches/writeread.sp, build/netlist/aram8.spice, signoff/aram8.limits.toml | build/writeread/CORNER/, the worst error of each corner, and with `--report` doc/reports/writeread.rst |
 
-`arasize characterise` sweeps the sg13_hv devices at every corner of the limits file, and their leakage also at 85 °C. It writes gm/ID, ID/W, gds/ID, vth and gate capacitance tables, the current's sensitivity to the drawn length and width, leakage into a held node, and the cap_cmim density. `--workers N` sets the number of parallel ngspice runs, one thread each. `make tables` rewrites the committed tables. CI runs `make characterise` into build/tables, and signoff's rebuilt check compares the two. arasize/tables.py reads and interpolates them. doc/reports/characterisation.rst gives the grid, the run time and the cross-checks.
+`arasize characterise` sweeps the sg13_hv devices at every corner of the limits file, and their leakage also at 85 °C. It writes gm/ID, ID/W, gds/ID, vth and gate capacitance tables, the current's sensitivity to the drawn length and width, leakage into a held node, and the cap_cmim density. The leakage comes in both of the kit's model modes, leakage.csv with pre_layout=1 and leakage_post.csv with pre_layout=0, each saying its mode in a header line that the reader checks, with rows for the leakage of junction area and perimeter beyond the kit's default areas. `--workers N` sets the number of parallel ngspice runs, one thread each. `make tables` rewrites the committed tables. CI runs `make characterise` into build/tables, and signoff's rebuilt check compares the two. arasize/tables.py reads and interpolates them. doc/reports/characterisation.rst gives the grid, the run time and the cross-checks.
 
-`arasize size` evaluates the closed forms of kT/C noise, pedestal, droop, settling, follower gain and INL, headroom, offset, supply current and area on the tables at every corner. It sizes the storage capacitor, the write gate and its half-size dummies, the select switch, the follower and its bias mirror so that every binding row holds with a margin of 1.25 at its worst corner, and prints a table of row, limit, prediction, worst corner and margin. It writes design/aram8.json with the sizes and every row's figure at every corner. An infeasible specification is an error that names the row. `make design` rewrites the committed sizes file, and CI runs `make size` into build/design, which signoff's rebuilt check compares with it. doc/reports/sizing.rst gives the sizes, the predictions and their cross-checks.
+`arasize size` evaluates the closed forms of kT/C noise, pedestal, droop, settling, follower gain and INL, headroom, offset, supply current and area on the tables at every corner. It sizes the storage capacitor, the write gate and its half-size dummies, the select switch, the follower and its bias mirror so that every binding row holds with a margin of 1.25 at its worst corner, and prints a table of row, limit, prediction, worst corner and margin. The droop row takes, at each corner and held level, the larger of the two modes' leakage with the drawn junctions on ST added where they exceed the kit's default areas, because the silicon has the pre-layout mode's gate-induced drain leakage that extracted netlists drop (design review, S7), and the table prints both modes' droop. It writes design/aram8.json with the sizes and every row's figure at every corner. An infeasible specification is an error that names the row. `make design` rewrites the committed sizes file, and CI runs `make size` into build/design, which signoff's rebuilt check compares with it. doc/reports/sizing.rst gives the sizes, the predictions and their cross-checks.
 
 `arasize refine` corrects the closed forms with the schematic benches and sizes again. Each round netlists the current sizes into copies of the schematics and benches in build/refine/roundN, and runs readback, pedestal (also with the dummies removed), droop at 85 °C, settle, supply, noise and 400 follower pairs at the corner that the closed form calls worst for each row, one ngspice thread a run and `--workers N` runs at a time. The ratio of simulated to predicted value of each signed quantity (time to 1 mV of each edge, pedestal at 0.6 V and 2.4 V, droop, follower gain, offset sigma and sampled noise) corrects its form when the prediction exceeds a tenth of the row's limit. COBYQA (scipy.optimize.minimize, at most 200 evaluations) then minimises the block's area over the unit capacitance and the widths of the write gate, select switch, follower finger and mirror unit, each rounded up to its grid, for the current lengths and counts and for each of them stepped once either way. The constraints are every binding row at a margin of 1.25, the write and select rules, the headroom rule and an offset sigma of at most 1.5 mV. Refinement stops when a round leaves every size in place. A round keeps the point it simulated when that point still holds every constraint under the new ratios and the optimum would save less than 1 % of the area, so that ratios measured a few grid steps apart do not move the sizes round after round. A fifth round, a failed run or an optimiser at its evaluation limit is an error. It prints the table of prediction against simulation and writes design/aram8.refined.json, which the netlist and layout stages read, and doc/reports/agreement.rst. `make refined` rewrites both, and CI runs `make refine` into build/, which signoff's rebuilt check compares with them.
 

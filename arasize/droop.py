@@ -5,6 +5,7 @@
 import datetime
 import re
 import textwrap
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -263,6 +264,8 @@ class Study:
     results: list[Result]
     terminals: dict[str, list[Terminal]]
     areas: str               # drawn, extracted or written
+    seconds: float = 0.0
+    workers: int = 1
 
     def worst(self, mode: str) -> Result:
         chosen = [result for result in self.results if result.mode == mode]
@@ -336,11 +339,12 @@ def run(netlist=NETLIST, drawn_gds=DRAWN, deck=DECK, folder=RUNS, workers=2, lim
     written, nets, used = prepare(netlist, drawn_gds, folder / "netlists", areas)
 
     text = deck.read_text()
+    start = time.monotonic()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [pool.submit(run_one, corner, mode, text, option_text, written[mode],
                             folder / f"{corner.name}_{mode}") for corner in corners for mode in MODES]
         results = [job.result() for job in jobs]
-    return Study(Path(netlist), limit, results, nets, used)
+    return Study(Path(netlist), limit, results, nets, used, time.monotonic() - start, workers)
 
 
 # ------------------------------------------------------------------------------
@@ -358,6 +362,7 @@ def log_lines(study: Study) -> list[str]:
         found.append(f"worst {TITLES[mode]}: {worst.droop_mv:.3f} mV at {worst.corner}")
     design = study.design
     found.append(f"areas on the storage nets: {study.areas}")
+    found.append(f"{len(study.results)} ngspice runs in {study.seconds:.0f} s, {study.workers} at a time")
     found.append(f"design figure: {design.droop_mv:.3f} mV at {design.corner} ({TITLES[design.mode]} mode), "
                  f"limit {study.limit:g} mV")
     found.append("DROOP PASS" if study.holds else "DROOP FAIL")
@@ -450,7 +455,8 @@ def report(study: Study, when: str) -> str:
         "-----",
         "",
         *_wrap(f"The figures come from make check-droop of {when} at {revision()}, on "
-               f"{study.netlist} with the limits file's simulator options."),
+               f"{study.netlist} with the limits file's simulator options. Its {len(study.results)} ngspice "
+               f"runs took {study.seconds:.0f} s, {study.workers} at a time, one thread each."),
         "",
     ]
     return "\n".join(text)

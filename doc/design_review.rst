@@ -352,7 +352,7 @@ review's.
      - aram_array as drawn, 77.11 um by 88.735 um (6842 um2) with drop gaps
        of 6.335 um and shield gaps of 4.01 um, clean on signoff's DRC and
        the kit's full deck; the area stretch row on the drawn aram8,
-       86.48 um by 119.56 um (10340 um2, 3.4 % over the row)
+       86.48 um by 119.525 um (10337 um2, 3.4 % over the row)
 
 A review of the layout code found the three faults below, each shown on the
 landed code and covered by a test of tests/test_layout.py.

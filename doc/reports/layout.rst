@@ -136,11 +136,11 @@ The table below gives the outline at the refined sizes.
 ===============================  =========  ==========  =========
 part                             width, um  height, um  area, um2
 ===============================  =========  ==========  =========
-aram8                            86.48      119.56      10340
+aram8                            86.48      119.525     10337
 aram_array                       77.11      88.735      6842
 cell row with the block ring     84.08      19.725      1658
 channel between cells and array  84.08      11.10       933
-sizer's estimate, area row       -          -           7710
+sizer's estimate, area row       -          -           7711
 ===============================  =========  ==========  =========
 
 The sizer's estimate, the area row of the refined sizes file, takes a square
@@ -230,42 +230,47 @@ moves no held sample.
 
 signoff now simulates every row on its extraction of aram8 at every corner
 of the row, and the offset row over 40 mismatch samples. The table below
-gives each row's worst figure from the ``.ci/run`` of commit 6dd67a1 beside
-the schematic's figure from the sign-off run of 2026-12-22 at the same sizes.
-Every binding row holds.
+gives each row's worst figure from the ``.ci/run`` of commit 504f147 on
+2026-12-23 beside the schematic's figure from the sign-off run of
+2026-12-22. The refinement of 2026-12-23 moved the follower finger from
+6.705 um to 6.665 um, the select switch from 0.6 um to 0.605 um and the
+mirror unit from 31.53 um to 31.695 um between the two. Every binding row
+holds.
 
-===========  =========  ====================  ====================
-row          limit      extracted, worst      schematic, worst
-===========  =========  ====================  ====================
-inl          4 mV       0.809 mV, ss_cold     0.796 mV, ss_cold
-gain         0.95-1.01  0.99752 to 0.99788    0.99745 to 0.99781
-pedestal     3 mV       0.27 mV, ss_cold      0.68 mV, sf_hot
-droop        5 mV       1.63 mV, ff_hot       3.94 mV, ff_hot
-offset       2 mV       1.322 mV (sigma), tt  1.317 mV (sigma), tt
-settle_rise  1 mV       0.0012 mV, ff_hot     0.0014 mV, ff_hot
-settle_fall  1 mV       0.0018 mV, tt         0.0058 mV, sf_hot
-current      20 uA      12.09 uA, ff_hot      12.10 uA, ff_hot
-writeread    4 mV       1.332 mV, ff_hot      0.504 mV, ff_hot
-crosstalk    60 dB      65.2 dB, ff_hot       143.9 dB, worst
-noise        300 uV     142.2 uV, sf_hot      145.7 uV, sf_hot
-area         10000 um2  10340 um2             -
-===========  =========  ====================  ====================
+===========  =========  =====================  ====================
+row          limit      extracted, worst       schematic, worst
+===========  =========  =====================  ====================
+inl          4 mV       0.809 mV, ss_cold      0.796 mV, ss_cold
+gain         0.95-1.01  0.99751 to 0.99788     0.99745 to 0.99781
+pedestal     3 mV       0.23 mV, ss_cold       0.68 mV, sf_hot
+droop        5 mV       2.22 mV, ff_hot        3.94 mV, ff_hot
+offset       2 mV       1.205 mV (sigma), tt   1.317 mV (sigma), tt
+settle_rise  1 mV       0.00036 mV, sf_hot     0.0014 mV, ff_hot
+settle_fall  1 mV       0.0019 mV, ff_hot      0.0058 mV, sf_hot
+current      20 uA      12.09 uA, ff_hot       12.10 uA, ff_hot
+writeread    4 mV       1.296 mV, ff_hot       0.504 mV, ff_hot
+crosstalk    60 dB      65.2 dB, ff_hot        143.9 dB, worst
+noise        300 uV     142.3 uV, sf_hot       145.7 uV, sf_hot
+area         10000 um2  10337 um2              -
+===========  =========  =====================  ====================
 
 The droop and the pedestal fall on the extracted netlist because Magic
 writes pre_layout=0 on every device, and in that mode the kit's hv PMOS
 model shortens the overlap length, which lowers both the overlap charge and
-the gate-induced drain leakage of the write gate. The pre-layout droop is the
-physical one (design review, S7), and section 4.7 gives it on the same
-extraction. The write-and-read error rises from 0.50
-to 1.33 mV. The 0.24 fF from VIN onto each ST over 0.508 pF moves a held
-cell by 0.47 mV for each volt that VIN lies from its written level, so by
-0.85 mV across the alternating pattern's 1.8 V, and 0.50 mV plus 0.85 mV
-gives 1.35 mV.
-The crosstalk row falls from 144 dB to 65 dB for the same reason, since the
-schematic models hold no capacitance from VIN to ST. The first layout of
-the block, with the mirror below the cells and the same devices, gave an
-offset sigma of 1.486 mV, so the 40-sample figure moves between extractions
-by about its own sampling error (11 %).
+the gate-induced drain leakage of the write gate. Magic also lumps a junction
+that the drawing does not hold onto one dummy of every ST, in this
+extraction the p-type dummy of ST[0], which raises the held 0.6 V sample by
+about 0.5 mV. The pre-layout droop with the drawn junctions is the physical
+one (design review, S7), and section 4.7 gives it on the same extraction.
+The write-and-read error rises from 0.50 to 1.30 mV. The 0.24 fF from VIN
+onto each ST over 0.508 pF moves a held cell by 0.47 mV for each volt that
+VIN lies from its written level, so by 0.85 mV across the alternating
+pattern's 1.8 V, and 0.50 mV plus 0.85 mV gives 1.35 mV. The crosstalk row
+falls from 144 dB to 65 dB for the same reason, since the schematic models
+hold no capacitance from VIN to ST. The offset sigma over the same 40 seeds
+was 1.486 mV on the first layout of the block, with the mirror below the
+cells, and 1.322 mV on the layout of commit 6dd67a1, so the 40-sample figure
+moves between extractions by about its own sampling error (11 %).
 
 4.6 Faults on the drawn block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -276,25 +281,29 @@ applied by signoff to a copy that is netlisted and drawn again
 patched block. cap_halved halves the unit in the refined sizes file, so
 the array is drawn at the halved unit, no_dummies drops MDN and MDP from the
 cell's layout, and the body faults replace each cell's tie row by a bridge to
-VSS or a line to VDD. The table below gives the faults check of the
-``.ci/run`` of commit 6dd67a1.
+VSS or a line to VDD. cap_halved_physical applies the cap_halved patch and
+runs ``make check-droop`` on the copy (section 4.7). The table below gives
+the faults check of the ``.ci/run`` of commit 504f147 on 2026-12-23.
 
-===================  ========  ================================  ========================
-fault                row       figure with the fault, extracted  result
-===================  ========  ================================  ========================
-cap_halved           droop     0.93 to 2.98 mV, 2.98 at ff_hot   missed
-no_dummies           pedestal  2.59 to 3.68 mV                   caught at 3 of 5 corners
-body_to_ground       inl       3.38 to 6.46 mV                   caught at 4 of 5 corners
-body_to_ground_gain  gain      0.0024 to 0.0043                  caught at every corner
-body_to_vdd          inl       14.68 to 15.77 mV                 caught at every corner
-body_to_vdd_gain     gain      0.722 to 0.734                    caught at every corner
-===================  ========  ================================  ========================
+===================  =============  ================================  ========================
+fault                check          figure with the fault, extracted  result
+===================  =============  ================================  ========================
+cap_halved           spec:droop     1.85 to 4.09 mV, 4.09 at ff_hot   missed, listed
+cap_halved_physical  check-droop    DROOP FAIL                        caught
+no_dummies           spec:pedestal  2.59 to 3.68 mV                   caught at 3 of 5 corners
+body_to_ground       spec:inl       3.37 to 6.46 mV                   caught at 4 of 5 corners
+body_to_ground_gain  spec:gain      0.0024 to 0.0043                  caught at every corner
+body_to_vdd          spec:inl       14.68 to 15.80 mV                 caught at every corner
+body_to_vdd_gain     spec:gain      0.722 to 0.734                    caught at every corner
+===================  =============  ================================  ========================
 
-cap_halved is missed on the extracted netlist, because the droop there is
-the one of the post-layout model mode (1.63 mV with the full CS, 2.98 mV
-with half of it), where the schematic gives 3.94 and 7.39 mV. The storage
-capacitor is not shrunk to make it fail. The droop check with the physical
-leakage is its own issue, and the miss is listed in signoff/pending.
+cap_halved is missed on signoff's extraction, because the droop there is
+the one of the post-layout model mode with Magic's junctions (2.22 mV with
+the full CS, 4.09 mV with half of it), where the schematic gives 3.94 and
+7.39 mV. The storage capacitor is not shrunk to make it fail. The miss stays
+listed in signoff/pending as a tool row, and ``make check-droop`` stands in.
+On the same sources it reads 6.78 mV at ff_hot for the halved copy in the
+pre-layout mode (section 4.7), so cap_halved_physical is caught.
 
 4.7 Droop in both model modes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -145,6 +145,16 @@ a third less time, and the cause was not isolated. During that first run
 other jobs of the same change (two kit DRC runs, one klayout-pex run and a
 pytest run) used other cores of the machine for a few minutes.
 
+After the droop check in both model modes landed, ``.ci/run`` of commit
+504f147 on a fresh clone under ``taskset -c 0,1`` took 39 min 29 s on
+2026-12-23. It ran 749 pytest tests (174 s), the characterisation into
+build/tables made 215 ngspice runs in 25 s, ``make refine`` its 20 runs in
+234 s, and ``signoff run`` took drc 68 s, spec 845 s and faults 732 s, the
+last with the new fault cap_halved_physical, which runs ``make check-droop``
+on a clean copy and on the patched one. ``make check-droop`` adds ten
+1 ms droop runs on the extracted block, two at a time. During the run
+short pytest runs of tests/test_droop.py used other cores of the machine.
+
 4 Other runs
 ------------
 

@@ -173,8 +173,8 @@ def test_design_figure_is_the_larger_mode_in_either_order(pre, post, mode):
     assert study.worst("pre").droop_mv == pytest.approx(pre)
 
 
-@pytest.mark.parametrize("log, holds", [("past_limit.log", False), ("past_limit_high.log", False),
-                                        ("within_limit.log", True)])
+@pytest.mark.parametrize("log, holds", [("past_limit.txt", False), ("past_limit_high.txt", False),
+                                        ("within_limit.txt", True)])
 def test_a_droop_log_just_past_the_limit_fails(tmp_path, log, holds):
     values = spice.figures((CASES / log).read_text())
     pre = droop.result("ff_hot", 85.0, "pre", values, tmp_path)

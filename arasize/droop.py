@@ -215,6 +215,15 @@ def rewrite(lines: list[str], devices: list[Card], mode: str, drawn: list[Termin
         area_key, perimeter_key = TERMINALS[terminal.side]
         _set(lines, terminal.card, area_key, f"{terminal.drawn.area_um2:.6g}p")
         _set(lines, terminal.card, perimeter_key, f"{terminal.drawn.perimeter_um:.6g}u")
+
+    # The kit's subcircuit takes its default areas for both sides whenever as is zero, so a
+    # drawn drain area beside a source written as zero would never reach the model.
+    for card in {id(terminal.card): terminal.card for terminal in drawn}.values():
+        sides = {terminal.side for terminal in drawn if terminal.card is card}
+        source = card.params.get("as", "0") if "s" not in sides else "1"
+        if "d" in sides and _value(source, card.words[0]) <= 1e-50:
+            raise DroopError(f"{card.words[0]}: its drain on {card.nodes[0]} takes a drawn area, but its source "
+                             f"area is as={source}, for which the kit's model uses its default areas on both sides")
     return lines
 
 

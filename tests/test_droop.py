@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from arasize import droop, spice, tables
+from arasize import droop, equations, models, spice, tables
 from arasize.characterise import hot_name
 from arasize.layout import aram_cell, primitives
 
@@ -93,6 +93,17 @@ def test_drawn_areas_replace_only_the_terminals_apart(drawn, tmp_path):
     assert "as=0.102p" in " ".join(pre[nmos:nmos + 2]) and "ps=1.28u" in " ".join(pre[nmos:nmos + 2])
     gate = next(line for line in pre if line.startswith("X4 "))
     assert gate == next(line for line in _lines() if line.startswith("X4 ")).replace("pre_layout=0", "pre_layout=1")
+
+
+def test_a_drawn_drain_beside_a_source_at_zero_fails(drawn, tmp_path):
+    # the write gate's drain on ST lumped, its source on VIN written as zero
+    text = STANDIN.read_text().replace(
+        "X4 st[0] x0_wrb VIN VDD sg13_hv_pmos ad=0.219p pd=1.93u as=0.219p ps=1.93u",
+        "X4 st[0] x0_wrb VIN VDD sg13_hv_pmos ad=3.575p pd=28.79u as=0 ps=0")
+    path = tmp_path / "standin.spice"
+    path.write_text(text)
+    with pytest.raises(droop.DroopError, match="X4: its drain on st\\[0\\] takes a drawn area"):
+        droop.prepare(path, drawn, tmp_path / "run")
 
 
 def test_written_areas_stay(drawn, tmp_path):
@@ -237,3 +248,35 @@ def test_standin_droop_against_the_tables_in_both_modes(drawn, tmp_path):
     rows = [line.split(",") for line in written[1].read_text().splitlines() if not line.startswith("#")]
     assert rows[0] == ["corner", "temp_c", "mode", "droop_mv", "droop_low_mv", "droop_high_mv"]
     assert len(rows) == 11
+
+
+@pytest.mark.parametrize("device", ["pmos", "nmos"])
+def test_standin_junction_against_the_tables(drawn, tmp_path, device):
+    # Magic's lumped junction on a dummy of cell 0, simulated as written and with the drawn
+    # islands: the junction rows times the excess area and perimeter give its current, and
+    # its own capacitance, from the kit's junction parameters, slows the rest of the droop
+    text = STANDIN.read_text()
+    if device == "nmos":
+        text = text.replace("as=3.575p ps=28.79u w=0.3u l=0.4u", "as=0.1095p ps=1.33u w=0.3u l=0.4u", 1)
+        text = text.replace("as=0 ps=0 w=0.3u", "as=3.575p ps=28.79u w=0.3u", 1)
+    path = tmp_path / "standin.spice"
+    path.write_text(text)
+    deck = ROOT / "benches" / "droop.sp"
+    written = droop.run(path, drawn, deck, tmp_path / "written", 2, LIMITS, areas="written")
+    paired = droop.run(path, drawn, deck, tmp_path / "drawn", 2, LIMITS)
+
+    area, perimeter = {"pmos": (3.575 - 0.1095, 28.79 - 1.33), "nmos": (3.575 - 0.102, 28.79 - 1.28)}[device]
+    length = {"pmos": 0.4, "nmos": 0.45}[device]
+    reverse = {"pmos": 3.3 - 0.6, "nmos": 0.6}[device]
+    bottom, edge, _ = models.drain_junction(device, "ff")
+    capacitance = (area * equations.junction_cap(bottom.cj, bottom.vj, bottom.m, reverse)
+                   + perimeter * equations.junction_cap(edge.cj, edge.vj, edge.m, reverse))
+    for mode in ("pre", "post"):
+        table = tables.load("ff_hot", "leakage", TABLES, mode=mode)
+        per_area, per_length = (table.at("i_node_a", device=device, mode=kind, l_um=length, v_held=0.6)
+                                for kind in ("junction_area", "junction_perimeter"))
+        current = area * per_area + perimeter * per_length
+        simulated = [next(result.figures["droop_low_mv"] for result in study.results
+                          if result.corner == "ff_hot" and result.mode == mode) for study in (written, paired)]
+        hand_mv = (current * HOLD_S * 1e3 - simulated[1] * capacitance) / (STANDIN_C + capacitance)
+        assert simulated[0] - simulated[1] == pytest.approx(hand_mv, rel=0.05)

@@ -364,12 +364,35 @@ sf_hot   1.04 / 1.70  1.52 / 2.16   0.98 / 1.63   1.85 / 2.88
 =======  ===========  ============  ============  ============
 
 Every worst figure is the 0.6 V sample under VIN at 2.4 V. The lumped p+
-junction on ST[0] raises that sample by about 0.5 mV at every corner, about
-0.25 pA, and the drawn areas remove it. The design figure is the
-pre-layout droop with the drawn areas, 3.77 mV at ff_hot, a margin of 1.33.
-The sizer predicts 4.05 mV in the pre-layout mode and 1.77 mV in the
-post-layout mode at ff_hot for the refined sizes (0.454 pF), against 3.94
-and 1.76 mV from the schematic bench. A halved CS reads 6.78 mV in the
+junction on ST[0] raises that sample by about 0.5 mV at every corner, and the
+drawn areas remove it. The junction rows of the leakage tables give 0.239 pA
+for its excess area and perimeter at ff and 85 C, 0.53 mV over 1 ms on
+0.454 pF, against 0.54 mV (post-layout) and 0.52 mV (pre-layout) simulated.
+On the block of commit 6dd67a1 the lump sat on the n-type dummy of ST[0],
+where the rows give -0.025 pA, -0.054 mV, against -0.06 and -0.08 mV
+simulated (runs of ``arasize droop`` outside CI, 2026-12-23). The lump's
+own junction capacitance, 2.3 fF (p+) or 2.9 fF (n+), slows the rest of the
+droop by about 0.6 %, and tests/test_droop.py holds a stand-in block to the
+current and the capacitance together, for a lump on either dummy, within
+5 %.
+
+The table below sets the sizer's droop of the refined sizes
+(design/aram8.refined.json) beside the schematic bench of the same runs, in
+mV, post-layout / pre-layout mode.
+
+=======  =============  =============
+corner   sizer          schematic
+=======  =============  =============
+tt       0.713 / 0.900  0.72 / 0.89
+ss_cold  0.540 / 0.544  0.54 / 0.54
+ff_hot   1.767 / 4.047  1.76 / 3.94
+fs_cold  0.567 / 0.593  0.56 / 0.59
+sf_hot   1.036 / 1.739  1.04 / 1.70
+=======  =============  =============
+
+The sizer lies within 3 % of the bench at every corner in both modes. The
+design figure is the pre-layout droop with the drawn areas, 3.77 mV at
+ff_hot, a margin of 1.33. A halved CS reads 6.78 mV in the
 pre-layout mode, so ``make check-droop`` catches cap_halved as the fault
 cap_halved_physical, while the post-layout mode, which signoff's droop row
 judges, reads only 3.07 mV.

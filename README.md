@@ -68,7 +68,7 @@ aram_array holds the sixteen storage units, two a cell point-symmetric about the
 
 aram8 places the eight cells side by side, left to right in the order of their ST pins on the array's lower edge (cells 0, 4, 7, 3, 1, 5, 6, 2), inside one ptap ring on VSS, and aram_array above them. Each ST runs on Metal2 from its array pin to its cell's pin through a channel between the two, in a slot of a Metal2 VSS plane under a Metal3 VSS plane, turning at one of six levels so that no two routes cross. WR and SEL rise from the cells' top pins onto Metal4 tracks over the Metal3 plane and leave at the left side (cells 0, 4, 7 and 3) or the right side. The bias mirror sits in its own ntap ring under the array, above the array's bus band. The followers' shared n-well is tied to OUT only by the Via1 row of each cell's follower ring, so the body faults' patches move every tie. doc/reports/layout.rst gives the floorplan, the pins and the block's checks.
 
-`make check-droop`, which `make test` runs right after signoff, stands in for signoff's droop row where the extraction cannot judge it. signoff's Magic extraction writes pre_layout=0 on every MOS, and in that mode the kit's hv PMOS model shortens its overlap length and with it the write gate's gate-induced drain leakage, so the extracted droop is about half the physical one and a halved storage capacitor still meets the 5 mV row (design review, S7). The step extracts aram8 with `signoff extract` and runs the droop bench on it at every corner of the row at 85 °C, once with pre_layout=0 as extracted and once with pre_layout=1 written on every MOS. Magic also lumps a junction of 3.575 um2 that the drawing does not hold onto one terminal of a dummy on every ST, so each source or drain on an ST net is paired with the island drawn in aram_cell (by kind and gate width), and the drawn area and perimeter replace any that lie more than 10 % away. It prints both modes side by side, writes doc/reports/droop.rst and doc/reports/droop.csv, and fails when the larger of the two modes' worst figures exceeds the row's limit. The fault cap_halved_physical must fail it.
+`make check-droop`, which `make test` runs right after signoff, stands in for signoff's droop row where the extraction cannot judge it. signoff's Magic extraction writes pre_layout=0 on every MOS, and in that mode the kit's hv PMOS model shortens its overlap length and with it the write gate's gate-induced drain leakage, so the extracted droop is about half the physical one and a halved storage capacitor still meets the 5 mV row (design review, S7). The step extracts aram8 with `signoff extract` and runs the droop bench on it at every corner of the row at 85 °C, once with pre_layout=0 as extracted and once with pre_layout=1 written on every MOS. Magic also lumps a junction that the drawing does not hold onto one terminal of a dummy on every ST (3.575 um2 in the extraction of 2026-12-23, doc/reports/layout.rst, section 4.7), so each source or drain on an ST net is paired with the island drawn in aram_cell (by kind and gate width), and the drawn area and perimeter replace any that lie more than 10 % away. It prints both modes side by side, writes doc/reports/droop.rst and doc/reports/droop.csv, and fails when the larger of the two modes' worst figures exceeds the row's limit. The fault cap_halved_physical must fail it.
 
 `make lvs-klayout`, which `make test` runs after signoff, compares every cell that the layout stage draws with its LVS netlist (xschem's LVS mode, with the MOSFETs as M cards) on the kit's KLayout LVS deck in deep mode, and fails unless each run ends with "Comparison mode: PASS (netlists match)."
 

@@ -10,8 +10,8 @@ ARAM8 benches on the schematic
 
 xschem/aram8.sch holds the eight sample cells X0 to X7, the capacitor array
 XA (aram_array) with two aram_capunit instances from each ST[k] to VSS, and the
-follower's bias mirror as the reference MBR and four output units MBO1 to
-MBO4. Every device is its own instance, and no instance of a project cell
+follower's bias mirror as the reference MBR and five output units MBO1 to
+MBO5. Every device is its own instance, and no instance of a project cell
 carries m=.
 The pins below are those of xschem/aram8.sym, in the order of the netlist's
 .subckt line.
@@ -23,7 +23,7 @@ VIN       in         write line of the eight cells
 OUT       out        follower output, 2 pF outside the block
 WR[7:0]   in         write strobe of each cell
 SEL[7:0]  in         read select of each cell
-IBIAS     in         2 uA sunk from the pin, mirrored 1:4 onto OUT
+IBIAS     in         2 uA sunk from the pin, mirrored 1:5 onto OUT
 VDD       supply     3.3 V
 VSS       supply     ground and substrate
 ========  =========  ===============================================
@@ -41,7 +41,7 @@ OUT.
 
 Every bench instantiates aram8, drives every control pin with 1 ns edges and
 the timing of the architecture's section 1.4, and reads OUT only. OUT carries
-CL (2 pF) and CWELL (113.7 fF), the n-well of the eight followers from
+CL (2 pF) and CWELL (126.7 fF), the n-well of the eight followers from
 arasize's estimate of the drawn well at the corner where it is largest
 (ff_hot). While the operating point is found every WR is high, so every cell
 starts written with VIN's first level and no storage node floats. The
@@ -111,47 +111,53 @@ rate of a 1 ms hold), and the two add in power.
 3 Results
 ---------
 
-The whole ``signoff run signoff/aram8.toml`` of ``.ci/run`` on 2026-12-22 on
-two cores (``taskset -c 0,1``), with CWELL at 113.7 fF after the cell's well
-margins changed, held the schematic to every row at every corner of the
-limits file. Its spec check took 276 s. The writeread, crosstalk and noise
-rows come from the ``.ci/run`` of commit af19cd4 on two cores, whose spec
-check took 697 s and gave the other rows the same figures. The table below
-gives each row's worst figure beside the prediction of ``arasize size`` from
-design/aram8.json (crosstalk and noise are stretch rows).
+The schematic benches were run at the refined sizes of
+design/aram8.refined.json, with five mirror output units and CWELL at
+126.7 fF, by ``signoff sim signoff/aram8.toml BENCH --schematic`` at commit
+7c7ea0b on 2026-12-23, the droop bench with ``--at temp=85`` and the
+mismatch bench with ``--samples 40``. The whole ``signoff run`` judges the
+extracted block, whose figures *ARAM8 layouts*, section 4.5, gives. The table
+below gives each row's worst figure on the schematic beside the prediction of
+``arasize refine`` from design/aram8.refined.json at the same corner
+(crosstalk and noise are stretch rows).
 
 ============  =========  ================  =========  ==============================
-row           limit      schematic         corner     arasize size
+row           limit      schematic         corner     arasize refine
 ============  =========  ================  =========  ==============================
-inl           4 mV       0.686 mV          ss_cold    0.608 mV at ss_cold
-gain          0.95-1.01  0.99775           tt         0.9976 at tt
-pedestal      3 mV       0.54 mV           ff_hot     0.758 mV at ff_hot
-droop         5 mV       3.62 mV           ff_hot     3.674 mV at ff_hot
-offset        2 mV       1.555 mV (sigma)  tt         1.483 mV at tt
-settle_rise   1 mV       0.028 mV          ff_hot     0.786 us to 1 mV at ff_hot
-settle_fall   1 mV       0.0054 mV         ff_hot     0.253 us to 1 mV at ff_hot
-current       20 uA      10.08 uA          ff_hot     10.08 uA at ff_hot
-writeread     4 mV       0.478 mV          ff_hot     2.085 mV at ff_hot
-crosstalk     60 dB      156.5 dB          sf_hot     no closed form
-noise         300 uV     140.2 uV          sf_hot     109.1 uV at sf_hot
+inl           4 mV       0.804 mV          ss_cold    0.613 mV at ss_cold
+gain          0.95-1.01  0.99781           tt         0.9976 at tt
+pedestal      3 mV       0.68 mV           fs_cold    0.608 mV at fs_cold
+droop         5 mV       3.94 mV           ff_hot     4.047 mV at ff_hot
+offset        2 mV       1.642 mV (sigma)  tt         1.332 mV at tt
+settle_rise   1 mV       0.0014 mV         ff_hot     0.666 us to 1 mV at ff_hot
+settle_fall   1 mV       0.0058 mV         ff_hot     0.223 us to 1 mV at ff_hot
+current       20 uA      12.09 uA          ff_hot     12.09 uA at ff_hot
+writeread     4 mV       0.504 mV          ff_hot     2.235 mV at ff_hot
+crosstalk     60 dB      144.6 dB          ff_hot     no closed form
+noise         300 uV     145.7 uV          sf_hot     110.5 uV at sf_hot
 ============  =========  ================  =========  ==============================
 
-The write-and-read error is 0.082 mV at tt, 0.222 mV at ss_cold and
-0.478 mV at ff_hot. At tt and ss_cold the worst read is a 1.0 V background
+The read current is 12.03 to 12.10 uA over the five corners, which is 2 uA
+in the reference branch and about 10 uA in the five output units. The offset is the sigma
+of one draw of 40 samples, which scatters by about 11 % from draw to draw,
+while ``arasize refine`` takes its figure from 400 follower pairs.
+
+The write-and-read error is 0.087 mV at tt, 0.253 mV at ss_cold and
+0.504 mV at ff_hot. At tt and ss_cold the worst read is a 1.0 V background
 read, off the line by the follower's INL at 1.0 V. At ff_hot it is the last
 0.6 V background read, which has drooped upwards for 150 us after its first
-read. The closed form of ``arasize size`` adds the INL, pedestal and droop
-budgets and so lies four times above the bench. The crosstalk row reads 153
-to 159 dB on the schematic because the models carry no source-drain
+read. The prediction of ``arasize refine`` adds the INL, pedestal and droop
+budgets and so lies about four times above the bench. The crosstalk row reads
+144.6 to 158.2 dB on the schematic because the models carry no source-drain
 capacitance from VIN to ST, and its figure that counts comes from the
 extracted block.
 
 The settling residue at 1 us lies too close to zero to compare with a closed
-form, so the time to 1 mV is compared instead. The rise takes 0.839 us at
-ff_hot and 0.837 us at sf_hot on the schematic, 7 % longer than predicted and
-a margin of 1.19 on the 1 us read. The fall takes 0.245 us at ff_hot and
-0.246 us at sf_hot. The signed pedestal is -0.26 to -0.66 mV at 0.6 V and
--0.11 to -0.43 mV at 2.4 V.
+form, so the time to 1 mV is compared instead. The rise takes 0.714 us at
+ff_hot and 0.712 us at sf_hot on the schematic, 7 % longer than predicted and
+a margin of 1.40 on the 1 us read. The fall takes 0.220 us at ff_hot and
+0.221 us at sf_hot. The signed pedestal is -0.27 to -0.81 mV at 0.6 V and
+-0.13 to -0.46 mV at 2.4 V.
 
 4 Faults
 --------
@@ -164,8 +170,11 @@ as *ARAM8 layouts*, section 4.6, gives. cap_halved halves the storage unit in th
 instead, keeping two units a cell, so the capacitor array follows it too
 (*ARAM8 capacitor array*); the figures below were taken with the earlier
 patch, which removed the second unit of every cell from the schematic, and
-the present one gave 7.39 mV at ff_hot in the signoff run of 2026-12-22. The figures are those of the same ``signoff run``, whose faults
-check took 314 s with the layout fault width_drawn of *ARAM8 cell layouts*.
+the present one gave 7.39 mV at ff_hot in the signoff run of 2026-12-22.
+The figures are those of the ``signoff run`` of ``.ci/run`` on 2026-12-22 at
+the closed-form sizes of design/aram8.json, with four mirror output units and
+CWELL at 113.7 fF, whose faults check took 314 s with the layout fault
+width_drawn of *ARAM8 cell layouts*.
 
 ===================  ===========  ==============================  ======================
 fault                row          figure with the fault           result

@@ -137,10 +137,11 @@ crosstalk     60 dB      144.6 dB          ff_hot     no closed form
 noise         300 uV     145.7 uV          sf_hot     110.5 uV at sf_hot
 ============  =========  ================  =========  ==============================
 
-The read current is 12.03 to 12.10 uA over the five corners, which is 2 uA
-in the reference branch and about 10 uA in the five output units. The offset is the sigma
-of one draw of 40 samples, which scatters by about 11 % from draw to draw,
-while ``arasize refine`` takes its figure from 400 follower pairs.
+The read current is 12.03 to 12.10 uA over the five corners. The reference
+branch carries the 2 uA of IBIAS, so the five output units carry the other
+10 uA. The offset is the sigma of one draw of 40 samples, which scatters by
+about 11 % from draw to draw, while ``arasize refine`` takes its figure from
+400 follower pairs.
 
 The write-and-read error is 0.087 mV at tt, 0.253 mV at ss_cold and
 0.504 mV at ff_hot. At tt and ss_cold the worst read is a 1.0 V background
